@@ -1,0 +1,73 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1
+l=0.13u
+w=120u
+ng=24
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=hi}
+C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=wp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP2
+l=0.13u
+w=120u
+ng=24
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -30 0 1 {name=l5 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 220 30 0 1 {name=l6 sig_type=std_logic lab=hi}
+C {lab_pin.sym} 180 0 0 0 {name=l7 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=wn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN1
+l=0.3u
+w=40u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 170 0 1 {name=l9 sig_type=std_logic lab=inn}
+C {lab_pin.sym} -20 200 0 0 {name=l10 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 20 230 0 1 {name=l11 sig_type=std_logic lab=lo}
+C {lab_pin.sym} 20 200 0 1 {name=l12 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MN2
+l=0.3u
+w=40u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 170 0 1 {name=l13 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 180 200 0 0 {name=l14 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 220 230 0 1 {name=l15 sig_type=std_logic lab=lo}
+C {lab_pin.sym} 220 200 0 1 {name=l16 sig_type=std_logic lab=sub}
+C {hazir_bodysel.sym} 500 0 0 0 {name=XBP}
+C {lab_pin.sym} 440 -20 0 0 {name=l17 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 440 20 0 0 {name=l18 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 560 -20 0 1 {name=l19 sig_type=std_logic lab=hi}
+C {lab_pin.sym} 560 20 0 1 {name=l20 sig_type=std_logic lab=wp}
+C {hazir_bodysel.sym} 500 200 0 0 {name=XBN}
+C {lab_pin.sym} 440 180 0 0 {name=l21 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 440 220 0 0 {name=l22 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 560 180 0 1 {name=l23 sig_type=std_logic lab=hi}
+C {lab_pin.sym} 560 220 0 1 {name=l24 sig_type=std_logic lab=wn}
+C {iopin.sym} -200 -100 0 1 {name=p1 lab=inp}
+C {iopin.sym} -200 -60 0 1 {name=p2 lab=inn}
+C {iopin.sym} -200 -20 0 1 {name=p3 lab=lo}
+C {iopin.sym} -200 20 0 1 {name=p4 lab=hi}
+C {iopin.sym} -200 60 0 1 {name=p5 lab=sub}
+T {pMOS switches: 24 fingers of 5 um at minimum length, the weaker carrier
+needs three times the nMOS width for the same drop at 0.6 V of drive} -200 -220 0 0 0.25 0.25 {}
+T {nMOS switches: L = 0.3 um gives the lowest threshold for the current,
+bodies at the substrate} -200 320 0 0 0.25 0.25 {}
