@@ -1,10 +1,12 @@
 HAZIR conv: rectifier, limiter and monitor driven through the coil tank
 
 .param vin_pp=1.2 rload=10e3
-.param freq=13.56e6 lcoil=1u ctank=136.5p rpar=852
+.param freq=13.56e6 lcoil=1u ctank=132.5p rpar=852
 .param iamp=1.5m
 
 * COIL TANK
+* ctank gave the highest terminal amplitude at a fixed drive at tt, among
+* 129.5 to 138.5 pF, with the rectifier's input capacitance across it.
 iemf tankn tankp sin(0 {iamp} {freq})
 lcoil tankp tankn {lcoil}
 ctank tankp tankn {ctank}
@@ -30,7 +32,7 @@ cpg pg 0 50f
 vtarget target 0 {vin_pp}
 
 .control
-set tstop = 40e-6
+set tstop = 50e-6
 set freq = 13.56e6
 set wr_singlescale
 set wr_vecnames
@@ -40,12 +42,18 @@ save rfp rfn vout pg v1 v2 target i(vsensep) i(vsensen) i(vsenseload) i(vsenseli
 
 * DRIVE SEARCH
 * Every run starts from 0 V, so the run that meets the amplitude is the one
-* measured. The first two runs set a secant, later ones refine it.
-let drive = 1.5e-3
+* measured. The amplitude follows the drive roughly as a power law, so each
+* step fits its exponent to the last two runs.
+let target_pp = 0
+let drive = 0
 let drive_prev = 0
 let amp_prev = 0
+let exponent = 1
 let found = 0
 let runs = 0
+tran 1n 2n
+let target_pp = target[0]
+let drive = 1.3e-3 * target_pp / 1.2
 while runs < 4
   let runs = runs + 1
   alterparam iamp = $&drive
@@ -54,20 +62,19 @@ while runs < 4
   let window_start = $tstop - 20 / $freq
   let terminal = v(rfp) - v(rfn)
   meas tran amp_run pp terminal from=$&window_start to=$tstop
-  let target_pp = target[0]
-  let error = amp_run / target_pp - 1
-  if abs(error) < 0.0025
+  if abs(amp_run / target_pp - 1) < 0.0025
     let found = 1
     break
   end
-  if runs = 1
-    let drive_next = drive * target_pp / amp_run
-  else
-    let drive_next = drive + (target_pp - amp_run) * (drive - drive_prev) / (amp_run - amp_prev)
+  if runs > 1
+    let exponent = ln(amp_run / amp_prev) / ln(drive / drive_prev)
+    if exponent < 0.2
+      let exponent = 0.2
+    end
   end
   let drive_prev = drive
   let amp_prev = amp_run
-  let drive = drive_next
+  let drive = drive * (target_pp / amp_run) ^ (1 / exponent)
 end
 if found = 0
   echo "conv: terminal amplitude not within 0.25% after 4 runs"

@@ -1,9 +1,7 @@
-* hazir_pgood: power-good monitor across the rectifier output
-
 .subckt hazir_pgood vout pg gnd
 
 * PTAT CORE
-* The n pair sets I = n VT ln(8) / Rb, about 100 nA at 37 C.
+* The n pair sets I = n VT ln(8) / Rb, about 75 nA at 37 C.
 xmn1 vn vn gnd gnd sg13_hv_nmos w=10u l=5u              ; unit, weak inversion
 xmn2 vp vn nr gnd sg13_hv_nmos w=80u l=5u ng=8          ; eight units, area for offset
 xrb1 nr rb1 gnd rhigh w=0.5u l=84u                      ; Rb, three units of about 250 kOhm
@@ -22,7 +20,7 @@ xmcs gnd cs gnd gnd sg13_hv_nmos w=10u l=10u            ; holds cs low while vou
 * THRESHOLD DETECTOR
 * A replica of the Rb branch sinks the core current from det. Mdet sources more than that once vout
 * exceeds VSG(Mdet) plus the PTAT drop on Rs = 17 Rb/3, and det rises. The VSG falls with temperature
-* about as fast as the drop on Rs grows, so the trip point is flat within a few mV from 0 to 70 C.
+* about as fast as the drop on Rs grows, so the trip point moves by about 15 mV from 0 to 70 C.
 xmnr det vn nrr gnd sg13_hv_nmos w=80u l=5u ng=8        ; replica of Mn2
 xrr1 nrr rr1 gnd rhigh w=0.5u l=84u                     ; replica of Rb
 xrr2 rr1 rr2 gnd rhigh w=0.5u l=84u
@@ -49,16 +47,16 @@ xra14 ra13 nsp gnd rhigh w=0.5u l=84u
 xmdet det gnd nsp nsp sg13_hv_pmos w=10u l=10u          ; the one VGS of the threshold, own well
 
 * DEAD-CORE HOLD
-* With the core dead, vp sits near vout: Men cuts the Rs path and Mkeep holds det low, so pg stays low.
-* Two long devices in series keep the pull-down small when vout reaches the clamp.
-xmk1 mk vp gnd gnd sg13_hv_nmos w=0.3u l=10u
+* With the core dead, vp sits near vout: Men cuts the Rs path and the keeper holds det low, so pg stays low.
+* pgb opens the keeper once power is good, because vp follows vout up to the clamp and would pull det down.
+xmk1 mk pgb gnd gnd sg13_hv_nmos w=0.3u l=10u
 xmk2 det vp mk gnd sg13_hv_nmos w=0.3u l=10u
 
 * OUTPUT
 * Two current-starved inverters. pgb also drives the hysteresis switch.
-xmi1p pgb det vout vout sg13_hv_pmos w=0.5u l=2u        ; weak, so it stays off at the high det level
+xmi1p pgb det vout vout sg13_hv_pmos w=1u l=1u          ; pulls pgb up fast when vout collapses
 xmi1n pgb det ni1 gnd sg13_hv_nmos w=1u l=1u
-xmi1s ni1 vn gnd gnd sg13_hv_nmos w=2.5u l=5u           ; quarter of the core current
+xmi1s ni1 vn gnd gnd sg13_hv_nmos w=5u l=5u             ; half of the core current
 xmi2s ps vp vout vout sg13_hv_pmos w=2.5u l=5u          ; quarter of the core current
 xmi2p pg pgb ps vout sg13_hv_pmos w=1u l=1u
 xmi2n pg pgb gnd gnd sg13_hv_nmos w=1u l=1u

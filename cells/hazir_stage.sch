@@ -6,8 +6,8 @@ S {}
 E {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1
 l=0.13u
-w=120u
-ng=24
+w=240u
+ng=48
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -18,8 +18,8 @@ C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=wp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP2
 l=0.13u
-w=120u
-ng=24
+w=240u
+ng=48
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -30,8 +30,8 @@ C {lab_pin.sym} 180 0 0 0 {name=l7 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=wn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN1
 l=0.3u
-w=40u
-ng=8
+w=80u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -42,8 +42,8 @@ C {lab_pin.sym} 20 230 0 1 {name=l11 sig_type=std_logic lab=lo}
 C {lab_pin.sym} 20 200 0 1 {name=l12 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MN2
 l=0.3u
-w=40u
-ng=8
+w=80u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -67,7 +67,7 @@ C {iopin.sym} -200 -60 0 1 {name=p2 lab=inn}
 C {iopin.sym} -200 -20 0 1 {name=p3 lab=lo}
 C {iopin.sym} -200 20 0 1 {name=p4 lab=hi}
 C {iopin.sym} -200 60 0 1 {name=p5 lab=sub}
-T {pMOS switches: 24 fingers of 5 um at minimum length, the weaker carrier
-needs three times the nMOS width for the same drop at 0.6 V of drive} -200 -220 0 0 0.25 0.25 {}
-T {nMOS switches: L = 0.3 um gives the lowest threshold for the current,
-bodies at the substrate} -200 320 0 0 0.25 0.25 {}
+T {pMOS switches: 48 fingers of 5 um. At slow_cold and 0.5 V of drive the pMOS carries
+a tenth of the nMOS current, so it sets the drop. Half this width left 0.98 V at slow_cold.} -200 -220 0 0 0.25 0.25 {}
+T {nMOS switches: L = 0.3 um has the lowest threshold of the lengths tried at 0.5 V of drive.
+Bodies stay at the substrate, which costs stage 3 about 0.05 V of threshold.} -200 320 0 0 0.25 0.25 {}

@@ -1,0 +1,17 @@
+# hazir_pgood design failures
+
+## Output never switched with an nMOS detector
+
+The first detector used an nMOS Mdet with its gate at vout and Rs under its source. In the first pgth run at tt, rise_v and fall_v were not found. det only fell to the top of Rs (0.5 V), where the output nMOS was still on, and the trip point sat near 1.3 V. We cut Rs from fourteen to eight units and weakened the output nMOS, after which pgth at tt gave rise_v = 1.039 V.
+
+## Temperature drift of the nMOS threshold
+
+With the nMOS detector, hand runs of pgth at tt gave 1.000 V at 0 C and 1.081 V at 70 C, which is +1.2 mV/K against a budget of +-15 mV. Sweeps of Mdet width and Rs units showed that an HV nMOS VGS plus a PTAT drop has zero drift only near 0.8 V, well below the 1.025 V aim. We moved to an nMOS core with a pMOS Mdet in its own well, whose VSG falls faster with temperature and carries no body effect. The same sweep then gave 1.028 V at 0 C and 1.041 V at 70 C.
+
+## pg lost at the top of the range at fast_hot
+
+A hand run at fast_hot with vout ramped to 1.5 V showed pg dropping to 0 V at the peak. The keeper nMOS that holds det low in the dead state takes its gate from vp, which follows vout upward, so it pulled det below the inverter threshold. The keeper is now in series with a device gated by pgb, so it is open while power is good. pg then stayed high up to 1.65 V at every corner.
+
+## pg left charged after a fast collapse
+
+With a narrow, long pull-up on pgb (0.3 um by 10 um), a hand run in which vout fell from 1.2 V to 0 V in 20 us left pg at 0.26 V at tt and slow_cold. pgb could not rise before vout was gone, so the pg pull-down never turned on. A 1 um by 1 um pull-up brings pg to 0 V at all three corners.
