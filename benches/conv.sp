@@ -42,18 +42,24 @@ save rfp rfn vout pg v1 v2 target i(vsensep) i(vsensen) i(vsenseload) i(vsenseli
 
 * DRIVE SEARCH
 * Every run starts from 0 V, so the run that meets the amplitude is the one
-* measured. The amplitude follows the drive roughly as a power law, so each
-* step fits its exponent to the last two runs.
+* measured. The amplitude follows the drive roughly as a power law. Once the
+* target is bracketed, the next drive interpolates between the brackets on log
+* scales. Before that it extrapolates from the last two runs with a slightly
+* lower exponent, because the clamp makes the load grow faster than the drive.
 let target_pp = 0
 let drive = 0
+let drive_low = 0
+let amp_low = 0
+let drive_high = 0
+let amp_high = 0
 let drive_prev = 0
 let amp_prev = 0
-let exponent = 1
+let exponent = 0.6
 let found = 0
 let runs = 0
 tran 1n 2n
 let target_pp = target[0]
-let drive = 1.3e-3 * target_pp / 1.2
+let drive = 1.3e-3 * (target_pp / 1.2) ^ 1.5
 while runs < 4
   let runs = runs + 1
   alterparam iamp = $&drive
@@ -66,15 +72,33 @@ while runs < 4
     let found = 1
     break
   end
+  if amp_run < target_pp
+    let drive_low = drive
+    let amp_low = amp_run
+  else
+    let drive_high = drive
+    let amp_high = amp_run
+  end
   if runs > 1
-    let exponent = ln(amp_run / amp_prev) / ln(drive / drive_prev)
-    if exponent < 0.2
-      let exponent = 0.2
-    end
+    let exponent = 0.85 * ln(amp_run / amp_prev) / ln(drive / drive_prev)
+  end
+  if exponent < 0.3
+    let exponent = 0.3
+  end
+  if exponent > 1
+    let exponent = 1
   end
   let drive_prev = drive
   let amp_prev = amp_run
-  let drive = drive * (target_pp / amp_run) ^ (1 / exponent)
+  if drive_low > 0 & drive_high > 0
+    let exponent = ln(amp_high / amp_low) / ln(drive_high / drive_low)
+    if exponent < 0.3
+      let exponent = 0.3
+    end
+    let drive = drive_low * (target_pp / amp_low) ^ (1 / exponent)
+  else
+    let drive = drive * (target_pp / amp_run) ^ (1 / exponent)
+  end
 end
 if found = 0
   echo "conv: terminal amplitude not within 0.25% after 4 runs"
