@@ -1,22 +1,23 @@
-HAZIR idle: limiter and monitor supply current at vdd
+HAZIR idle: limiter and monitor supply current at the nominal output
 
 .include cells/hazir_limiter.spice
 .include cells/hazir_pgood.spice
 
-.param vdd=1.2
-
 * SUPPLY
-vsupply src 0 pwl(0 0 20u {vdd})
+* vdd through 1 kOhm, reached by a 10 us ramp
+vsup src 0 pwl(0 0 10u {vdd})
 rsrc src vout 1k
+
+* DUT
 xlim vout 0 hazir_limiter
-xpgood vout pg 0 hazir_pgood
+xpg vout pg 0 hazir_pgood
 cpg pg 0 50f
 
-.save v(vout) v(pg) i(vsupply)
+.save v(vout) i(vsup)
 .tran 0.1u 200u 0 0.5u
 
-* CURRENT
-.meas tran isupply avg i(vsupply) from=150u to=200u
-.meas tran i_ua param='-isupply*1e6'
+* MEASUREMENTS
+.meas tran isup avg i(vsup) from=150u to=200u
+.meas tran i_ua param='-isup*1e6'
 
 .end

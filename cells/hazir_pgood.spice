@@ -49,8 +49,10 @@ xmdet det gnd nsp nsp sg13_hv_pmos w=10u l=10u          ; the one VGS of the thr
 * DEAD-CORE HOLD
 * With the core dead, vp sits near vout: Men cuts the Rs path and the keeper holds det low, so pg stays low.
 * pgb opens the keeper once power is good, because vp follows vout up to the clamp and would pull det down.
+* The keeper must stay weaker than Mdet at any vout: in a fast start-up the core can come alive only
+* when vout is near 1.4 V, where vp drives the keeper hard, and a stronger keeper then latched pg low.
 xmk1 mk pgb gnd gnd sg13_hv_nmos w=0.3u l=10u
-xmk2 det vp mk gnd sg13_hv_nmos w=0.3u l=10u
+xmk2 det vp mk gnd sg13_hv_nmos w=0.3u l=60u              ; weak, see above
 
 * OUTPUT
 * Two current-starved inverters. pgb also drives the hysteresis switch.

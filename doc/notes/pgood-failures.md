@@ -15,3 +15,7 @@ A hand run at fast_hot with vout ramped to 1.5 V showed pg dropping to 0 V at th
 ## pg left charged after a fast collapse
 
 With a narrow, long pull-up on pgb (0.3 um by 10 um), a hand run in which vout fell from 1.2 V to 0 V in 20 us left pg at 0.26 V at tt and slow_cold. pgb could not rise before vout was gone, so the pg pull-down never turned on. A 1 um by 1 um pull-up brings pg to 0 V at all three corners.
+
+## pg latched low after a fast start-up at fast_hot
+
+In a trial `signoff run` the conv bench at fast_hot and 1.2 Vpp ended with pg at 0 V while vout stood at 1.468 V (pg_ratio of 8e-9), although pgth and pgstart passed at the same corner. vout reaches 1.1 V in 6 us there. A hand run of the monitor alone, driven with the vout waveform of that conv run, showed the core alive (vp 0.56 V below vout) but det held at 0.22 V. The core had come alive only near vout = 1.3 V, where vp drives the dead-core keeper (0.3u/10u) hard, so the keeper sank about 110 nA against Mdet and the output stayed low. The keeper was lengthened to 60 um. The same hand run then gave det at 1.14 V and pg at vout, and pgth and pgstart still met every row at the three corners and in 30 mismatch samples (rise_v 1.017 to 1.068 V, hysteresis at least 88.8 mV).
