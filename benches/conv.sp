@@ -82,8 +82,8 @@ while runs < 4
   if runs > 1
     let exponent = 0.85 * ln(amp_run / amp_prev) / ln(drive / drive_prev)
   end
-  if exponent < 0.15
-    let exponent = 0.15
+  if exponent < 0.3
+    let exponent = 0.3
   end
   if exponent > 1
     let exponent = 1
@@ -92,8 +92,8 @@ while runs < 4
   let amp_prev = amp_run
   if drive_low > 0 & drive_high > 0
     let exponent = ln(amp_high / amp_low) / ln(drive_high / drive_low)
-    if exponent < 0.15
-      let exponent = 0.15
+    if exponent < 0.3
+      let exponent = 0.3
     end
     let drive = drive_low * (target_pp / amp_low) ^ (1 / exponent)
   else

@@ -90,7 +90,8 @@ every CI run.
      - blocks the specification
      - The limiter reference has its own start-up path.
      - limramp at every corner with ramps of 1 ms and 100 ms
-       (``limiter_slow_ramp``)
+       (``limiter_slow_ramp``). The 1 ms ramp at slow_cold still peaks at
+       1.573 V and is listed as open.
    * - R2
      - About 0.6 V of the reference is PTAT, so each millivolt of core offset
        moves the clamp by about 13 mV. A 2 mV offset takes the 2 mA point to
