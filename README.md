@@ -32,7 +32,41 @@ v1 and v2 are ports of the cascade for per-stage characterisation only and conne
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The table below is spec/table.md from `signoff run signoff/hazir.toml`, as run by `.ci/run` on commit 3c1c4db. Every figure comes from the schematic with estimated wire loads (no layout yet). The verdict of that run was SIGNOFF OPEN, with the misses listed in `signoff/pending`: the 2.0 Vpp rows (the limiter clamps too late after a fast start-up), the 1 ms limiter ramp at slow_cold, and the model row. The conv figures at 1.2 Vpp come from a 50 us run, before the limiter's reference has settled (see doc/notes/limiter-conv-clamp.md).
+
+At typical (tt, 37 C, 1.2 Vpp, 10 kOhm) that run gave vout = 1.493 V, PCE = 73.5%, a start-up of 9.5 us, a power-good rising threshold of 1.03 V with 90 mV of hysteresis, and 0.48 uA for limiter and monitor at 1.2 V.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, whole circuit, typical | at least 1.2 | 1.4927 | V | tt rload=10000.0 vin_pp=1.2 | 1.4927 | 1.4927 | met on the schematic |
+| Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, extracted cascade | at least 1.2 | 1.3447 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.3447 | 1.4927 | met on the schematic |
+| PCE at 1.2 Vpp into 10 kOhm, P_out,DC over P_in,AC over the last 20 cycles | at least 45 | 55.56 | % | fast_hot rload=10000.0 vin_pp=1.2 | 55.56 | 75.263 | met on the schematic |
+| Vout at 2.0 Vpp into 10 kOhm \|\| 1 nF, limiter active | at most 1.5 |  | V |  |  |  | not measured |
+| Start-up from 0 V to 1.1 V at 1.2 Vpp into 10 kOhm \|\| 1 nF | at most 20 | 17.09 | us | slow_cold rload=10000.0 vin_pp=1.2 | 5.9931 | 17.09 | met on the schematic |
+| Power-good rising threshold | at least 0.9, at most 1.15 | 1.0681 | V | slow_cold | 1.0167 | 1.0681 | met on the schematic |
+| Power-good rising threshold, mismatch | at least 0.9, at most 1.15 | 1.0435 | V | tt sample 25 | 1.0221 | 1.0435 | met on the schematic |
+| Power-good hysteresis | at least 50 | 88.804 | mV | fast_hot | 88.804 | 97.219 | met on the schematic |
+| Power-good hysteresis, mismatch | at least 50 | 89.501 | mV | tt sample 23 | 89.501 | 92.358 | met on the schematic |
+| Monitor self-bias start-up: PG level over Vout after a 1 ms ramp of the output from 0 V to vdd | at least 0.9 | 1 |  | fast_hot | 1 | 1 | met on the schematic |
+| Limiter clamp loop phase margin, clamping, with the 1 nF hold capacitor | at least 45 | 92.742 | deg | slow_cold | 92.742 | 107.13 | met on the schematic |
+| Limiter and monitor supply current at a 1.2 V output, from a transient | at most 1.5 | 0.48463 | uA | tt | 0.48463 | 0.48463 | met on the schematic |
+| Model Vout against the transistors at 1.2 Vpp into 10 kOhm | at most 4 |  | % |  |  |  | not measured |
+| Vout at 1.0 Vpp into 10 kOhm, extracted, typical | at least 1.2 | 1.1196 | V | tt rload=10000.0 vin_pp=1.0 | 1.1196 | 1.1196 | missed on the schematic (stretch) |
+| PCE at 1.2 Vpp into 10 kOhm, extracted, typical | at least 60 | 73.482 | % | tt rload=10000.0 vin_pp=1.2 | 73.482 | 73.482 | met on the schematic (stretch) |
+| Highest pg while vout is below 0.85 V, real start-up at 1.2 Vpp | at most 0.1 | 0.0098029 | V | slow_cold rload=10000.0 vin_pp=1.2 | 0.0068006 | 0.0098029 | met on the schematic |
+| pg over vout at the end of a start-up at 1.2 Vpp | at least 0.9 | 0.9999 |  | slow_cold rload=10000.0 vin_pp=1.2 | 0.9999 | 0.99998 | met on the schematic |
+| Limiter current at the 1.2 Vpp operating point | at most 12 | 1.0813 | uA | slow_cold rload=10000.0 vin_pp=1.2 | 0.37107 | 1.0813 | met on the schematic |
+| Largest excess of a pMOS terminal over its well, 1.2 Vpp | at most 300 | 247.62 | mV | slow_cold rload=10000.0 vin_pp=1.2 | 140.79 | 247.62 | met on the schematic |
+| Stage-3 input amplitude over the terminal amplitude, 1.2 Vpp | at least 0.95 | 0.98839 |  | fast_hot rload=10000.0 vin_pp=1.2 | 0.98839 | 0.99806 | met on the schematic |
+| Peak vout during a 2.0 Vpp start-up | at most 1.55 |  | V |  |  |  | not measured |
+| Largest gate-source or gate-drain voltage of any LV device, 2.0 Vpp | at most 1.5 |  | V |  |  |  | not measured |
+| Largest excess of a pMOS terminal over its well, 2.0 Vpp | at most 300 |  | mV |  |  |  | not measured |
+| Limiter output at 12 uA sink current | at least 1.4 | 1.4336 | V | slow_cold | 1.4336 | 1.4625 | met on the schematic |
+| Limiter output at 2 mA sink current | at most 1.48 | 1.4629 | V | fast_hot | 1.4336 | 1.4629 | met on the schematic |
+| Limiter output at 12 uA sink current, mismatch | at least 1.4 | 1.4256 | V | tt sample 3 | 1.4256 | 1.4661 | met on the schematic |
+| Limiter output at 2 mA sink current, mismatch | at most 1.5 | 1.4662 | V | tt sample 21 | 1.4256 | 1.4662 | met on the schematic |
+| Peak vout under a slow current-limited ramp (reference start-up) | at most 1.5 | 1.5726 | V | slow_cold t_ramp=0.001 | 1.4368 | 1.5726 | missed on the schematic |
+| pg over vout after a 5 us ramp of the output from 0 V to vdd | at least 0.9 | 1 |  | fast_hot | 1 | 1 | met on the schematic |
 
 ## Running it
 

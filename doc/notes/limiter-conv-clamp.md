@@ -23,3 +23,7 @@ With the new cell, the 2.0 mA run at fast_hot gave 1.426 V and 0.73 uA at 80 us,
 The limiter benches, run with `signoff sim` on the schematic, gave the following. limdc put v_at_12ua and v_at_2ma at 1.4437 V and 1.4436 V at tt, 1.4336 V and 1.4336 V at slow_cold, and 1.4625 V and 1.4629 V at fast_hot, with 0.256 uA at 1.2 V at tt. With 30 mismatch samples at tt they ranged from 1.4256 V to 1.4661 V and from 1.4256 V to 1.4662 V. limramp at 100 ms peaked at 1.4457 V, 1.4368 V and 1.4637 V (tt, slow_cold, fast_hot). At 1 ms it peaked at 1.4839 V, 1.5726 V and 1.4781 V, so slow_cold still fails as before (1.5686 V with the old cell). The worst limloop phase margin was 93.4 deg at tt, 92.7 deg at slow_cold and 92.8 deg at fast_hot. idle gave 0.485 uA for limiter and monitor at tt.
 
 We also tried a small copy of the core mirror that ends the kick as soon as the mirror conducts. It cut the vref overshoot in the limiter-only deck at tt, but at slow_cold the core then failed to start on the 1 ms ramp and vout reached 2.40 V, so it is not in the cell.
+
+## Consequence for the conv figures
+
+conv measures the last 20 cycles of a 50 us run. At tt and 1.2 Vpp the rectifier brings vout to about 1.49 V there, above the limiter's settled knee of 1.44 V, but the limiter then sinks only 0.4 uA because vref is still falling back from its overshoot. On the limiter-only start-up deck the clamp was reached only after about 300 us. So the conv figures at tt and fast_hot at 1.2 Vpp describe the first 50 us, and in a longer run the limiter is expected to pull vout toward 1.44 V and sink tens of microamperes, which would cost PCE and break the 12 uA row. A faster reference, or a longer conv run, is needed before these figures count as steady state.
