@@ -106,7 +106,6 @@ if found = 0
 end
 
 * RECORD
-let time_axis = time
 let irfp = i(vsensep)
 let irfn = i(vsensen)
 let iload = i(vsenseload)

@@ -25,3 +25,7 @@ Without node sets the operating point at slow_cold settled in the dead state (no
 ## Open: 1 ms ramp at slow_cold
 
 Under a 1 ms ramp to 3.0 V through 1 kOhm, vout peaks at 1.569 V at slow_cold (limit 1.50 V); tt gives 1.473 V and fast_hot 1.463 V, and every 100 ms ramp stays below 1.45 V. At slow_cold dn only falls to about one VBE (0.65 V at 0 C), so the pMOS that reads it releases the hold only near vout = 1.35 V. Until then the start current holds pb low and vref sits in dropout at vout minus 30 mV. After the release the core amplifier needs about 40 us to bring vref back to 1.19 V, and vout overshoots meanwhile. A weaker start current avoided the overshoot but left the core dead up to 1.4 V at slow_cold. The likely fix is a level shift for dn, so that the hold releases near 1.15 V at slow_cold.
+
+## limloop voided by a vector from the operating-point plot
+
+In the first whole `signoff run` with this limiter, limiter_pm had no value at any corner: ngspice warned that the vector isink was not available, and signoff voids a run on that warning. isink was set after `op` and read after `ac`, when the operating-point plot was no longer current. The deck now creates isink before the loop, so the assignment after `op` updates that vector, and limloop gave 92.7 to 107.1 deg at the three corners in the next CI run.
