@@ -168,6 +168,40 @@ def crossing_time(time, values, level):
     return float(time[i - 1] + (level - values[i - 1]) * (time[i] - time[i - 1]) / (values[i] - values[i - 1]))
 
 
+def last_rise(time, values, reference):
+    """Time of the last upward crossing of values over reference, None if values end below it."""
+    above = values > reference
+    if not above[-1]:
+        return None
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    if rises.size == 0:
+        return float(time[0])
+    i = rises[-1]
+    gap = (values - reference)[i:i + 2]
+    return float(time[i] + (time[i + 1] - time[i]) * -gap[0] / (gap[1] - gap[0]))
+
+
+def cycle_average(time, values, freq, points=64):
+    period = 1 / freq
+    grid = np.arange(time[0], time[-1], period / points)
+    if grid.size <= points:
+        raise MeasureError("record shorter than one carrier cycle")
+    sampled = np.interp(grid, time, values)
+    sums = np.cumsum(np.concatenate(([0.0], sampled)))
+    return grid[points - 1:], (sums[points:] - sums[:-points]) / points
+
+
+def settling_time(time, values, freq, final, band):
+    """End of the last carrier cycle whose mean lies outside final +- band."""
+    t, average = cycle_average(time, values, freq)
+    outside = np.flatnonzero(np.abs(average - final) > band)
+    if outside.size == 0:
+        return float(t[0])
+    if outside[-1] == t.size - 1:
+        return None
+    return float(t[outside[-1] + 1])
+
+
 def maximum_while_below(values, reference, level) -> float:
     below = reference < level
 

@@ -5,10 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import conv_post
-from model.measure import (MeasureError, Record, check_complete, crossing_time, input_power, largest_difference,
-                           largest_excess, last_cycles, load_info, load_record, maximum, maximum_while_below,
-                           mean, minimum, output_power, pce, peak_to_peak, worst)
+from model import conv_post, top_post
+from model.measure import (MeasureError, Record, check_complete, crossing_time, cycle_average, input_power,
+                           largest_difference, largest_excess, last_cycles, last_rise, load_info, load_record,
+                           maximum, maximum_while_below, mean, minimum, output_power, pce, peak_to_peak,
+                           settling_time, worst)
 
 ROOT = Path(__file__).resolve().parents[1]
 FREQ = 13.56e6
@@ -141,6 +142,55 @@ def test_maximum_while_below_counts_the_crossing():
         maximum_while_below(values, reference + 1.0, 0.85)
 
 
+def test_last_rise_takes_the_last_upward_crossing():
+    t = np.arange(7.0)
+    reference = np.full_like(t, 1.0)
+    values = np.array([0.0, 2.0, 0.0, 0.5, 1.5, 0.0, 3.0])
+
+    assert last_rise(t, values, reference) == pytest.approx(5 + 1 / 3)
+    assert last_rise(t[:5], values[:5], reference[:5]) == pytest.approx(3.5)
+    assert last_rise(t[:6], values[:6], reference[:6]) is None
+    assert last_rise(t[1:2], values[1:2], reference[1:2]) == 1.0
+
+
+# SETTLING
+
+def approach(tau, band, cycles=400, ripple=0.01):
+    t = np.arange(cycles * 64 + 1) * PERIOD / 64
+    v = 1 - np.exp(-t / tau) + ripple * np.sin(2 * np.pi * FREQ * t)
+
+    # A one-cycle mean of 1 - exp(-t/tau) lies k exp(-t/tau) below 1, and the ripple averages out.
+    k = tau / PERIOD * (np.exp(PERIOD / tau) - 1)
+    return t, v, tau * np.log(k / band)
+
+
+@pytest.mark.parametrize("tau, band", [(2e-6, 5e-3), (2e-6, 10e-3), (4e-6, 5e-3)])
+def test_settling_time_of_an_exponential(tau, band):
+    t, v, expected = approach(tau, band)
+    assert settling_time(t, v, FREQ, 1.0, band) == pytest.approx(expected, abs=2 * PERIOD / 64)
+
+
+def test_settling_time_none_while_still_moving():
+    t, v, _ = approach(2e-6, 5e-3, cycles=40)
+    assert settling_time(t, v, FREQ, 1.0, 5e-3) is None
+
+
+def test_settling_time_sees_a_late_excursion():
+    t, v, _ = approach(1e-6, 5e-3)
+    v[(t > 20e-6) & (t < 21e-6)] += 0.05
+
+    # The 50 mV step leaves the cycle mean once less than a tenth of the cycle holds it.
+    assert settling_time(t, v, FREQ, 1.0, 5e-3) == pytest.approx(21e-6 + 0.9 * PERIOD, abs=2 * PERIOD / 64)
+
+
+def test_cycle_average_of_a_ramp():
+    t = np.arange(20 * 64 + 1) * PERIOD / 64
+    grid, average = cycle_average(t, 3.0 * t / PERIOD, FREQ)
+    assert np.allclose(average, 3.0 * (grid / PERIOD - 0.5 + 1 / 128))
+    with pytest.raises(MeasureError):
+        cycle_average(t[:32], t[:32], FREQ)
+
+
 # WORST OF SEVERAL, BOTH ORDERS
 
 def test_worst_both_orders():
@@ -248,6 +298,7 @@ def test_load_info_refuses_garbled(tmp_path, text):
 
 T_RAMP = 2e-6
 SLOPE = 1e3 # V/s after the ramp
+T_HANDOVER = 4e-6
 
 
 def conv_run(level=1.25, cycles=80, well_offsets=None):
@@ -265,6 +316,7 @@ def conv_run(level=1.25, cycles=80, well_offsets=None):
         "irfp": current, "irfn": -current,
         "vout": vout, "iload": vout / 10e3, "ilim": np.full_like(t, 2e-6),
         "pg": np.where(vout < 1.0, 0.03 * vout / 0.85, 0.98 * vout),
+        "valid": vout * np.clip((t - T_HANDOVER) / 0.1e-6, 0, 1),
     }
     levels = {1: (0.0, 0.42), 2: (0.42, 0.84), 3: (0.84, vout)}
     swings = {1: 0.3, 2: 0.285, 3: 0.27}
@@ -289,17 +341,29 @@ def conv_run(level=1.25, cycles=80, well_offsets=None):
         "pce_pct": 50.0,
         "t_start_us": 1e6 * T_RAMP * 1.1 / level,
         "ripple_mv": 10 + 1e3 * SLOPE * (last_peak - first_trough),
-        "i_lim_ua": 2.0,
         "vout_peak": level + 0.005 + SLOPE * (last_peak - T_RAMP),
         "vout_drift_mv": 1e3 * SLOPE * 20 * PERIOD,
         "pg_low_max_v": 0.03,
         "pg_ratio": 0.98,
+        "i_lim_ua": 2.0,
         "well_fwd_mv": 50.0,
         "stage3_amp_ratio": 0.9,
         "lv_gate_max_v": 1.32 - level * 0.25 * PERIOD / T_RAMP,
+        "t_handover_us": 1e6 * (T_HANDOVER + 0.05e-6),
+        "t_settle_us": 1e6 * slow_settling_time(t, vout, vout_mean, 5e-3),
+        "t_valid_us": 1e6 * (T_HANDOVER + 0.05e-6),
     }
     info = {"tstop": cycles * PERIOD, "freq": FREQ, "vin_pp": 1.2}
     return t, signals, info, expected
+
+
+def slow_settling_time(t, v, final, band):
+    step = t[1] - t[0]
+    span = int(round(PERIOD / step))
+    for end in range(len(t) - 1, span - 1, -1):
+        if abs(np.trapezoid(v[end - span:end + 1], dx=step) / PERIOD - final) > band:
+            return t[end] + step
+    return t[span]
 
 
 def write_run(folder, t, signals, info):
@@ -316,13 +380,18 @@ def parse_figures(text):
     return figures
 
 
+def tolerance(name, default):
+    # The post script averages on its own grid, so settling agrees to two grid steps.
+    return 2e6 * PERIOD / 64 if name == "t_settle_us" else default
+
+
 def test_conv_figures_of_synthetic_run():
     t, signals, info, expected = conv_run()
     figures = conv_post.figures(Record(t, signals), info)
 
     assert list(figures) == list(expected)
     for name, value in expected.items():
-        assert figures[name] == pytest.approx(value, rel=1e-6, abs=1e-9), name
+        assert figures[name] == pytest.approx(value, rel=1e-6, abs=tolerance(name, 1e-9)), name
 
 
 @pytest.mark.parametrize("offsets, worst_mv", [
@@ -393,7 +462,7 @@ def test_conv_post_prints_figures(tmp_path):
     figures = parse_figures(result.stdout)
     assert list(figures) == list(expected)
     for name, value in expected.items():
-        assert figures[name] == pytest.approx(value, rel=1e-5, abs=1e-6), name
+        assert figures[name] == pytest.approx(value, rel=1e-5, abs=tolerance(name, 1e-6)), name
 
 
 def test_conv_post_reports_failed_start(tmp_path):
@@ -468,3 +537,44 @@ def test_conv_post_without_run_folder_fails(tmp_path):
                             env={"PATH": "/usr/bin:/bin"}, timeout=60)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# TOP-LEVEL POST SCRIPT
+
+SUPPLY_FIGURES = ("vin_pp_meas", "vout", "pce_pct", "t_start_us", "ripple_mv", "vout_peak", "vout_drift_mv",
+                  "pg_low_max_v", "pg_ratio")
+
+
+def write_top_run(folder, t, signals, info):
+    names = ["time"] + conv_post.SUPPLY_COLUMNS[1:]
+    write_table(folder / "top.dat", names, np.column_stack([t] + [signals[name] for name in names[1:]]))
+    (folder / "top.info").write_text("".join(f"{name} {value:.10g}\n" for name, value in info.items()))
+
+
+def test_top_post_prints_the_supply_figures(tmp_path, capsys):
+    t, signals, info, expected = conv_run()
+    write_top_run(tmp_path, t, signals, info)
+
+    assert top_post.main(str(tmp_path)) == 0
+    figures = parse_figures(capsys.readouterr().out)
+    assert tuple(figures) == SUPPLY_FIGURES
+    for name in SUPPLY_FIGURES:
+        assert figures[name] == pytest.approx(expected[name], rel=1e-5, abs=1e-6), name
+
+
+@pytest.mark.parametrize("damage", ["no_dat", "missing_column"])
+def test_top_post_fails_on_damaged_run(tmp_path, capsys, damage):
+    t, signals, info, _ = conv_run()
+    write_top_run(tmp_path, t, signals, info)
+    data = tmp_path / "top.dat"
+    if damage == "no_dat":
+        data.unlink()
+    else:
+        lines = data.read_text().splitlines()
+        lines[0] = lines[0].replace(" pg", " pgood")
+        data.write_text("\n".join(lines) + "\n")
+
+    assert top_post.main(str(tmp_path)) != 0
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.startswith("top_post:")
