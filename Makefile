@@ -3,7 +3,7 @@ NETLISTS := build/xschem/hazir_stage.spice build/xschem/hazir_bodysel.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists typical test pytest signoff clean
+.PHONY: all netlists typical test pytest signoff steady clean
 
 all: netlists
 
@@ -27,6 +27,10 @@ signoff: netlists
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff
+
+# Holds the drive of the last `make signoff` at each corner for 400 us, outside CI.
+steady: netlists
+	python3 -m model.steady
 
 clean:
 	rm -rf build
