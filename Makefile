@@ -2,8 +2,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := build/xschem/hazir_stage.spice build/xschem/hazir_bodysel.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CROSSINGS := ss_hot ff_cold ss_capwcs ff_capbcs sf_cold sf_hot fs_cold fs_hot
 
-.PHONY: all netlists typical test pytest signoff clean
+.PHONY: all netlists typical test pytest signoff crossings-monitor rules clean
 
 all: netlists
 
@@ -27,6 +28,15 @@ signoff: netlists
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff
+
+# Runs outside CI. Every crossing is run even after a failed one, and the target fails at the end.
+crossings-monitor: netlists
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do for bench in pgth pgstart; do \
+	  signoff sim -j 1 --out build/signoff/crossings-$$bench-$$corner crossings/hazir.toml $$bench \
+	    --corner $$corner > build/crossings/$$bench-$$corner.txt 2>&1 || status=1; \
+	  cat build/crossings/$$bench-$$corner.txt; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build
