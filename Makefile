@@ -29,6 +29,9 @@ signoff: netlists
 
 test: pytest signoff
 
+rules: layout
+	python3 layout/rules.py build/layout/hazir_cascade.gds hazir_cascade
+
 # Runs outside CI. Every crossing is run even after a failed one, and the target fails at the end.
 crossings-monitor: netlists
 	@mkdir -p build/crossings
