@@ -19,3 +19,23 @@ With a narrow, long pull-up on pgb (0.3 um by 10 um), a hand run in which vout f
 ## pg latched low after a fast start-up at fast_hot
 
 In a trial `signoff run` the conv bench at fast_hot and 1.2 Vpp ended with pg at 0 V while vout stood at 1.468 V (pg_ratio of 8e-9), although pgth and pgstart passed at the same corner. vout reaches 1.1 V in 6 us there. A hand run of the monitor alone, driven with the vout waveform of that conv run, showed the core alive (vp 0.56 V below vout) but det held at 0.22 V. The core had come alive only near vout = 1.3 V, where vp drives the dead-core keeper (0.3u/10u) hard, so the keeper sank about 110 nA against Mdet and the output stayed low. The keeper was lengthened to 60 um. The same hand run then gave det at 1.14 V and pg at vout, and pgth and pgstart still met every row at the three corners and in 30 mismatch samples (rise_v 1.017 to 1.068 V, hysteresis at least 88.8 mV).
+
+## Late fall on a fast collapse
+
+When vout falls from 1.2 V to 0 V in 20 us, pg falls below half of vout only at 0.760 V at tt, against a falling threshold of 0.943 V on the slow ramp (pgstart.pg_fall_collapse_v, 0.717 V at slow_cold and 0.795 V at fast_hot, commit 0e6a7b3). Hand runs of the monitor alone at tt, with ammeters in the drains of Mdet and of the replica, show why.
+
+- While pg is high, Mdet is in triode with det a few mV below nsp, so its channel (about 180 fF at 1.2 V) loads det.
+- Below the threshold the replica current falls with det, because the replica has no cascode (75 nA at det = 0.9 V, 60 nA at 0.5 V, 52 nA at 0.23 V). Mdet's current falls almost as fast, so only a few nA discharge det.
+- det must fall to about 0.2 V before the first inverter switches, because its nMOS is then nearly off and its pMOS needs about 0.6 V of gate drive.
+
+We tried three changes by hand at tt, with the collapse and pgth decks:
+
+| Change | pg falls at (V) | Other effect |
+|---|---|---|
+| none | 0.760 | |
+| Mdet 4u/4u | 0.812 | rise_v 1.030 V, 11 mV from 0 to 70 C; in `signoff sim signoff/hazir.toml pgth --corner tt` 2 of 30 mismatch samples stopped with "timestep too small" at the rising crossing |
+| Mdet 2u/2u | 0.810 | no gain over 4u/4u |
+| Mdet 4u/4u, first inverter nMOS 1u/3u or 1u/10u | 0.806, 0.788 | the longer gate loads det |
+| Mdet 4u/4u, first inverter pMOS 4u/1u | 0.815 | pMOS drive rises at the top of the range |
+
+None of them halves the delay, and the smaller Mdet breaks the mismatch run, so the monitor is left as it was. A real fix needs a cascoded replica, so that det becomes a high-gain node, and its bias adds current and start-up cases. The LDO that follows sees pg high down to about 0.72 V on such a collapse.
