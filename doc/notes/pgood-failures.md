@@ -36,6 +36,6 @@ We tried three changes by hand at tt, with the collapse and pgth decks:
 | Mdet 4u/4u | 0.812 | rise_v 1.030 V, 11 mV from 0 to 70 C; in `signoff sim signoff/hazir.toml pgth --corner tt` 2 of 30 mismatch samples stopped with "timestep too small" at the rising crossing |
 | Mdet 2u/2u | 0.810 | no gain over 4u/4u |
 | Mdet 4u/4u, first inverter nMOS 1u/3u or 1u/10u | 0.806, 0.788 | the longer gate loads det |
-| Mdet 4u/4u, first inverter pMOS 4u/1u | 0.815 | pMOS drive rises at the top of the range |
+| Mdet 4u/4u, first inverter pMOS 4u/1u | 0.815 | pg_ratio_high still 0.9998 at slow_cold and fast_hot |
 
-None of them halves the delay, and the smaller Mdet breaks the mismatch run, so the monitor is left as it was. A real fix needs a cascoded replica, so that det becomes a high-gain node, and its bias adds current and start-up cases. The LDO that follows sees pg high down to about 0.72 V on such a collapse.
+None of them halves the delay, and the smaller Mdet breaks the mismatch run, so the monitor is left as it was. A cascoded replica would make det a high-gain node, but its bias adds current and start-up cases, and it has not been tried. The LDO that follows sees pg high down to about 0.72 V on such a collapse.
