@@ -2,8 +2,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := build/xschem/hazir_stage.spice build/xschem/hazir_bodysel.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CROSSINGS := ss_hot ff_cold ss_capwcs ff_capbcs sf_cold sf_hot fs_cold fs_hot
 
-.PHONY: all netlists typical test pytest signoff steady clean
+.PHONY: all netlists typical test pytest signoff steady crossings-monitor rules layout clean
 
 all: netlists
 
@@ -31,6 +32,18 @@ test: pytest signoff
 # Holds the drive of the last `make signoff` at each corner for 400 us, outside CI.
 steady: netlists
 	python3 -m model.steady
+
+rules: layout
+	python3 layout/rules.py build/layout/hazir_cascade.gds hazir_cascade
+
+# Runs outside CI. Every crossing is run even after a failed one, and the target fails at the end.
+crossings-monitor: netlists
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do for bench in pgth pgstart; do \
+	  signoff sim -j 1 --out build/signoff/crossings-$$bench-$$corner crossings/hazir.toml $$bench \
+	    --corner $$corner > build/crossings/$$bench-$$corner.txt 2>&1 || status=1; \
+	  cat build/crossings/$$bench-$$corner.txt; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build
