@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ss_hot ff_cold ss_capwcs ff_capbcs sf_cold sf_hot fs_cold fs_hot
 
-.PHONY: all netlists typical test pytest signoff steady crossings-monitor rules layout clean
+.PHONY: all netlists typical test pytest signoff steady crossings crossings-monitor rules layout clean
 
 all: netlists
 
@@ -44,6 +44,15 @@ crossings-monitor: netlists
 	    --corner $$corner > build/crossings/$$bench-$$corner.txt 2>&1 || status=1; \
 	  cat build/crossings/$$bench-$$corner.txt; \
 	done; done; exit $$status
+
+# The whole circuit at the crossings in crossings/runs, three runs at a time, outside CI
+crossings: netlists
+	@mkdir -p build/crossings
+	grep -v '^#' crossings/runs | xargs -P 3 -L 1 sh -c \
+	  'out=$$(echo "$$0 $$*" | tr -c "a-zA-Z0-9._\n" "_"); \
+	   signoff sim -j 1 --out build/signoff/crossings-$$out crossings/hazir.toml "$$0" --corner "$$@" \
+	     > build/crossings/$$out.txt 2>&1 || echo "failed: $$0 $$*"'
+	@cat build/crossings/*.txt
 
 clean:
 	rm -rf build
