@@ -1,11 +1,13 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 NETLISTS := build/xschem/hazir_stage.spice build/xschem/hazir_bodysel.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists typical test pytest signoff clean
+.PHONY: all netlists layout layout-png typical test pytest signoff clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -17,13 +19,25 @@ build/xschem/%.spice: cells/%.sch cells/*.sym
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $@"; rm -f $@; exit 1; }
 
+# LAYOUT
+# Magic returns 0 even when the script stops half way, so the GDS is removed
+# first and must exist afterwards.
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/hazir_cascade.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hazir_cascade.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/hazir_cascade.gds || { tail -20 build/layout/magic.log; echo "no GDS from layout/hazir_cascade.tcl"; exit 1; }
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/hazir_cascade.gds doc/hazir_cascade_layout.png
+
 typical: netlists
 	signoff sim signoff/hazir.toml conv --corner tt --at vin_pp=1.2 --at rload=10e3
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff

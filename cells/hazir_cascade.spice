@@ -103,15 +103,4 @@ xcs2_2 v2 gnd cap_cmim w=57.47u l=57.47u
 xcs2_3 v2 gnd cap_cmim w=57.47u l=57.47u
 xcs2_4 v2 gnd cap_cmim w=57.47u l=57.47u
 
-* WIRE LOADS
-* Bottom plates of two 316 um plates on Metal5 at about 7 aF/um2 with fringe.
-xpbp rfp gnd cparasitic c=1.5p
-xpbn rfn gnd cparasitic c=1.5p
-xpa2p a2p gnd cparasitic c=60f
-xpa2n a2n gnd cparasitic c=60f
-xpa3p a3p gnd cparasitic c=60f
-xpa3n a3n gnd cparasitic c=60f
-xpv1 v1 gnd cparasitic c=40f
-xpv2 v2 gnd cparasitic c=40f
-xpvo vout gnd cparasitic c=40f
 .ends hazir_cascade

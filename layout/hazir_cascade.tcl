@@ -1,0 +1,324 @@
+# Run as: magic -dnull -noconsole -rcfile <kit magicrc> layout/hazir_cascade.tcl
+# Coordinates are in um. The rfp half lies at negative x and the rfn half is its mirror.
+
+cellname create hazir_cascade
+load hazir_cascade
+tech unlock *
+
+# HELPERS
+
+proc rect {layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+# Paints a shape and its mirror about x = 0.
+proc pair {layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    rect $layer [expr {-$x1}] $y0 [expr {-$x0}] $y1
+}
+
+# Generates a kit device and centres its bounding box on (x, y).
+proc device {name cell x y args} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$cell $name {*}$args
+    select cell $name
+    set bounds [box values]
+    move e [expr {$x - ([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]um
+    move n [expr {$y - ([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]um
+    select clear
+}
+
+proc tag {name layer x y {port 0}} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    if {$port > 0} {
+        select area label
+        port make $port
+        select clear
+    }
+}
+
+# DEVICE GEOMETRY
+# Offsets inside the generated cells, measured from their centres.
+
+set pitch_p 0.51                       ;# pMOS source/drain column pitch
+set first_p -12.24
+set pitch_n 0.68                       ;# nMOS column pitch
+set first_n -5.44
+set ring_p 12.83                       ;# outer edge of the pMOS guard ring
+set ring_n 6.03
+set nwell_p 13.21
+
+# Columns of even index are drains, odd ones sources (both are only names here).
+proc columns {first pitch count parity} {
+    set list {}
+    for {set i $parity} {$i <= $count} {incr i 2} {
+        lappend list [expr {$first + $i * $pitch}]
+    }
+    return $list
+}
+
+# Via2 cuts on the M2 stripes of one group of columns, under an M3 bar.
+proc stripes {x_centre list y0 y1 mirror} {
+    foreach column $list {
+        set x [expr {$mirror * ($x_centre + $column)}]
+        rect via2 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y1
+    }
+}
+
+# Gate contact rows: joins the pads so that no M1 notch or small M2 piece
+# is left, and reaches out over the guard ring as a plate when taken out.
+proc gate_row {x half_m1 half_m2 y side out} {
+    if {$side > 0} {
+        rect metal1 [expr {$x - $half_m1}] [expr {$y + 2.615}] [expr {$x + $half_m1}] [expr {$y + 2.825}]
+        set top [expr {$out ? $y + 4.9 : $y + 2.865}]
+        rect metal2 [expr {$x - $half_m2}] [expr {$y + 2.575}] [expr {$x + $half_m2}] $top
+        if {$out} {
+            rect via2 [expr {$x - $half_m2 + 0.1}] [expr {$y + 3.6}] [expr {$x + $half_m2 - 0.1}] [expr {$y + 4.8}]
+        }
+    } else {
+        rect metal1 [expr {$x - $half_m1}] [expr {$y - 2.825}] [expr {$x + $half_m1}] [expr {$y - 2.615}]
+        set bottom [expr {$out ? $y - 4.9 : $y - 2.865}]
+        rect metal2 [expr {$x - $half_m2}] $bottom [expr {$x + $half_m2}] [expr {$y - 2.575}]
+        if {$out} {
+            rect via2 [expr {$x - $half_m2 + 0.1}] [expr {$y - 4.8}] [expr {$x + $half_m2 - 0.1}] [expr {$y - 3.6}]
+        }
+    }
+}
+
+# STAGE
+# pMOS row at yp, nMOS row 12 um above it. M3 bars collect the terminals and
+# M4 trunks in the centre carry inp (x = -6), inn (x = +6) and lo/hi (x = 0).
+# The gates cross over: the inp-side devices take their gate out on top, the
+# inn-side ones at the bottom, so that the two crossing bars never meet.
+
+proc stage {k yp} {
+    global pitch_p first_p pitch_n first_n ring_p ring_n nwell_p
+    set yn [expr {$yp + 12}]
+    set xd 21.0                        ;# centre of each switch
+    set xs2 36.0                       ;# selector device on the hi side
+    set xs1 39.0                       ;# selector device on the input side
+
+    # Switches
+    device mp1_$k sg13_lv_pmos -$xd $yp w 5 l 0.13 nf 48 guard 1
+    device mp2_$k sg13_lv_pmos $xd $yp w 5 l 0.13 nf 48 guard 1
+    device mn2_$k sg13_lv_nmos -$xd $yn w 5 l 0.3 nf 16 guard 1
+    device mn1_$k sg13_lv_nmos $xd $yn w 5 l 0.3 nf 16 guard 1
+
+    # Body selectors
+    device bp1_$k sg13_lv_pmos -$xs1 [expr {$yp - 1.2}] w 1 l 0.13 nf 1 guard 1
+    device bp2_$k sg13_lv_pmos -$xs2 [expr {$yp + 1.2}] w 1 l 0.13 nf 1 guard 1
+    device bn1_$k sg13_lv_pmos $xs1 [expr {$yp - 1.2}] w 1 l 0.13 nf 1 guard 1
+    device bn2_$k sg13_lv_pmos $xs2 [expr {$yp + 1.2}] w 1 l 0.13 nf 1 guard 1
+
+    # One well for each switch and its selector
+    pair nwell [expr {-$xs1 - 1.3}] [expr {$yp - 3.55}] [expr {-$xd - $nwell_p + 0.1}] [expr {$yp + 3.55}]
+
+    # Selector wiring: drains and rings tied to the well in M1
+    pair metal1 [expr {-$xs1 - 0.845}] [expr {$yp - 1.5}] [expr {-$xs1 - 0.125}] [expr {$yp - 1.0}]
+    pair metal1 [expr {-$xs2 - 0.845}] [expr {$yp + 1.0}] [expr {-$xs2 - 0.125}] [expr {$yp + 1.5}]
+    pair metal1 [expr {-$xs1 + 0.685}] [expr {$yp - 1.0}] [expr {-$xs2 - 0.685}] [expr {$yp + 1.0}]
+    pair metal1 [expr {-$xs2 + 0.685}] [expr {$yp + 0.6}] [expr {-$xd - $ring_p + 0.16}] [expr {$yp + 1.8}]
+
+    # Selector sources onto the input bar and the hi bar
+    pair via2 [expr {-$xs1 + 0.155}] [expr {$yp - 1.4}] [expr {-$xs1 + 0.355}] [expr {$yp - 1.0}]
+    pair via2 [expr {-$xs2 + 0.155}] [expr {$yp + 1.0}] [expr {-$xs2 + 0.355}] [expr {$yp + 1.4}]
+
+    # Selector gates: bp1 up to the top bar, bn1 down to the bottom bar,
+    # bp2 and bn2 down to the input bar of their own side. The unused gate
+    # pad of each is lengthened to the M2 minimum area.
+    rect metal2 [expr {-$xs1 - 0.1}] [expr {$yp - 0.625}] [expr {-$xs1 + 0.1}] [expr {$yp + 4.9}]
+    rect via2 [expr {-$xs1 - 0.1}] [expr {$yp + 3.6}] [expr {-$xs1 + 0.1}] [expr {$yp + 4.8}]
+    rect metal2 [expr {-$xs1 - 0.1}] [expr {$yp - 2.9}] [expr {-$xs1 + 0.1}] [expr {$yp - 1.775}]
+    rect metal2 [expr {$xs1 - 0.1}] [expr {$yp - 4.9}] [expr {$xs1 + 0.1}] [expr {$yp - 1.775}]
+    rect via2 [expr {$xs1 - 0.1}] [expr {$yp - 4.8}] [expr {$xs1 + 0.1}] [expr {$yp - 3.6}]
+    rect metal2 [expr {$xs1 - 0.1}] [expr {$yp - 0.625}] [expr {$xs1 + 0.1}] [expr {$yp + 0.5}]
+    pair metal2 [expr {-$xs2 - 0.1}] [expr {$yp - 2.1}] [expr {-$xs2 + 0.1}] [expr {$yp + 0.625}]
+    pair via2 [expr {-$xs2 - 0.1}] [expr {$yp - 1.9}] [expr {-$xs2 + 0.1}] [expr {$yp - 0.5}]
+    pair metal2 [expr {-$xs2 - 0.1}] [expr {$yp + 1.775}] [expr {-$xs2 + 0.1}] [expr {$yp + 2.9}]
+
+    # pMOS drains (hi) and sources (inputs)
+    set drains [columns $first_p $pitch_p 48 0]
+    set sources [columns $first_p $pitch_p 48 1]
+    foreach mirror {-1 1} {
+        stripes [expr {-$xd}] $drains [expr {$yp + 0.3}] [expr {$yp + 2.1}] $mirror
+        stripes [expr {-$xd}] $sources [expr {$yp - 2.1}] [expr {$yp - 0.3}] $mirror
+    }
+    rect metal3 [expr {-$xs2 - 0.3}] [expr {$yp + 0.2}] [expr {$xs2 + 0.3}] [expr {$yp + 2.2}]
+    pair metal3 [expr {-$xs1 - 0.3}] [expr {$yp - 2.2}] -5 [expr {$yp - 0.2}]
+
+    # pMOS gates: mp1 (gate inn) on top, mp2 (gate inp) at the bottom
+    gate_row -$xd 12.2 12.085 $yp 1 1
+    gate_row -$xd 12.2 12.085 $yp -1 0
+    gate_row $xd 12.2 12.085 $yp 1 0
+    gate_row $xd 12.2 12.085 $yp -1 1
+    rect metal3 [expr {-$xs1 - 0.3}] [expr {$yp + 3.5}] 7 [expr {$yp + 4.9}]
+    rect metal3 -7 [expr {$yp - 4.9}] [expr {$xs1 + 0.3}] [expr {$yp - 3.5}]
+
+    # nMOS sources (lo) and drains (inputs)
+    set drains [columns $first_n $pitch_n 16 0]
+    set sources [columns $first_n $pitch_n 16 1]
+    foreach mirror {-1 1} {
+        stripes [expr {-$xd}] $sources [expr {$yn + 0.3}] [expr {$yn + 2.1}] $mirror
+        stripes [expr {-$xd}] $drains [expr {$yn - 2.1}] [expr {$yn - 0.3}] $mirror
+    }
+    set lo_end [expr {$k == 1 ? 29.0 : $xd + 5.6}]
+    rect metal3 -$lo_end [expr {$yn + 0.2}] $lo_end [expr {$yn + 2.2}]
+    pair metal3 [expr {-$xd - 5.6}] [expr {$yn - 2.2}] -5 [expr {$yn - 0.2}]
+
+    # nMOS gates: mn2 (gate inn) on top, mn1 (gate inp) at the bottom
+    gate_row -$xd 5.315 5.2 $yn 1 1
+    gate_row -$xd 5.315 5.2 $yn -1 0
+    gate_row $xd 5.315 5.2 $yn 1 0
+    gate_row $xd 5.315 5.2 $yn -1 1
+    rect metal3 [expr {-$xd - 5.3}] [expr {$yn + 3.5}] 7 [expr {$yn + 4.9}]
+    rect metal3 -7 [expr {$yn - 4.9}] [expr {$xd + 5.3}] [expr {$yn - 3.5}]
+
+    # Substrate rings of the nMOS to the gnd trunks
+    pair metal1 [expr {-$xd - $ring_n - 2.2}] [expr {$yn - 2}] [expr {-$xd - $ring_n + 0.16}] [expr {$yn + 2}]
+    pair via1 [expr {-$xd - $ring_n - 2.0}] [expr {$yn - 1.8}] [expr {-$xd - $ring_n - 0.2}] [expr {$yn + 1.8}]
+    pair via2 [expr {-$xd - $ring_n - 2.0}] [expr {$yn - 1.8}] [expr {-$xd - $ring_n - 0.2}] [expr {$yn + 1.8}]
+    pair via3 [expr {-$xd - $ring_n - 2.0}] [expr {$yn - 1.8}] [expr {-$xd - $ring_n - 0.2}] [expr {$yn + 1.8}]
+    if {$k == 1} {
+        pair via3 -28.8 [expr {$yn + 0.3}] -27.2 [expr {$yn + 2.1}]
+    }
+
+    # Input trunks in M4 and their vias to the bars
+    pair metal4 -7 [expr {$yp - 4.9}] -5 [expr {$yn + 4.9}]
+    foreach y [list [expr {$yp - 2.1}] [expr {$yp - 4.8}] [expr {$yn - 2.1}] [expr {$yn - 4.8}]] {
+        rect via3 -6.8 $y -5.2 [expr {$y + 1.2}]
+    }
+    foreach y [list [expr {$yp - 2.1}] [expr {$yp + 3.6}] [expr {$yn - 2.1}] [expr {$yn + 3.6}]] {
+        rect via3 5.2 $y 6.8 [expr {$y + 1.2}]
+    }
+
+    # hi and lo onto the centre trunk
+    rect via3 -1.3 [expr {$yp + 0.3}] 1.3 [expr {$yp + 2.1}]
+    if {$k > 1} {
+        rect via3 -1.3 [expr {$yn + 0.3}] 1.3 [expr {$yn + 2.1}]
+    }
+
+    # Probed wells
+    tag xs${k}_wp metal1 [expr {-($xs1 + $xs2) / 2.0}] $yp
+    tag xs${k}_wn metal1 [expr {($xs1 + $xs2) / 2.0}] $yp
+}
+
+# Via stack from an M4 trunk up to TopMetal1, through a Metal5 landing.
+proc riser {x0 y0 x1 y1} {
+    rect via4 [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+    rect metal5 [expr {$x0 - 0.5}] $y0 [expr {$x1 + 0.5}] $y1
+    rect via5 [expr {$x0 - 0.3}] [expr {$y0 + 0.2}] [expr {$x1 + 0.3}] [expr {$y1 - 0.2}]
+}
+
+# CAPACITOR ARRAYS
+# Units in an nx by ny generated array, top plates strapped row by row in
+# TopMetal1 and bottom plates merged into one Metal5 sheet. The generator stops
+# at 30 um unless its limits are raised; 75 um is the kit's rule (MIM.g).
+
+proc cap_array {name x y nx ny side} {
+    device $name cap_cmim $x $y w $side l $side nx $nx ny $ny wmax 75 lmax 75 tconnect 1 bconnect 1
+    set pitch [expr {$side + 1.2 + 0.6}]
+    set half_x [expr {($nx * $pitch - 0.6) / 2.0}]
+    set half_y [expr {($ny * $pitch - 0.6) / 2.0}]
+    for {set row 0} {$row < $ny} {incr row} {
+        set yc [expr {$y - $half_y + $pitch * ($row + 0.5) - 0.3}]
+        rect metal6 [expr {$x - $half_x + 1}] [expr {$yc - 5}] [expr {$x + $half_x - 1}] [expr {$yc + 5}]
+    }
+    return [list [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]]
+}
+
+# FLOORPLAN
+# Cc2p above Cc3p on the rfp side, Cc2n and Cc3n mirrored on the rfn side.
+# The stages stack in the centre between Cs1 (top) and Cs2 (bottom).
+
+set cc_side 70.62
+set cs_side 57.47
+set cc_pitch [expr {$cc_side + 1.8}]
+set inner 70.0                         ;# inner edge of the Cc sheets
+set gap 4.8                            ;# between Cc2 and Cc3 arrays
+set cc_x [expr {-$inner - (4 * $cc_pitch - 0.6) / 2.0}]
+set cc_half_y [expr {(5 * $cc_pitch - 0.6) / 2.0}]
+
+set yp1 34.0
+set yp2 8.0
+set yp3 -18.0
+
+# STAGES
+stage 1 $yp1
+stage 2 $yp2
+stage 3 $yp3
+
+# lo/hi trunks: v1 from stage 1 hi to stage 2 lo, v2 from stage 2 hi to stage 3 lo
+rect metal4 -1.5 [expr {$yp2 + 12.2}] 1.5 [expr {$yp1 + 2.2}]
+rect metal4 -1.5 [expr {$yp3 + 12.2}] 1.5 [expr {$yp2 + 2.2}]
+
+# COUPLING CAPACITORS
+foreach mirror {-1 1} suffix {p n} {
+    set x [expr {$mirror * -$cc_x}]
+    cap_array cc2$suffix $x [expr {$gap / 2.0 + $cc_half_y}] 4 5 $cc_side
+    cap_array cc3$suffix $x [expr {-$gap / 2.0 - $cc_half_y}] 4 5 $cc_side
+}
+
+# Bottom plates: one Metal5 sheet a side, the coil terminal
+set sheet_x [expr {$inner + 4 * $cc_pitch - 0.6}]
+set sheet_y [expr {$gap / 2.0 + 5 * $cc_pitch - 0.6}]
+pair metal5 -$sheet_x -$sheet_y -$inner $sheet_y
+
+# Stage 1 inputs straight from the sheets
+pair metal5 -$inner [expr {$yp1 + 4}] -4.5 [expr {$yp1 + 8}]
+foreach mirror {-1 1} {
+    set x [expr {$mirror * 6}]
+    rect via4 [expr {$x - 0.8}] [expr {$yp1 + 4.2}] [expr {$x + 0.8}] [expr {$yp1 + 7.8}]
+}
+
+# Stage 2 and 3 inputs: top plates of the inner column to the input trunks
+foreach stage_y [list $yp2 $yp3] {
+    pair metal6 [expr {-$inner - 1.5}] [expr {$stage_y + 4}] -4.5 [expr {$stage_y + 8}]
+}
+riser -7 [expr {$yp2 + 4}] -5 [expr {$yp2 + 8}]   ;# a2p
+riser 5 [expr {$yp2 + 4}] 7 [expr {$yp2 + 8}]     ;# a2n
+riser -7 [expr {$yp3 + 4}] -5 [expr {$yp3 + 8}]   ;# a3p
+riser 5 [expr {$yp3 + 4}] 7 [expr {$yp3 + 8}]     ;# a3n
+
+# STORAGE CAPACITORS
+set cs_pitch [expr {$cs_side + 1.8}]
+set cs_half [expr {(2 * $cs_pitch - 0.6) / 2.0}]
+set cs1_y [expr {$yp1 + 22 + $cs_half}]
+set cs2_y [expr {$yp3 - 10 - $cs_half}]
+cap_array cs1 0 $cs1_y 2 2 $cs_side
+cap_array cs2 0 $cs2_y 2 2 $cs_side
+rect metal5 -$cs_half [expr {$cs1_y - $cs_half}] $cs_half [expr {$cs1_y + $cs_half}]
+rect metal5 -$cs_half [expr {$cs2_y - $cs_half}] $cs_half [expr {$cs2_y + $cs_half}]
+
+# Top plates down to the lo/hi trunks between the stages
+set v1_y [expr {$yp1 - 8.5}]
+set v2_y [expr {$yp2 - 7.5}]
+riser -1.5 $v1_y 1.5 [expr {$v1_y + 3}]
+riser -1.5 $v2_y 1.5 [expr {$v2_y + 3}]
+rect metal6 -2 $v1_y 2 [expr {$cs1_y - $cs_half + 10}]
+rect metal6 -2 [expr {$cs2_y + $cs_half - 10}] 2 [expr {$v2_y + 3}]
+
+# Bottom plates to the gnd trunks, which run past every stage
+pair metal4 -29 [expr {$cs2_y - $cs_half + 4}] -27 [expr {$cs1_y + $cs_half - 4}]
+foreach cs_y [list $cs1_y $cs2_y] {
+    pair via4 -28.8 [expr {$cs_y - $cs_half + 5}] -27.2 [expr {$cs_y + $cs_half - 5}]
+}
+
+# PORTS AND PROBES
+tag rfp metal5 [expr {-$inner - 20}] 0 1
+tag rfn metal5 [expr {$inner + 20}] 0 2
+tag v1 metal4 0 [expr {$yp2 + 16}] 3
+tag v2 metal4 0 [expr {$yp3 + 16}] 4
+tag vout metal3 20 [expr {$yp3 + 1.2}] 5
+tag gnd metal4 -28 [expr {$cs1_y}] 6
+tag a2p metal6 -40 [expr {$yp2 + 6}]
+tag a2n metal6 40 [expr {$yp2 + 6}]
+tag a3p metal6 -40 [expr {$yp3 + 6}]
+tag a3n metal6 40 [expr {$yp3 + 6}]
+
+# WRITE
+select top cell
+file mkdir build/layout
+gds write build/layout/hazir_cascade.gds
+quit -noprompt
