@@ -6,9 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ss_hot ff_cold ss_capwcs ff_capbcs sf_cold sf_hot fs_cold fs_hot
 
-.PHONY: all netlists layout layout-png typical test pytest signoff steady crossings-monitor rules clean
+.PHONY: all netlists layout extracted layout-png typical test pytest signoff steady crossings-monitor rules clean
 
-all: netlists layout
+all: netlists extracted
 
 netlists: $(NETLISTS)
 
@@ -29,6 +29,14 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hazir_cascade.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/hazir_cascade.gds || { tail -20 build/layout/magic.log; echo "no GDS from layout/hazir_cascade.tcl"; exit 1; }
 
+# Magic's own extraction of the GDS, with the fingers of each switch merged
+# into one instance as in the schematic. Finger by finger the extracted
+# cascade has 400 MOS and casc outran signoff's 30 minutes at tt.
+extracted: layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl < /dev/null > extract.log 2>&1
+	python3 layout/merge_fingers.py build/layout/hazir_cascade.magic.spice build/layout/hazir_cascade.merged.spice \
+	  hazir_cascade "rfp rfn v1 v2 vout gnd"
+
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/hazir_cascade.gds doc/hazir_cascade_layout.png
 
@@ -38,7 +46,7 @@ typical: netlists
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists extracted
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff

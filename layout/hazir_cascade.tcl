@@ -1,9 +1,5 @@
-# Run as: magic -dnull -noconsole -rcfile <kit magicrc> layout/hazir_cascade.tcl
-# Coordinates are in um. The rfp half lies at negative x and the rfn half is its mirror.
-
 cellname create hazir_cascade
 load hazir_cascade
-tech unlock *
 
 # HELPERS
 
@@ -229,6 +225,8 @@ proc cap_array {name x y nx ny side} {
 }
 
 # FLOORPLAN
+# Coordinates are in um. The rfp half lies at negative x and the rfn half is
+# its mirror about x = 0.
 # Cc2p above Cc3p on the rfp side, Cc2n and Cc3n mirrored on the rfn side.
 # The stages stack in the centre between Cs1 (top) and Cs2 (bottom).
 

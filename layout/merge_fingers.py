@@ -1,0 +1,72 @@
+import re
+import sys
+from pathlib import Path
+
+MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+)\s+(.*)$")
+SUFFIX = {"p": 1e-12, "u": 1e-6}
+
+
+def value(text):
+    scale = SUFFIX.get(text[-1])
+    return float(text[:-1]) * scale if scale else float(text)
+
+
+def merge(lines, cell, ports):
+    groups = {}
+    order = []
+    kept = []
+    for line in lines:
+        match = MOS.match(line)
+        if not match:
+            kept.append(line)
+            continue
+        _, drain, gate, source, bulk, model, rest = match.groups()
+        params = dict(item.split("=", 1) for item in rest.split())
+        if "ng" in params or "m" in params:
+            raise ValueError(f"merge_fingers: expected one finger a line: {line}")
+        key = (model, gate, bulk, frozenset((drain, source)), params["w"], params["l"])
+        if key not in groups:
+            groups[key] = {"drain": drain, "source": source, "count": 0, "area": {}, "perimeter": {},
+                           "pre_layout": params.get("pre_layout", "0")}
+            order.append(key)
+        group = groups[key]
+        group["count"] += 1
+        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            group["area"][net] = group["area"].get(net, 0.0) + value(params[area])
+            group["perimeter"][net] = group["perimeter"].get(net, 0.0) + value(params[perimeter])
+
+    devices = []
+    for index, key in enumerate(order):
+        model, gate, bulk, _, width, length = key
+        group = groups[key]
+        drain, source = group["drain"], group["source"]
+        total = group["count"] * value(width)
+        devices.append(
+            f"XM{index} {drain} {gate} {source} {bulk} {model} "
+            f"ad={group['area'][drain]:.6g} pd={group['perimeter'][drain]:.6g} "
+            f"as={group['area'][source]:.6g} ps={group['perimeter'][source]:.6g} "
+            f"w={total:.6g} l={value(length):.6g} ng={group['count']} pre_layout={group['pre_layout']}")
+
+    # The flattened cell has lost its ports, so the subcircuit line is written anew.
+    header = kept.index(next(line for line in kept if line.lower().startswith(".subckt")))
+    nets = {net for line in kept + devices for net in line.split()[1:3] if line[:1] in "CX"}
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise ValueError(f"merge_fingers: no net for ports {' '.join(missing)}")
+    return kept[:header] + [f".subckt {cell} {' '.join(ports)}"] + devices + kept[header + 1:]
+
+
+def main(source, target, cell, ports):
+    lines = Path(source).read_text().splitlines()
+    try:
+        merged = merge(lines, cell, ports.split())
+    except (ValueError, KeyError, StopIteration) as error:
+        print(error, file=sys.stderr)
+        return 1
+    Path(target).write_text("* Magic's extraction with the fingers merged, made by layout/merge_fingers.py\n"
+                            + "\n".join(merged) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(*sys.argv[1:5]))
