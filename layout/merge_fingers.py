@@ -49,7 +49,8 @@ def merge(lines, cell, ports):
 
     # The flattened cell has lost its ports, so the subcircuit line is written anew.
     header = kept.index(next(line for line in kept if line.lower().startswith(".subckt")))
-    nets = {net for line in kept + devices for net in line.split()[1:3] if line[:1] in "CX"}
+    nets = {net for line in devices for net in line.split()[1:5]}
+    nets |= {net for line in kept if line[:1] in "CX" for net in line.split()[1:3]}
     missing = [port for port in ports if port not in nets]
     if missing:
         raise ValueError(f"merge_fingers: no net for ports {' '.join(missing)}")

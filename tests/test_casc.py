@@ -1,0 +1,67 @@
+import numpy as np
+import pytest
+
+from layout.merge_fingers import merge
+from model import casc_post
+from model.measure import Record
+from test_measure import conv_run, write_table
+
+
+# CASC POST SCRIPT
+
+def test_casc_figures_of_synthetic_run():
+    t, signals, info, expected = conv_run()
+    figures = casc_post.figures(Record(t, signals), info)
+
+    assert set(figures) <= set(expected)
+    assert "vout" in figures and "pce_pct" in figures
+    for name, value in figures.items():
+        assert value == pytest.approx(expected[name], rel=1e-6, abs=1e-9), name
+
+
+def test_casc_missing_column_prints_nothing(tmp_path, capsys):
+    t, signals, info, _ = conv_run()
+    del signals["vout"]
+    write_table(tmp_path / "casc.dat", ["time"] + list(signals), np.column_stack([t] + list(signals.values())))
+    (tmp_path / "casc.info").write_text("".join(f"{name} {value:.10g}\n" for name, value in info.items()))
+
+    assert casc_post.main(str(tmp_path)) == 1
+    assert capsys.readouterr().out == ""
+
+
+# FINGER MERGE
+
+NETLIST = [
+    ".subckt flat",
+    "X0 hi g in w sg13_lv_pmos ad=1.7p pd=10.68u as=0.95p ps=5.38u w=5u l=0.13u",
+    "X1 in g hi w sg13_lv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u",
+    "X2 hi in g w sg13_lv_pmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=0.13u",
+    "X3 in rfp cap_cmim l=70.62u w=70.62u",
+    "C0 in gnd 2f",
+    ".ends",
+]
+
+
+def test_swapped_fingers_merge_into_one_device():
+    lines = merge(NETLIST, "cell", ["hi", "in", "g", "w", "rfp", "gnd"])
+    devices = [line for line in lines if line.startswith("XM")]
+
+    assert lines[0] == ".subckt cell hi in g w rfp gnd"
+    assert len(devices) == 2
+    first = dict(item.split("=") for item in devices[0].split()[6:])
+    assert devices[0].split()[1:6] == ["hi", "g", "in", "w", "sg13_lv_pmos"]
+    assert float(first["w"]) == pytest.approx(10e-6)
+    assert first["ng"] == "2"
+    assert float(first["ad"]) == pytest.approx(2.65e-12)   # 1.7p as drain plus 0.95p as source
+    assert float(first["as"]) == pytest.approx(1.9e-12)
+    assert "X3 in rfp cap_cmim l=70.62u w=70.62u" in lines and "C0 in gnd 2f" in lines
+
+
+def test_merge_refuses_a_port_without_net():
+    with pytest.raises(ValueError, match="vout"):
+        merge(NETLIST, "cell", ["hi", "vout"])
+
+
+def test_merge_refuses_a_multiplied_line():
+    with pytest.raises(ValueError, match="one finger"):
+        merge(NETLIST[:1] + ["X9 a b c d sg13_lv_nmos ad=0 pd=0 as=0 ps=0 w=1u l=1u m=2"] + NETLIST[-1:], "cell", [])
