@@ -1,12 +1,14 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 NETLISTS := build/xschem/hazir_stage.spice build/xschem/hazir_bodysel.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ss_hot ff_cold ss_capwcs ff_capbcs sf_cold sf_hot fs_cold fs_hot
 
-.PHONY: all netlists typical test pytest signoff steady crossings crossings-monitor rules layout clean
+.PHONY: all netlists layout extracted layout-png typical test pytest signoff steady crossings crossings-monitor rules clean
 
-all: netlists
+all: netlists extracted
 
 netlists: $(NETLISTS)
 
@@ -18,16 +20,36 @@ build/xschem/%.spice: cells/%.sch cells/*.sym
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $@"; rm -f $@; exit 1; }
 
+# LAYOUT
+# Magic returns 0 even when the script stops half way, so the GDS is removed
+# first and must exist afterwards.
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/hazir_cascade.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hazir_cascade.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/hazir_cascade.gds || { tail -20 build/layout/magic.log; echo "no GDS from layout/hazir_cascade.tcl"; exit 1; }
+
+# Magic's own extraction of the GDS, with the fingers of each switch merged
+# into one instance as in the schematic. Finger by finger the extracted
+# cascade has 400 MOS and casc outran signoff's 30 minutes at tt.
+extracted: layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl < /dev/null > extract.log 2>&1
+	python3 layout/merge_fingers.py build/layout/hazir_cascade.magic.spice build/layout/hazir_cascade.merged.spice \
+	  hazir_cascade "rfp rfn v1 v2 vout gnd"
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/hazir_cascade.gds doc/hazir_cascade_layout.png
+
 typical: netlists
 	signoff sim signoff/hazir.toml conv --corner tt --at vin_pp=1.2 --at rload=10e3
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists extracted
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: pytest signoff
+test: pytest rules signoff
 
 # Holds the drive of the last `make signoff` at each corner for 400 us, outside CI.
 steady: netlists
@@ -46,7 +68,7 @@ crossings-monitor: netlists
 	done; done; exit $$status
 
 # The whole circuit at the crossings in crossings/runs, three runs at a time, outside CI
-crossings: netlists
+crossings: netlists extracted
 	@mkdir -p build/crossings
 	grep -v '^#' crossings/runs | xargs -P 3 -L 1 sh -c \
 	  'out=$$(echo "$$0 $$*" | tr -c "a-zA-Z0-9._\n" "_"); \
