@@ -196,6 +196,8 @@ proc stage {k yp} {
     }
 
     # Probed wells
+    # Magic refuses a slash in a label, so each takes the name that xs1/wp has
+    # in the flattened netlist, which is where the conv probe xcas.xs1.wp lands.
     tag xs${k}_wp metal1 [expr {-($xs1 + $xs2) / 2.0}] $yp
     tag xs${k}_wn metal1 [expr {($xs1 + $xs2) / 2.0}] $yp
 }
