@@ -1,9 +1,17 @@
 .subckt hazir_limiter vout gnd
 
+* VALID
+* valid is high (near vout) while the fine path holds the shunt gate and low while the coarse path does.
+* xcvb lifts vb with a fast rise of vout, so the limiter starts in the coarse state.
+xcvb vout vb cap_cmim w=6u l=6u
+xvi1 valid vb vout vout sg13_hv_pmos w=1u l=1u
+xvi2 valid vb gnd gnd sg13_hv_nmos w=1u l=1u
+xvi3 validn valid vout vout sg13_hv_pmos w=1u l=1u
+xvi4 validn valid gnd gnd sg13_hv_nmos w=1u l=1u
+
 * DIVIDER
-* Six like diodes, each with its well on its own drain, so every element sees the same VSG, VDS and
-* forward VSB and the tap sits at exactly 5/6 of vout. The forward well bias gives about 25 times the
-* subthreshold current of a well on source, so the tap settles within about 0.1 ms even at slow_cold.
+* Six like diodes, each with its well on its own drain, so the tap sits at 5/6 of vout. The forward
+* well bias gives about 25 times the subthreshold current of a well on source.
 * 40u/0.5u: about 20 nA at 1.44 V typical, 1 mV of VT sigma per element
 xd1 tap tap vout tap sg13_hv_pmos w=40u l=0.5u
 xd2 d2 d2 tap d2 sg13_hv_pmos w=40u l=0.5u
@@ -11,17 +19,59 @@ xd3 d3 d3 d2 d3 sg13_hv_pmos w=40u l=0.5u
 xd4 d4 d4 d3 d4 sg13_hv_pmos w=40u l=0.5u
 xd5 d5 d5 d4 d5 sg13_hv_pmos w=40u l=0.5u
 xd6 gnd gnd d5 gnd sg13_hv_pmos w=40u l=0.5u
-* about 1 pF, five times the gate load on tap, so the divider keeps its 5/6 above a few kHz
+* About 1 pF, five times the load of tap with the gain stage gate, so a fast step of vout lands on the
+* tap at 5/6 before the diodes take over. At slow_cold the diodes need about 0.1 ms, so this ratio
+* sets the knee in the first tens of microseconds after the handover.
 xctap vout tap cap_cmim w=26u l=26u
 
+* COARSE BIAS
+* nMOS beta multiplier, I = n VT ln(8) / Rb, about 55 nA at 37 C. Small devices, so the bias is up
+* within about 1 us once vout passes 0.8 V.
+xcn1 cn cn gnd gnd sg13_hv_nmos w=2u l=2u
+xcn2 cp cn cr gnd sg13_hv_nmos w=16u l=2u ng=2       ; eight units
+xcrb cr gnd gnd rhigh w=0.5u l=84u b=3               ; Rb, four 250 kOhm units
+xcp1 cp cp vout vout sg13_hv_pmos w=2u l=2u
+xcp2 cn cp vout vout sg13_hv_pmos w=2u l=2u
+
+* COARSE START-UP
+* xcst pushes current into cn while cs is low. Once the bias runs, xcsc charges cs to vout and no
+* static current is left in this path.
+xcst cn cs vout vout sg13_hv_pmos w=1u l=1u
+xcsc cs cp vout vout sg13_hv_pmos w=4u l=2u           ; twice the bias current, ends the kick early
+xccs gnd cs gnd gnd sg13_hv_nmos w=4u l=4u            ; holds cs low while vout rises
+
+* COARSE THRESHOLD
+* xmc sources current into the shunt gate once vout exceeds ng plus its own VSG, against a sink of one
+* bias current. ng is a PTAT drop on 24 units against the 4 of Rb, so the knee is one HV VSG plus a
+* resistor-ratio PTAT term, about 1.30 V. Its gate is not degenerated, so it can charge the shunt gate
+* with microamperes when vout overshoots.
+xcpg1 ng cp vout vout sg13_hv_pmos w=2u l=2u
+xcpg2 ng cp vout vout sg13_hv_pmos w=2u l=2u
+xrg ng gnd gnd rhigh w=0.5u l=84u b=23
+* enable: with the bias dead, cp sits at vout and xcen cuts xmc off
+xcen ce cp vout vout sg13_hv_pmos w=8u l=0.5u
+xmc cd ng ce vout sg13_hv_pmos w=10u l=2u             ; weak inversion, so its VSG falls with temperature
+xcsw gate valid cd vout sg13_hv_pmos w=4u l=0.5u
+xcsk1 gate cn ck gnd sg13_hv_nmos w=2u l=2u
+xcsk2 ck validn gnd gnd sg13_hv_nmos w=2u l=0.5u
+
+* FLOOR TEST
+* vb falls once vref exceeds the VGS of xfl2 plus a PTAT drop, about 1.03 V typical against 1.22 V
+* settled. xfh shorts four units while valid is high, which gives about 50 mV of hysteresis.
+xfl1 vb cp vout vout sg13_hv_pmos w=2u l=2u
+xfl2 vb vref fs gnd sg13_hv_nmos w=4u l=4u
+xrf fs fh gnd rhigh w=0.5u l=84u b=11
+xrh fh gnd gnd rhigh w=0.5u l=84u b=3
+xfh fh valid gnd gnd sg13_hv_nmos w=2u l=1u
+
 * CORE MIRROR
-* Long devices in moderate inversion: a current error in the vref branch scales the 0.56 V PTAT term,
-* so the area and the low gm/I keep its sigma near 0.3%.
-xmpa e1 pb vout vout sg13_hv_pmos w=4u l=100u
-xmpb sb pb vout vout sg13_hv_pmos w=4u l=100u
-xmpc vref pb vout vout sg13_hv_pmos w=4u l=100u
-xmpd nb pb vout vout sg13_hv_pmos w=4u l=100u
-* tail bias for both amplifiers
+* 100 nA a branch. 80 um2 keeps the vref branch within about 0.5% of the core current.
+xmpa e1 pb vout vout sg13_hv_pmos w=4u l=20u
+xmpb sb pb vout vout sg13_hv_pmos w=4u l=20u
+xmpc vref pb vout vout sg13_hv_pmos w=4u l=20u
+xmpd nb pb vout vout sg13_hv_pmos w=4u l=20u
+* About 1 pF, so pb follows a fast rise of vout and the mirror current does not jump with it
+xcpb vout pb cap_cmim w=26u l=26u
 xmnd nb nb gnd gnd sg13_hv_nmos w=4u l=20u
 
 * PTAT PAIR
@@ -35,23 +85,46 @@ xq2e gnd gnd e2 pnpMPA
 xq2f gnd gnd e2 pnpMPA
 xq2g gnd gnd e2 pnpMPA
 xq2h gnd gnd e2 pnpMPA
-* R1 = VT ln(8) / I, about 2.2 MOhm for 25 nA
-xr1 sb e2 gnd rhigh w=0.5u l=750u
+* R1 = VT ln(8) / I, about 560 kOhm for 100 nA
+xr1 sb e2 gnd rhigh w=0.5u l=190u
 
 * CORE AMPLIFIER
-* Forces e1 = sb. Its inputs sit at one VBE, so the core needs only VBE plus a mirror VDS and runs
-* well below the clamp. The pair offset reaches vout about 12 times, hence 400 um2 per side.
-xmn1 pb e1 tc gnd sg13_hv_nmos w=40u l=10u
-xmn2 oa sb tc gnd sg13_hv_nmos w=40u l=10u
-xml1 pb oa vout vout sg13_hv_pmos w=4u l=50u
-xml2 oa oa vout vout sg13_hv_pmos w=4u l=50u
-xmt1 tc nb gnd gnd sg13_hv_nmos w=4u l=20u
+* Forces e1 = sb. Its tail comes from the coarse bias, so its slew does not grow with the core current
+* and the core approaches its final current from below. The pair offset reaches vout about 13 times.
+xmn1 pb e1 tc gnd sg13_hv_nmos w=20u l=5u             ; 100 um2 a side, 0.7 mV sigma
+xmn2 oa sb tc gnd sg13_hv_nmos w=20u l=5u
+xml1 pb oa vout vout sg13_hv_pmos w=2u l=8u           ; small, so oa keeps up with pb
+xml2 oa oa vout vout sg13_hv_pmos w=2u l=8u
+xmt1 tc cn gnd gnd sg13_hv_nmos w=2u l=2u
+
+* CORE START-UP
+* Three coarse bias currents pull pb down while fdead is high. fdead falls once a quarter-size copy of
+* the mirror carries more than a fifth of the coarse bias, about 45% of the final core current. A
+* stronger kick overshoots at slow_cold after a fast rise, a weaker one misses the handover time.
+xms1 pb cn sk gnd sg13_hv_nmos w=6u l=2u
+xms2 sk fdead gnd gnd sg13_hv_nmos w=2u l=1u
+xms3 fok pb vout vout sg13_hv_pmos w=1u l=20u
+xms4 fok cn gnd gnd sg13_hv_nmos w=1u l=5u
+xms5 fdead fok vout vout sg13_hv_pmos w=1u l=1u
+xms6 fdead fok gnd gnd sg13_hv_nmos w=1u l=1u
 
 * REFERENCE
-* vref = VBE + (R2/R1) VT ln(8), about 1.19 V near its zero-TC point; the 5/6 tap places the clamp
-* near 1.44 V. R2 is the same rhigh as R1, so only their ratio counts.
-xr2 vref e3 gnd rhigh w=0.5u l=8390u
-* Eight units, so e3 sits about 50 mV lower and the detector below releases earlier at slow_cold.
+* vref = VBE + (R2/R1) VT ln(8), about 1.22 V. R2 is eleven units like R1, so the ratio holds over
+* the resistor corners.
+xr21 vref r2n1 gnd rhigh w=0.5u l=190u
+xr22 r2n1 r2n2 gnd rhigh w=0.5u l=190u
+xr23 r2n2 r2n3 gnd rhigh w=0.5u l=190u
+xr24 r2n3 r2n4 gnd rhigh w=0.5u l=190u
+xr25 r2n4 r2n5 gnd rhigh w=0.5u l=190u
+xr26 r2n5 r2n6 gnd rhigh w=0.5u l=190u
+xr27 r2n6 r2n7 gnd rhigh w=0.5u l=190u
+xr28 r2n7 r2n8 gnd rhigh w=0.5u l=190u
+xr29 r2n8 r2n9 gnd rhigh w=0.5u l=190u
+xr210 r2n9 r2n10 gnd rhigh w=0.5u l=190u
+xr211 r2n10 e3 gnd rhigh w=0.5u l=190u
+* about 0.25 pF, keeps the gain stage's gate coupling off vref without slowing it past a few us
+xcref vref gnd cap_cmim w=13u l=13u
+* nine units, which trims the knee to about 1.465 V typical
 xq3a gnd gnd e3 pnpMPA
 xq3b gnd gnd e3 pnpMPA
 xq3c gnd gnd e3 pnpMPA
@@ -60,70 +133,28 @@ xq3e gnd gnd e3 pnpMPA
 xq3f gnd gnd e3 pnpMPA
 xq3g gnd gnd e3 pnpMPA
 xq3h gnd gnd e3 pnpMPA
-* about 0.6 pF, keeps vout steps off vref
-xcref vref gnd cap_cmim w=20u l=20u
+xq3i gnd gnd e3 pnpMPA
 
 * GAIN STAGE
-* Symmetric OTA, tap against vref, output on the shunt gate. The pair offset reaches vout 1.2 times.
-xmg1 g1 tap tg gnd sg13_hv_nmos w=20u l=10u
-xmg2 g2 vref tg gnd sg13_hv_nmos w=20u l=10u
-* two core currents
-xmt2 tg nb gnd gnd sg13_hv_nmos w=8u l=20u
-* Both output mirrors are 1:4, so the output can swing the shunt gate four times faster. Below the
-* knee all the tail flows in the 1:1 g2 branch, so the idle current does not grow.
+* Symmetric OTA, tap against vref, output on the shunt gate. Its tail runs only while valid is high,
+* so with the reference not valid its output leaves the gate to the coarse path.
+xmg1 g1 tap tg gnd sg13_hv_nmos w=18u l=9u            ; offset reaches vout 1.2 times; sets the tap load
+xmg2 g2 vref tg gnd sg13_hv_nmos w=18u l=9u
+xmt2 tg nb ten gnd sg13_hv_nmos w=4u l=20u            ; one core current
+xmt3 ten valid gnd gnd sg13_hv_nmos w=2u l=0.5u
+* 1:4 output mirrors
 xmg3 g1 g1 vout vout sg13_hv_pmos w=2u l=10u
-xmg4 out g1 vout vout sg13_hv_pmos w=8u l=10u
+xmg4 gate g1 vout vout sg13_hv_pmos w=8u l=10u
 xmg5 g2 g2 vout vout sg13_hv_pmos w=2u l=10u
 xmg6 nm g2 vout vout sg13_hv_pmos w=2u l=10u
 xmg7 nm nm gnd gnd sg13_hv_nmos w=2u l=10u
-xmg8 out nm gnd gnd sg13_hv_nmos w=8u l=10u
-* Near 0.7 V the pair and its loads run out of headroom, both mirror gates collapse and the two output
-* branches carry equal currents, which left the shunt gate near 0.55 V. A fixed sink of a quarter of
-* the tail makes the output default low there, at the cost of a small offset at the pair.
-xmgk out nb gnd gnd sg13_hv_nmos w=2u l=20u
-* Miller capacitor, about 1 pF: the gain stage output becomes the dominant pole and the hold capacitor
-* with the shunt gm the second one
-xcc vout out cap_cmim w=26u l=26u
+xmg8 gate nm gnd gnd sg13_hv_nmos w=8u l=10u
 
 * SHUNT
-* 400u/0.5u sinks 2 mA at slow_cold with about 1 V on its gate
-xms vout out gnd gnd sg13_hv_nmos w=400u l=0.5u ng=40
-
-* START-UP
-* dn stays high until the core current puts a few hundred mV across R2 (the vgs of xmvd). Until then
-* st is high and xmk pulls pb down to start the core. Once the core runs only the pA to nA current of
-* xmvs flows here.
-* xmvs has 1/320 of the W/L of a divider element
-xmvs dn tap vout tap sg13_hv_pmos w=0.5u l=2u
-* narrow, so its leakage cannot pull dn down while the core is dead
-xmvd dn vref e3 gnd sg13_hv_nmos w=4u l=1u
-* dn and valid follow a fast vout ramp through these caps, so st starts high
-xcdn vout dn cap_cmim w=6u l=6u
-* dn falls only to about one VBE, so xmi1 gets the forward well bias of a divider element
-xmi1 valid dn vout tap sg13_hv_pmos w=2u l=1u
-* weak pull-down, so xmi1 wins once dn has fallen
-xmi2 valid dn gnd gnd sg13_hv_nmos w=0.5u l=20u
-xcvalid valid gnd cap_cmim w=6u l=6u
-xmj1 st valid vout vout sg13_hv_pmos w=1u l=1u
-xmj2 st valid gnd gnd sg13_hv_nmos w=1u l=1u
-* long, so the start current stays near 1 uA and the core amplifier takes over quickly on release
-xmk pb st gnd gnd sg13_hv_nmos w=0.5u l=40u
-
-* SHUNT HOLD
-* A copy of the detector above with xmwd on e1 instead of e3, so the shunt is held until vref itself is
-* up, while st only tells that the core runs. In a start-up of a few us e3 lags vref by tens of us, and
-* vref - e3 passed the xmvd threshold with vref near 0.66 V. A release there drove the shunt fully on,
-* vout fell below 0.8 V, and the core and the gain stage then sat out of headroom with the clamp
-* holding vout near 0.96 V. A core that runs but is starved of headroom gives a low vref, so it must
-* not release the shunt either. Every device has the size of its counterpart above.
-xmws dh tap vout tap sg13_hv_pmos w=0.5u l=2u
-xmwd dh vref e1 gnd sg13_hv_nmos w=4u l=1u
-xcdh vout dh cap_cmim w=6u l=6u
-xmw1 rdy dh vout tap sg13_hv_pmos w=2u l=1u
-xmw2 rdy dh gnd gnd sg13_hv_nmos w=0.5u l=20u
-xcrdy rdy gnd cap_cmim w=6u l=6u
-xmx1 sh rdy vout vout sg13_hv_pmos w=1u l=1u
-xmx2 sh rdy gnd gnd sg13_hv_nmos w=1u l=1u
-xmh out sh gnd gnd sg13_hv_nmos w=1u l=1u
+* About 1 pF of Miller capacitance: the gate is the dominant pole of both loops. A fast rise of vout
+* also couples into the gate and clamps vout near 1.3 V before the coarse bias is up.
+xcc vout gate cap_cmim w=26u l=26u
+* 400u/0.5u sinks 2 mA at slow_cold with about 0.9 V on its gate
+xshunt vout gate gnd gnd sg13_hv_nmos w=400u l=0.5u ng=40
 
 .ends hazir_limiter
