@@ -12,9 +12,9 @@ HAZIR limloop: clamp loop phase margin against source resistance
 * injections run in two like copies of the circuit in one ac analysis.
 
 * SOURCE AND LOAD
-* vsrc puts about 1 mA into the shunt at every source resistance: 1.44 V at the pin, 10 kOhm beside it.
+* vsrc puts about 1 mA into the shunt at every source resistance: 1.46 V at the pin, 10 kOhm beside it.
 .param rs=1k
-.param vdrive={1.44 + rs*(1m + 1.44/10k)}
+.param vdrive={1.46 + rs*(1m + 1.46/10k)}
 
 * COPY V: VOLTAGE INJECTION
 vsrcv srcv 0 dc {vdrive}
@@ -34,15 +34,25 @@ iinj 0 pini dc 0 ac 1
 xlimi pini 0 hazir_limiter
 
 * The reference core has a zero-current state, so the operating point is pointed at the clamping one.
-.nodeset v(pinv)=1.43 v(pini)=1.43 v(netv)=1.43 v(neti)=1.43
-* Clamping values from a slow_cold transient, 1.4 mA at 1.43 V. Without them the operating point
-* fails to converge at slow_cold.
-.nodeset v(xlimv.d2)=0.953 v(xlimv.d3)=0.715 v(xlimv.d4)=0.476 v(xlimv.d5)=0.238 v(xlimv.dn)=0.633 v(xlimv.e1)=0.681 v(xlimv.e2)=0.62 v(xlimv.e3)=0.631
-+ v(xlimv.g1)=0.658 v(xlimv.g2)=0.667 v(xlimv.nb)=0.611 v(xlimv.nm)=0.615 v(xlimv.oa)=0.649 v(xlimv.out)=0.857 v(xlimv.pb)=0.544 v(xlimv.sb)=0.681
-+ v(xlimv.st)=0 v(xlimv.tap)=1.191 v(xlimv.tc)=0.149 v(xlimv.tg)=0.504 v(xlimv.valid)=1.43 v(xlimv.vref)=1.186
-.nodeset v(xlimi.d2)=0.953 v(xlimi.d3)=0.715 v(xlimi.d4)=0.476 v(xlimi.d5)=0.238 v(xlimi.dn)=0.633 v(xlimi.e1)=0.681 v(xlimi.e2)=0.62 v(xlimi.e3)=0.631
-+ v(xlimi.g1)=0.658 v(xlimi.g2)=0.667 v(xlimi.nb)=0.611 v(xlimi.nm)=0.615 v(xlimi.oa)=0.649 v(xlimi.out)=0.857 v(xlimi.pb)=0.544 v(xlimi.sb)=0.681
-+ v(xlimi.st)=0 v(xlimi.tap)=1.191 v(xlimi.tc)=0.149 v(xlimi.tg)=0.504 v(xlimi.valid)=1.43 v(xlimi.vref)=1.186
+.nodeset v(pinv)=1.45 v(pini)=1.45 v(netv)=1.45 v(neti)=1.45
+* Clamping values of the fine path from a slow_cold transient, 1.45 V at the pin. Without them the
+* operating point can land in the coarse state or fail to converge.
+.nodeset v(xlimv.tap)=1.211 v(xlimv.d2)=0.9685 v(xlimv.d3)=0.7264 v(xlimv.d4)=0.4843 v(xlimv.d5)=0.2421
++ v(xlimv.vref)=1.206 v(xlimv.pb)=0.5903 v(xlimv.e1)=0.7135 v(xlimv.e2)=0.6638 v(xlimv.e3)=0.6609
++ v(xlimv.sb)=0.7134 v(xlimv.nb)=0.6811 v(xlimv.tc)=0.1492 v(xlimv.oa)=0.6944 v(xlimv.tg)=0.5032
++ v(xlimv.g1)=0.6421 v(xlimv.g2)=0.6523 v(xlimv.nm)=0.6443 v(xlimv.gate)=0.8259 v(xlimv.valid)=1.453
++ v(xlimv.vb)=0.1613 v(xlimv.cp)=0.7345 v(xlimv.cn)=0.6072 v(xlimv.cr)=0.05315 v(xlimv.cs)=1.453
++ v(xlimv.ng)=0.6393 v(xlimv.ce)=1.453 v(xlimv.cd)=1.453 v(xlimv.ck)=0.2841 v(xlimv.fs)=0.1605
++ v(xlimv.fh)=0.0001427 v(xlimv.fok)=1.408 v(xlimv.sk)=0.2945 v(xlimv.ten)=0.0001058 v(xlimv.validn)=0
++ v(xlimv.fdead)=0
+.nodeset v(xlimi.tap)=1.211 v(xlimi.d2)=0.9685 v(xlimi.d3)=0.7264 v(xlimi.d4)=0.4843 v(xlimi.d5)=0.2421
++ v(xlimi.vref)=1.206 v(xlimi.pb)=0.5903 v(xlimi.e1)=0.7135 v(xlimi.e2)=0.6638 v(xlimi.e3)=0.6609
++ v(xlimi.sb)=0.7134 v(xlimi.nb)=0.6811 v(xlimi.tc)=0.1492 v(xlimi.oa)=0.6944 v(xlimi.tg)=0.5032
++ v(xlimi.g1)=0.6421 v(xlimi.g2)=0.6523 v(xlimi.nm)=0.6443 v(xlimi.gate)=0.8259 v(xlimi.valid)=1.453
++ v(xlimi.vb)=0.1613 v(xlimi.cp)=0.7345 v(xlimi.cn)=0.6072 v(xlimi.cr)=0.05315 v(xlimi.cs)=1.453
++ v(xlimi.ng)=0.6393 v(xlimi.ce)=1.453 v(xlimi.cd)=1.453 v(xlimi.ck)=0.2841 v(xlimi.fs)=0.1605
++ v(xlimi.fh)=0.0001427 v(xlimi.fok)=1.408 v(xlimi.sk)=0.2945 v(xlimi.ten)=0.0001058 v(xlimi.validn)=0
++ v(xlimi.fdead)=0
 
 .control
 let rlist = vector(4)
@@ -52,12 +62,14 @@ let rlist[2] = 2k
 let rlist[3] = 5k
 let j = 0
 let isink = 0
+let validratio = 0
 while j < 4
   let rnow = const.rlist[const.j]
   alterparam rs = $&rnow
   reset
   op
   let isink = -i(vinj)*1e3
+  let validratio = v(xlimv.valid)/v(pinv)
   echo "limloop: rs $&rnow Ohm, shunt current $&isink mA, pin $&v(pinv) V"
   ac dec 20 100 100meg
   let tv = -v(netv)/v(pinv)
@@ -71,7 +83,11 @@ while j < 4
   let pm = 180 + ph_at_fc
   echo "limloop: largest |Tv Ti - 1| $&closure_max"
   echo "limloop: crossover $&fc Hz"
-  * A run that did not land in the clamping state is no result.
+  * A run that did not land in the clamping state of the fine path is no result.
+  if validratio < 0.9
+    echo "limloop: valid is low, the fine path does not hold the gate"
+    let isink = 0
+  end
   if isink < 0.3
     echo "pm_deg = failed"
   else

@@ -151,9 +151,10 @@ xmg7 nm nm gnd gnd sg13_hv_nmos w=2u l=10u
 xmg8 gate nm gnd gnd sg13_hv_nmos w=8u l=10u
 
 * SHUNT
-* About 1 pF of Miller capacitance: the gate is the dominant pole of both loops. A fast rise of vout
+* About 1.5 pF of Miller capacitance: the gate is the dominant pole of both loops (1 pF left 31 deg at
+* fast_hot with 5 kOhm, 2 pF stopped the 100 ms ramp with a time-step failure). A fast rise of vout
 * also couples into the gate and clamps vout near 1.3 V before the coarse bias is up.
-xcc vout gate cap_cmim w=26u l=26u
+xcc vout gate cap_cmim w=32u l=32u
 * 400u/0.5u sinks 2 mA at slow_cold with about 0.9 V on its gate
 xshunt vout gate gnd gnd sg13_hv_nmos w=400u l=0.5u ng=40
 

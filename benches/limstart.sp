@@ -1,0 +1,93 @@
+HAZIR limstart: limiter and monitor started by a source of the rectifier's strength
+
+.include cells/hazir_limiter.spice
+.include cells/hazir_pgood.spice
+
+.param vin_pp=2.0
+
+* RECTIFIER STRENGTH
+* Open-circuit voltage and source resistance of the cascade at each corner, from hand runs of
+* benches/conv.sp with the limiter left out, at a fixed coil drive and two loads, each point read as the
+* mean vout over the last 20 carrier cycles of a 50 us run:
+*
+*   strength  drive    loads              tt              slow_cold        fast_hot
+*   1.2 Vpp   1.73 mA  10 kOhm, 8 kOhm    2.442 V, 6.33k  4.29 V, 16.9k    1.812 V, 3.64k
+*   2.0 Vpp   8.0 mA   10 kOhm, 2.2 kOhm  2.661 V, 543    2.965 V, 632     2.405 V, 503
+*
+* 1.73 mA is the drive that conv's search finds for 1.2 Vpp at tt, and it is kept at the other corners.
+* At 8 mA the terminal amplitude is 2.0 Vpp with 2.2 kOhm, about the load of a clamped output.
+* The open-circuit voltage rises as 1 - exp(-t/tau), with tau fitted so that vout passes 1.0 V when it
+* does in those runs (8.1 us at 1.2 Vpp and 0.9 us at 2.0 Vpp, tt). The corner is told by temper.
+.param tau12=3u tau20=0.85u
+.func vocf(t) {vin_pp > 1.6 ? (t < 20 ? 2.965 : (t > 50 ? 2.405 : 2.661)) : (t < 20 ? 4.29 : (t > 50 ? 1.812 : 2.442))}
+.func rsf(t) {vin_pp > 1.6 ? (t < 20 ? 632 : (t > 50 ? 503 : 543)) : (t < 20 ? 16.9k : (t > 50 ? 3.64k : 6.33k))}
+.func rise(x) {1 - exp(-x/(vin_pp > 1.6 ? tau20 : tau12))}
+
+* SOURCES
+* The start-up source carries a 13.56 MHz ripple of 30% of its current, standing in for the
+* rectifier's charge pulses into the hold capacitor. The ripple stops at 100 us, after the handover,
+* so that the rest of the run can take long steps.
+.func ripple(x) {x < 100u ? 1 + 0.3*sin(2*pi*13.56e6*x) : 1}
+bsrca 0 outa i = max(vocf(temper)*rise(time) - v(outa), 0)/rsf(temper) * ripple(time)
+bsrcb 0 outb i = max(vocf(temper)*rise(time) - v(outb), 0)/rsf(temper)
+
+* START-UP
+choldstart outa 0 1n
+rloadstart outa 0 10k
+vsensea outa lima 0
+xlimstart lima 0 hazir_limiter
+xpgstart outa pg 0 hazir_pgood
+cpg pg 0 50f
+
+* COARSE PHASE
+* A second copy with its fine reference held at 0 V stays in the coarse phase, which shows the
+* fail-safe clamp and takes a 10% load step at 600 us. Its source has no ripple, so the step response
+* can be read from the shunt current.
+choldcoarse outb 0 1n
+rloadcoarse outb 0 10k
+bstep outb 0 i = v(outb)/100k * min(max((time - 600u)/0.1u, 0), 1)
+vsenseb outb limb 0
+xlimcoarse limb 0 hazir_limiter
+vdead xlimcoarse.vref 0 0
+
+.control
+set num_threads=1
+save v(outa) v(outb) v(xlimstart.valid) v(xlimstart.vref) i(vsensea) i(vsenseb) v(pg)
+tran 5n 1m
+
+* FIGURES
+meas tran vout_peak max v(outa)
+meas tran vout_40u find v(outa) at=40u
+meas tran vout_end avg v(outa) from=900u to=1m
+let settle = abs(vout_40u - vout_end)*1000
+echo "settle_mv = $&settle"
+echo "vout_final = $&vout_end"
+let validlevel = 0.5*v(outa)
+meas tran t_handover when v(xlimstart.valid)=validlevel rise=1
+if t_handover > 0
+  let thand = t_handover*1e6
+  echo "t_valid_us = $&thand"
+else
+  echo "t_valid_us = failed"
+end
+meas tran vref_end avg v(xlimstart.vref) from=900u to=1m
+meas tran vref_handover find v(xlimstart.vref) when v(xlimstart.valid)=validlevel rise=1
+let floor_margin = (vref_end - vref_handover)*1000
+echo "floor_margin_mv = $&floor_margin"
+meas tran ilim_end avg i(vsensea) from=900u to=1m
+let ilim_ua = ilim_end*1e6
+echo "i_lim_ua = $&ilim_ua"
+
+* COARSE PHASE FIGURES
+* The step moves 10% of the load current out of the shunt. The overshoot is the largest excursion of
+* the shunt current past its new level, over the step.
+meas tran vout_coarse avg v(outb) from=500u to=600u
+meas tran icoarse_before avg i(vsenseb) from=550u to=600u
+meas tran icoarse_after avg i(vsenseb) from=950u to=1m
+meas tran icoarse_min min i(vsenseb) from=600u to=1m
+let step = icoarse_before - icoarse_after
+let overshoot = (icoarse_after - icoarse_min)/step*100
+echo "coarse_overshoot_pct = $&overshoot"
+.endc
+
+.end
