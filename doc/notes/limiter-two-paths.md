@@ -23,7 +23,7 @@ Schematic, commit of this note, `signoff sim` with `--samples 0` unless noted.
 
 The coarse knee was read by hand from a limiter with its vref held at 0 V by a source, fed by a current ramp from 5 uA to 2.5 mA over 2 ms into 1 nF. It stays flat from 10 uA to 2 mA: 1.302 V at tt, 1.290 V at slow_cold and 1.329 V at fast_hot, against at least 1.15 V at fast_hot and at most 1.55 V at slow_cold. Its temperature coefficient is positive (1.49 V at tt and 0 C, 1.65 V at tt and 70 C before the threshold device was widened), which the slow_cold and fast_hot pairing partly cancels. The crossings ss at 70 C and ff at 0 C were not run.
 
-Hand runs of a limiter-and-monitor start-up deck (Thevenin sources as in limstart, without ripple, 200 us) gave a peak of 1.46 to 1.52 V at 2.0 Vpp strength, the handover at 10 to 28 us and vout at 40 us within 3 mV of its final value at every corner.
+`signoff sim` of limstart at tt gave a peak of 1.486 V (1.2 Vpp strength) and 1.483 V (2.0 Vpp), the handover at 22.4 and 12.6 us, and a coarse-phase overshoot of 0.2% at 2.0 Vpp. The settling figure missed, with vout at 40 us 19.5 mV (1.2 Vpp) and 8.0 mV (2.0 Vpp) above its final value, while the divider tap was still recovering from the handover. At 1.2 Vpp strength the settled limiter took 7.9 uA.
 
 ## Failures met
 
@@ -38,4 +38,5 @@ Hand runs of a limiter-and-monitor start-up deck (Thevenin sources as in limstar
 
 - limramp at 100 ms stops with a time-step failure at tt (vout near 1.0 V, at xq1), with 1.5 pF of Miller capacitance. slow_cold and fast_hot finish.
 - The fine knee at tt is 1.464 V, below the 1.47 V aimed at, because the fine path's positive temperature coefficient (1.453 V at slow_cold, 1.477 V at fast_hot) leaves no room at fast_hot under the 1.48 V row. A flatter reference needs a lower vref and so another tap ratio.
+- limstart_settle misses at tt (19.5 mV at 1.2 Vpp, 8.0 mV at 2.0 Vpp).
 - limstart needs about 5 CPU-minutes a run with the ripple, and the mismatch row on the handover floor is not written yet.
