@@ -38,5 +38,5 @@ The coarse knee was read by hand from a limiter with its vref held at 0 V by a s
 
 - limramp at 100 ms stops with a time-step failure at tt (vout near 1.0 V, at xq1), with 1.5 pF of Miller capacitance. slow_cold and fast_hot finish.
 - The fine knee at tt is 1.464 V, below the 1.47 V aimed at, because the fine path's positive temperature coefficient (1.453 V at slow_cold, 1.477 V at fast_hot) leaves no room at fast_hot under the 1.48 V row. A flatter reference needs a lower vref and so another tap ratio.
-- limstart_settle misses at tt (19.5 mV at 1.2 Vpp, 8.0 mV at 2.0 Vpp).
+- limstart_settle misses at tt (19.5 mV at 1.2 Vpp, 8.0 mV at 2.0 Vpp) and at slow_cold (5.4 mV and 8.5 mV). At slow_cold the peak was 1.538 V and 1.503 V, the handover 30.5 and 13.7 us, and the overshoot 0.2%. limstart was not run at fast_hot.
 - limstart needs about 5 CPU-minutes a run with the ripple, and the mismatch row on the handover floor is not written yet.
