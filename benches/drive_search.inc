@@ -6,6 +6,9 @@
 * target is bracketed, the next drive interpolates between the brackets on log
 * scales. Before that it extrapolates from the last two runs with a slightly
 * lower exponent, because the clamp makes the load grow faster than the drive.
+* The first drive and exponent come from the tt searches, with the clamp
+* active above 1.2 Vpp (1.73 mA for 1.2 Vpp, about 8 mA for 2.0 Vpp).
+* Steps are held to 1 ns, 74 points a carrier cycle (doc/notes/conv-drive-search.md).
 set freq = 13.56e6
 
 * Vectors made before the first analysis live in the const plot and outlast every later run.
@@ -27,7 +30,11 @@ let target_pp = target[0]
 let fixed = drivefixed[0]
 let t_run = trun[0]
 set tstop = $&t_run
-let drive = 1.3e-3 * (target_pp / 1.2) ^ 1.5
+let drive = 1.73e-3 * (target_pp / 1.2) ^ 1.3
+if target_pp > 1.2
+  let drive = 1.73e-3 * (target_pp / 1.2) ^ 3
+  let exponent = 0.47
+end
 if fixed > 0
   let drive = fixed
 end
@@ -35,10 +42,11 @@ while runs < 4
   let runs = runs + 1
   alterparam iamp = $&drive
   reset
-  tran 0.2n $tstop 0 0.5n
+  tran 0.2n $tstop 0 1n
   let window_start = $tstop - 20 / $freq
   let terminal = v(rfp) - v(rfn)
   meas tran amp_run pp terminal from=$&window_start to=$tstop
+  echo "drive search: run $&runs, drive $&drive A, amplitude $&amp_run V"
   if fixed > 0
     let found = 1
     break

@@ -52,7 +52,9 @@ xrg ng gnd gnd rhigh w=0.5u l=84u b=23
 xcen ce cp vout vout sg13_hv_pmos w=8u l=0.5u
 xmc cd ng ce vout sg13_hv_pmos w=10u l=2u             ; weak inversion, so its VSG falls with temperature
 xcsw gate valid cd vout sg13_hv_pmos w=4u l=0.5u
-xcsk1 gate cn ck gnd sg13_hv_nmos w=2u l=2u
+* Four bias currents: one alone let xcc hold the rise of vout to about 0.04 V/us, which took a 1.2 Vpp
+* start-up in conv to 20 us at tt. Four allow 0.15 V/us and lift the coarse knee by about 75 mV.
+xcsk1 gate cn ck gnd sg13_hv_nmos w=8u l=2u
 xcsk2 ck validn gnd gnd sg13_hv_nmos w=2u l=0.5u
 
 * FLOOR TEST
@@ -152,8 +154,8 @@ xmg8 gate nm gnd gnd sg13_hv_nmos w=8u l=10u
 
 * SHUNT
 * About 1.5 pF of Miller capacitance: the gate is the dominant pole of both loops (1 pF left 31 deg at
-* fast_hot with 5 kOhm, 2 pF stopped the 100 ms ramp with a time-step failure). A fast rise of vout
-* also couples into the gate and clamps vout near 1.3 V before the coarse bias is up.
+* fast_hot with 5 kOhm, 2 pF stopped the 100 ms ramp with a time-step failure). A rise of vout faster
+* than the coarse sink allows couples into the gate and clamps vout before the coarse bias is up.
 xcc vout gate cap_cmim w=32u l=32u
 * 400u/0.5u sinks 2 mA at slow_cold with about 0.9 V on its gate
 xshunt vout gate gnd gnd sg13_hv_nmos w=400u l=0.5u ng=40

@@ -83,18 +83,16 @@ def figures(record, info):
 
     # The fine path has the shunt once valid has passed half of vout for the last time, and the
     # output counts as settled once every later cycle mean lies within 5 mV of the measured mean.
-    t_handover = last_rise(t, record["valid"], 0.5 * vout)
+    t_valid = last_rise(t, record["valid"], 0.5 * vout)
     t_settle = settling_time(t, vout, info["freq"], results["vout"], SETTLE_BAND)
-    t_valid = None if t_handover is None or t_settle is None else max(t_handover, t_settle)
 
     results.update({
         "i_lim_ua": 1e6 * mean(t, record["ilim"], last),
         "well_fwd_mv": 1e3 * largest_excess(well_pairs(record))[1],
         "stage3_amp_ratio": peak_to_peak(t, stage3_in, last) / peak_to_peak(t, vin, last),
         "lv_gate_max_v": largest_difference(gate_pairs(record))[1],
-        "t_handover_us": None if t_handover is None else 1e6 * t_handover,
-        "t_settle_us": None if t_settle is None else 1e6 * t_settle,
         "t_valid_us": None if t_valid is None else 1e6 * t_valid,
+        "t_settle_us": None if t_settle is None else 1e6 * t_settle,
     })
     return results
 

@@ -349,9 +349,8 @@ def conv_run(level=1.25, cycles=80, well_offsets=None):
         "well_fwd_mv": 50.0,
         "stage3_amp_ratio": 0.9,
         "lv_gate_max_v": 1.32 - level * 0.25 * PERIOD / T_RAMP,
-        "t_handover_us": 1e6 * (T_HANDOVER + 0.05e-6),
-        "t_settle_us": 1e6 * slow_settling_time(t, vout, vout_mean, 5e-3),
         "t_valid_us": 1e6 * (T_HANDOVER + 0.05e-6),
+        "t_settle_us": 1e6 * slow_settling_time(t, vout, vout_mean, 5e-3),
     }
     info = {"tstop": cycles * PERIOD, "freq": FREQ, "vin_pp": 1.2}
     return t, signals, info, expected
