@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the
-requirements and the plan. A second reading of the plan added R1 and R2. Each
-finding below is kept with the test or run that covers it. Rows in
+requirements and the plan. A second reading of the plan added R1 and R2. The
+review of the first cut added C1 to C6, and the review of the revised plan E1
+to E5. Each finding below is kept with the test or run that covers it. Rows in
 ``signoff/hazir.toml`` named in the last column are judged by ``signoff run`` in
 every CI run.
 
@@ -78,9 +79,10 @@ every CI run.
      - The drawn cascade's configuration had no locked limits, so its row
        could drift from the specification.
      - accepted, scheduled
-     - A locked ``cascade.limits.toml`` is added before layout starts.
-     - Open until the layout exists (``cascade_configuration`` in
-       ``signoff/pending``).
+     - A locked ``cascade.limits.toml`` is copied unchanged and included by
+       ``signoff/cascade.toml``.
+     - ``signoff run signoff/cascade.toml`` (lock check, ``cascade_vout`` at
+       every corner)
    * - R1
      - The limiter reference is self-biased. Under a slow rise of vout
        (slow_cold, coil brought close over 100 ms) nothing starts it, and at
@@ -101,3 +103,94 @@ every CI run.
        limdc.
      - limdc with 30 fixed-seed samples (``limiter_knee_low_mc``,
        ``limiter_knee_high_mc``)
+   * - C1
+     - The limiter held its shunt off until a slow reference had settled. At
+       4.5 mA of coil drive vout peaked at 2.16 V (tt) and 2.40 V
+       (slow_cold) and was clamped only after about 200 us.
+     - blocks the specification
+     - Two paths into one shunt. A coarse path with its own bias and a
+       compensated trip point holds the gate whenever the fine path is not
+       valid, and a floor test on vref hands over in both directions.
+     - conv at 2.0 Vpp at every corner (``vout_clamp``,
+       ``vout_peak_clamped``, ``lv_gate_stress``, ``well_forward_2v0``),
+       limstart (``limstart_peak``, ``limstart_handover``), limramp
+       (``limiter_slow_ramp``)
+   * - C2
+     - conv's 1.2 Vpp figures were read at 50 us, before the reference had
+       settled. A 400 us run at tt gave 1.4435 V and 14.3 uA against 1.492 V
+       and 0.37 uA.
+     - loses margin
+     - The reference approaches from below and hands over within 35 us. conv
+       prints the handover and settling times.
+     - conv (``handover_1v2``, ``settle_1v2``), limstart
+       (``limstart_settle``), ``make steady`` (400 us at the signed-off drive,
+       recorded in doc/notes/conv-steady-state.md)
+   * - C3
+     - pg fell to 0 V while vout stood at 2.4 V, and pgth ramped only to
+       1.5 V.
+     - loses margin
+     - pg is held at least 0.9 vout from the rising threshold up to 1.6 V.
+     - pgth ramps to 1.6 V (``pg_level_high``) at every corner
+   * - C4
+     - One MIM device may cover at most 5625 um2 (MIM.g), and the 316 um
+       plates could not be drawn.
+     - blocks the layout
+     - Every capacitor is an array of equal units (Cc 20 units of 70.62 um,
+       Cs 4 units of 57.47 um), repeated in the schematic as in the layout.
+     - drc and lvs in ``signoff/cascade.toml``
+   * - C5
+     - Start-up at slow_cold took 17.1 us against 20 us with estimated wire
+       loads only.
+     - loses margin
+     - Stage 3 with its Cc arrays was drawn and extracted first. The
+       extracted cascade is simulated by every conv row.
+     - ``startup`` at every corner on the extracted cascade,
+       doc/notes/cascade-stage-trial.md
+   * - C6
+     - The shipped top level ``cells/hazir.spice`` was never simulated.
+     - minor
+     - The top bench instantiates ``hazir`` in the coil tank.
+     - top at every corner (``top_vout``, ``top_pg``)
+   * - E1
+     - A settled limiter takes whatever the rectifier gives beyond the load.
+       With the 12 uA point at 1.40 V the shunt would take 38 uA at fast_hot
+       and PCE would fall to 44.4%.
+     - blocks the specification
+     - Fine knee at least 1.45 V at fast_hot and near 1.47 V at tt, limiter
+       at most 1.0 uA and monitor at most 0.4 uA at 1.2 V.
+     - conv (``pce``, ``limiter_leak_1v2``), limdc (``limiter_knee_low``,
+       ``limiter_knee_high``), idle (``idle_current``)
+   * - E2
+     - The headroom floor of 1.29 V gave a slow_cold start-up of 19.2 to
+       21.6 us.
+     - loses margin, may block
+     - Floor raised to 1.32 V with Cc at least 30 times C_in, and one stage
+       drawn early.
+     - ``startup`` at slow_cold on the extracted cascade,
+       doc/notes/cascade-stage-trial.md
+   * - E3
+     - A bare string cannot hold the coarse window of 1.15 V (fast_hot,
+       10 uA) to 1.55 V (slow_cold, 1 mA).
+     - blocks the specification
+     - The coarse trip point is one HV gate-source voltage plus a
+       resistor-ratio PTAT drop, with gain into the shunt gate.
+     - limstart and conv at 2.0 Vpp (peaks), limramp, conv ``startup`` at
+       fast_hot, hand runs of the coarse knee in
+       doc/notes/limiter-startup-slew.md
+   * - E4
+     - A reference that settles from above cannot be told from a settled one,
+       so a floor test would hand over too early.
+     - blocks the specification
+     - The core's amplifier takes its tail from the coarse bias, so vref
+       approaches from below. The handover is counted from the start of
+       conv's run.
+     - conv ``t_valid_us`` (``handover_1v2``, ``handover_2v0``), limstart,
+       limfloor with 30 samples
+   * - E5
+     - A current-starved driver cannot make the hold capacitor the dominant
+       pole.
+     - blocks the specification
+     - A Miller capacitor of about 1.5 pF from vout makes the shunt gate the
+       dominant pole of both loops.
+     - limloop over 0.5 to 5 kOhm at every corner (``limiter_pm``), limstart
+       coarse-phase load step (``limstart_coarse_overshoot``)
