@@ -15,7 +15,9 @@ HAZIR is the 13.56 MHz wireless-power front end of an implanted vascular-graft b
 
 Each stage has two LV nMOS switches to its low side and two LV pMOS switches to its high side, with every gate driven from the opposite input, so each switch sees the whole differential swing as gate drive. A dynamic body selector ties each pMOS well to the higher of its input and the stage output. The input-side selector device takes its gate from the opposite input, because the input swings less than a threshold about the stage centre at 1.2 Vpp. Stages 2 and 3 are coupled through 150 pF MIM capacitors whose bottom plates face the coil terminals.
 
-The limiter senses vout with a divider of like diode-connected HV pMOS, compares the tap with a sub-uA VBE plus PTAT reference in a current-starved gain stage, and drives a wide HV nMOS shunt. Its reference has its own start-up path. The monitor trips at one HV gate-source voltage plus a PTAT drop set by a resistor ratio, with hysteresis from its own output and a start-up path of its own.
+The limiter drives one wide HV nMOS shunt from two paths, with a Miller capacitor from vout that makes the shunt gate the dominant pole of both loops. The coarse path needs no settled reference. It has its own small bias with a start-up path, trips at one HV gate-source voltage plus a PTAT drop set by a resistor ratio (about 1.38 V at tt), and holds the gate whenever the fine path is not valid, so the output is clamped from the first microseconds of a start-up and stays clamped if the fine reference is dead. The fine path sets the DC knee (about 1.46 V at tt). A divider of six like diode-connected HV pMOS gives 5/6 of vout, and a current-starved gain stage compares that tap with a VBE plus PTAT reference made with the kit's pnpMPA. The reference approaches its final value from below, so an unsettled reference can only lower the knee, and a floor test on vref hands the gate from the coarse path to the fine one and back (node `valid` of the cell).
+
+The monitor trips at one HV gate-source voltage plus a PTAT drop set by a resistor ratio, with hysteresis from its own output and a start-up path of its own.
 
 ## Blocks
 
@@ -23,12 +25,18 @@ The limiter senses vout with a divider of like diode-connected HV pMOS, compares
 |---|---|---|
 | hazir_bodysel | cells/hazir_bodysel.sch (xschem) | x xb hi well |
 | hazir_stage | cells/hazir_stage.sch (xschem) | inp inn lo hi sub |
-| hazir_cascade | cells/hazir_cascade.spice | rfp rfn v1 v2 vout gnd |
+| hazir_cascade | cells/hazir_cascade.spice, drawn by layout/hazir_cascade.tcl (Magic) | rfp rfn v1 v2 vout gnd |
 | hazir_limiter | cells/hazir_limiter.spice | vout gnd |
 | hazir_pgood | cells/hazir_pgood.spice | vout pg gnd |
 | hazir | cells/hazir.spice (top level) | rfp rfn vout pg gnd |
 
 v1 and v2 are ports of the cascade for per-stage characterisation only and connect to nothing else in `hazir`. The conv testbench places the three blocks as `hazir` does, with an ammeter in the limiter branch.
+
+## Layout
+
+The cascade is drawn by one Magic Tcl script, layout/hazir_cascade.tcl, with the kit's device generators and plain paint and box commands. The three stages sit in a column between the two coupling arrays, with the rfp and rfn halves mirrored. Each coupling capacitor is an array of 20 units of 70.62 um and each storage capacitor of 4 units of 57.47 um, because one MIM device may cover at most 5625 um2 (MIM.g). The bottom plates of the coupling units lie on Metal5 sheets tied to rfp and rfn, where the tank absorbs their parasitic capacitance. Substrate ties keep every N+ area within 20 um of a tie (LU.b). The conv, top and casc rows simulate the extracted netlist, in which `make extracted` merges the fingers of each switch into one device, with their junctions and every wiring capacitor kept.
+
+![Cascade layout](doc/hazir_cascade_layout.png)
 
 ## Results
 
@@ -70,12 +78,19 @@ At typical (tt, 37 C, 1.2 Vpp, 10 kOhm) that run gave vout = 1.493 V, PCE = 73.5
 
 ## Running it
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on the design machines. signoff runs every bench at every corner and holds each figure to its row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the list of open items in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Magic, netgen, KLayout, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on the design machines. signoff runs every bench at every corner and holds each figure to its row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the list of open items in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make typical` | builds the netlists and runs the whole circuit at the typical corner (conv at 1.2 Vpp into 10 kOhm) |
-| `make test` | runs the measurement tests (pytest) and `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws the cascade with layout/hazir_cascade.tcl into build/layout/hazir_cascade.gds |
+| `make extracted` | extracts the drawn cascade with Magic and merges the fingers of each switch (layout/merge_fingers.py) into the netlist that the conv rows simulate |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn cascade with layout/rules.py |
+| `make test` | runs the measurement tests (pytest), `make rules`, and `signoff run` on each configuration in `signoff/` |
+| `make steady` | holds the drive of the last `make signoff` at each corner for 400 us and compares vout, PCE and limiter current with the signed-off run (outside CI) |
+| `make crossings` | runs the whole circuit's benches at the crossings listed in crossings/runs with crossings/hazir.toml (outside CI) |
+| `make crossings-monitor` | runs pgth and pgstart at the eight crossings of crossings/hazir.toml (outside CI) |
+| `make layout-png` | draws doc/hazir_cascade_layout.png from the GDS |
 
 CI runs `.ci/run`, which installs what the project uses, calls `make test`, prints the open items and records the wall and CPU time of the run.
 
@@ -83,13 +98,17 @@ CI runs `.ci/run`, which installs what the project uses, calls `make test`, prin
 
 | Bench | What it does | Figures |
 |---|---|---|
-| conv | drives the coil tank, searches the drive in at most four runs until the terminal amplitude is within 0.25% of vin_pp, and measures the last run from 0 V with `model/conv_post.py` | vin_pp_meas, vout, pce_pct, t_start_us, ripple_mv, i_lim_ua, vout_peak, vout_drift_mv, pg_low_max_v, pg_ratio, well_fwd_mv, stage3_amp_ratio, lv_gate_max_v |
-| pgth | monitor alone, vout ramped 0 to 1.5 to 0 V over 2 ms through 1 kOhm | rise_v, fall_v, hyst_mv |
-| pgstart | monitor alone, vout ramped to vdd in 1 ms and in 5 us | pg_ratio, pg_ratio_fast |
+| conv | drives the coil tank (benches/tank.inc), searches the drive in at most four runs until the terminal amplitude is within 0.25% of vin_pp (benches/drive_search.inc), and measures the last run from 0 V with `model/conv_post.py` | vin_pp_meas, vout, pce_pct, t_start_us, ripple_mv, vout_peak, vout_drift_mv, pg_low_max_v, pg_ratio, i_lim_ua, well_fwd_mv, stage3_amp_ratio, lv_gate_max_v, t_valid_us, t_settle_us |
+| top | the shipped top level `hazir` in the same tank at a fixed coil drive, measured by `model/top_post.py` | the supply figures of conv |
+| casc | the drawn cascade alone in conv's tank with 10 kOhm and 1 nF, the same drive search (signoff/cascade.toml) | vout and the cascade's conv figures |
+| pgth | monitor alone, vout ramped 0 to 1.6 to 0 V over 2 ms through 1 kOhm | rise_v, fall_v, hyst_mv, pg_ratio_high |
+| pgstart | monitor alone, vout ramped to vdd in 1 ms and in 5 us, and collapsed from 1.2 V to 0 V in 20 us | pg_ratio, pg_ratio_fast, pg_fall_collapse_v |
 | idle | limiter and monitor at vdd through 1 kOhm, mean current of the last 50 us of 200 us | i_ua |
-| limloop | limiter clamping from 0.5 to 5 kOhm with 1 nF and 10 kOhm, loop gain at its vout pin | pm_deg |
-| limdc | limiter alone, vout stepped from 1.0 to 1.6 V | v_at_12ua, v_at_2ma, i_1v2_ua |
+| limloop | limiter clamping on its fine path from 0.5 to 5 kOhm with 1 nF and 10 kOhm, loop gain at its vout pin | pm_deg |
+| limdc | limiter alone, vout stepped from 1.0 to 2.0 V | v_at_12ua, v_at_2ma, i_1v2_ua |
 | limramp | limiter under a current-limited ramp of 1 ms and 100 ms | vout_max |
+| limstart | limiter and monitor behind a source of the rectifier's strength at 1.2 and 2.0 Vpp for 1 ms, and a copy held in its coarse phase with a 10% load step | vout_peak, t_valid_us, settle_mv, coarse_overshoot_pct |
+| limfloor | limiter alone ramped to 1.45 V, settled vref less the vref at the handover | floor_margin_mv |
 
 PCE is P_out,DC = mean(vout) mean(i_load) over P_in = mean(v(rfp) i(rfp) + v(rfn) i(rfn)), both over the last 20 carrier cycles, with currents into the rectifier. The corners are tt (37 C), slow_cold (ss, 0 C, res wcs, cap bcs, hbt wcs) and fast_hot (ff, 70 C, res bcs, cap wcs, hbt bcs). The MIM corners run against the kit's speed naming, because less capacitance weakens the pump.
 
