@@ -4,14 +4,16 @@ HAZIR limdc: limiter current against vout, stepped source
 
 * STIMULUS
 * A 0.1 ms ramp to 1.0 V, held to 0.3 ms so the reference starts, then 9 coarse steps of 40 mV up to
-* 1.36 V, held 40 us each, and 120 fine steps of 2 mV up to 1.60 V, held 150 us each. The gain stage
-* output rests near gnd below the knee and needs about 0.1 ms to reach the shunt threshold on the first
-* step above it, hence the longer fine steps. Every step rises in 2 us. The readings below use the
-* same times.
-.param tstart=300u tcoarse=40u tfine=150u trise=2u
+* 1.36 V, held 40 us each, 120 fine steps of 2 mV up to 1.60 V and 20 steps of 20 mV up to 2.0 V, both
+* held 150 us each. The gain stage output rests near gnd below the knee and needs about 0.1 ms to reach
+* the shunt threshold on the first step above it, hence the longer fine steps. The top steps only find
+* a knee that has moved far above the specification's. Every step rises in 2 us. The readings below use
+* the same times.
+.param tstart=300u tcoarse=40u tfine=150u ttop=150u trise=2u
 .func stair(u, n, d, tdwell) {d*min(max(floor(u/tdwell) - 1 + min((u - floor(u/tdwell)*tdwell)/trise, 1), 0), n)}
 bstair src 0 v = min(time/100u, 1) + stair(max(time-tstart, 0), 9, 40m, tcoarse)
 + + stair(max(time-tstart-10*tcoarse+tfine, 0), 120, 2m, tfine)
++ + stair(max(time-tstart-10*tcoarse-120*tfine+ttop, 0), 20, 20m, ttop)
 * Through 25 Ohm the clamp loop stays closed and settles within a step, while 2 mA still costs only
 * 50 mV of source range. The readings pair the pin voltage with the pin current.
 rsrc src vout 25
@@ -23,7 +25,7 @@ xlim vlim 0 hazir_limiter
 
 .control
 save v(vlim) i(vsense) v(src)
-tran 1u 18.7m 0 0.5u
+tran 1u 21.7m 0 0.5u
 linearize v(vlim) i(vsense)
 
 * READINGS
@@ -31,12 +33,13 @@ linearize v(vlim) i(vsense)
 let tstart = 300u
 let tcoarse = 40u
 let tfine = 150u
-let nsteps = 130
+let ttop = 150u
+let nsteps = 150
 let vstep = vector(nsteps)
 let istep = vector(nsteps)
 let k = 0
 while k < nsteps
-  let tread = tstart + (min(k,9)+1)*tcoarse + max(k-9,0)*tfine - 1u
+  let tread = tstart + (min(k,9)+1)*tcoarse + min(max(k-9,0),120)*tfine + max(k-129,0)*ttop - 1u
   let index = floor(tread/1u + 0.5)
   let vstep[k] = v(vlim)[index]
   let istep[k] = i(vsense)[index]
