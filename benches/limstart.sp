@@ -57,7 +57,9 @@ tran 5n 1m
 
 * FIGURES
 meas tran vout_peak max v(outa)
-meas tran vout_40u find v(outa) at=40u
+* The ripple is still on at 40 us and off for the final mean, so the 40 us reading is the mean of the
+* carrier cycle that ends there (73.75 ns). A single point carries up to 8 mV of ripple at 2.0 Vpp.
+meas tran vout_40u avg v(outa) from=39.92625u to=40u
 meas tran vout_end avg v(outa) from=900u to=1m
 let settle = abs(vout_40u - vout_end)*1000
 echo "settle_mv = $&settle"
