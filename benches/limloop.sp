@@ -12,9 +12,9 @@ HAZIR limloop: clamp loop phase margin against source resistance
 * injections run in two like copies of the circuit in one ac analysis.
 
 * SOURCE AND LOAD
-* vsrc puts about 1 mA into the shunt at every source resistance: 1.46 V at the pin, 10 kOhm beside it.
-.param rs=1k
-.param vdrive={1.46 + rs*(1m + 1.46/10k)}
+* vsrc puts about ishunt into the shunt at every source resistance: 1.46 V at the pin, 10 kOhm beside it.
+.param rs=1k ishunt=1m
+.param vdrive={1.46 + rs*(ishunt + 1.46/10k)}
 
 * COPY V: VOLTAGE INJECTION
 vsrcv srcv 0 dc {vdrive}
@@ -60,44 +60,70 @@ let rlist[0] = 500
 let rlist[1] = 1k
 let rlist[2] = 2k
 let rlist[3] = 5k
-let j = 0
+let ilist = vector(4)
+let ilist[0] = 10u
+let ilist[1] = 100u
+let ilist[2] = 1m
+let ilist[3] = 2m
+let n = 0
 let isink = 0
 let validratio = 0
-while j < 4
-  let rnow = const.rlist[const.j]
-  alterparam rs = $&rnow
-  reset
-  op
-  let isink = -i(vinj)*1e3
-  let validratio = v(xlimv.valid)/v(pinv)
-  echo "limloop: rs $&rnow Ohm, shunt current $&isink mA, pin $&v(pinv) V"
-  ac dec 20 100 100meg
-  let tv = -v(netv)/v(pinv)
-  let ti = i(vbreak)/(1 - i(vbreak))
-  let closure = mag(tv*ti - 1)
-  meas ac closure_max max closure
-  let tmag = mag(tv)
-  let tph = cph(tv)*180/pi
-  meas ac fc when tmag=1 fall=1
-  meas ac ph_at_fc find tph at=fc
-  let pm = 180 + ph_at_fc
-  echo "limloop: largest |Tv Ti - 1| $&closure_max"
-  echo "limloop: crossover $&fc Hz"
-  * A run that did not land in the clamping state of the fine path is no result.
-  if validratio < 0.9
-    echo "limloop: valid is low, the fine path does not hold the gate"
-    let isink = 0
-  end
-  if isink < 0.3
-    echo "pm_deg = failed"
-  else
-    if isink > 2
+while n < 4
+  let inow = const.ilist[const.n]
+  alterparam ishunt = $&inow
+  let j = 0
+  while j < 4
+    let rnow = const.rlist[const.j]
+    alterparam rs = $&rnow
+    reset
+    op
+    let isink = -i(vinj)
+    let validratio = v(xlimv.valid)/v(pinv)
+    echo "limloop: rs $&rnow Ohm, shunt current $&isink A for $&inow A, pin $&v(pinv) V"
+    ac dec 20 1 100meg
+    let tv = -v(netv)/v(pinv)
+    let ti = i(vbreak)/(1 - i(vbreak))
+    let closure = mag(tv*ti - 1)
+    meas ac closure_max max closure
+    let tmag = mag(tv)
+    let tph = cph(tv)*180/pi
+    * A gain that never crosses 1 in the band leaves no crossover to measure, so it is checked first.
+    meas ac tmax max tmag
+    meas ac tmin min tmag
+    let fcfound = 0
+    let pm = 0
+    if tmax > 1
+      if tmin < 1
+        meas ac fc when tmag=1 fall=1
+        meas ac ph_at_fc find tph at=fc
+        let pm = 180 + ph_at_fc
+        let fcfound = fc
+      end
+    end
+    echo "limloop: largest |Tv Ti - 1| $&closure_max"
+    echo "limloop: crossover $&fcfound Hz"
+    * A run that did not land in the clamping state of the fine path, or near its current, is no result.
+    let iratio = isink/inow
+    if validratio < 0.9
+      echo "limloop: valid is low, the fine path does not hold the gate"
+      let iratio = 0
+    end
+    if fcfound <= 0
+      echo "limloop: no crossover"
+      let iratio = 0
+    end
+    if iratio < 0.5
       echo "pm_deg = failed"
     else
-      echo "pm_deg = $&pm"
+      if iratio > 2
+        echo "pm_deg = failed"
+      else
+        echo "pm_deg = $&pm"
+      end
     end
+    let j = const.j + 1
   end
-  let j = const.j + 1
+  let n = const.n + 1
 end
 .endc
 
