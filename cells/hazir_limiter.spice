@@ -159,9 +159,10 @@ xwfe we cp vout vout sg13_hv_pmos w=1u l=1u           ; about one bias current
 xwf1 wf ng we vout sg13_hv_pmos w=10u l=2u            ; like xmc
 xwr2 wf wf wr gnd sg13_hv_nmos w=1u l=1u
 xwr1 wr wr gnd gnd sg13_hv_nmos w=44u l=0.5u ng=4      ; 1/9 of the shunt, about 0.5 uA in it at the floor
-xwfe2 we2 cp vout vout sg13_hv_pmos w=8u l=0.5u       ; about 0.9 uA, like xcen
+* 8u/0.5u (about 0.9 uA) stopped idle with a time-step failure at the handover edge
+xwfe2 we2 cp vout vout sg13_hv_pmos w=2u l=0.5u       ; about 0.2 uA
 xwf2 wd ng we2 vout sg13_hv_pmos w=10u l=2u
-xwfc wd wf gate gnd sg13_hv_nmos w=8u l=1u            ; eight times xwr2, outruns the 400 nA sink
+xwfc wd wf gate gnd sg13_hv_nmos w=8u l=1u            ; eight times xwr2
 
 * SHUNT
 * About 1.5 pF of Miller capacitance: the gate is the dominant pole of both loops (1 pF left 31 deg at
