@@ -40,3 +40,81 @@ The coarse knee was read by hand from a limiter with its vref held at 0 V by a s
 - The fine knee at tt is 1.464 V, below the 1.47 V aimed at, because the fine path's positive temperature coefficient (1.453 V at slow_cold, 1.477 V at fast_hot) leaves no room at fast_hot under the 1.48 V row. A flatter reference needs a lower vref and so another tap ratio.
 - limstart_settle misses at tt (19.5 mV at 1.2 Vpp, 8.0 mV at 2.0 Vpp) and at slow_cold (5.4 mV and 8.5 mV). At slow_cold the peak was 1.538 V and 1.503 V, the handover 30.5 and 13.7 us, and the overshoot 0.2%. limstart was not run at fast_hot.
 - limstart needs about 5 CPU-minutes a run with the ripple, and the mismatch row on the handover floor is not written yet.
+
+## Second pass: settling after the handover
+
+Hand decks of limstart cut to 200 us (the same circuit and source, limiter and monitor, tran 5n) were run on the cell of commit 934a2b4, which this pass leaves unchanged, and the waveforms were read before the 40 us point.
+
+| Case | valid rises | vout at 40 us, point | mean of the carrier cycle before 40 us | vout at 200 us | lowest gate after the handover |
+|---|---|---|---|---|---|
+| tt, 1.2 Vpp | 22.4 us | 1.4836 V | 1.4831 V | 1.4641 V | 0.165 V |
+| tt, 2.0 Vpp | 12.6 us | 1.4723 V | 1.4660 V | 1.4644 V | 0.811 V |
+| slow_cold, 1.2 Vpp | 30.8 us | 1.4471 V | 1.4458 V | 1.4526 V | 0.184 V |
+
+- **The divider is not the cause at tt.** The tap stays at 0.8334 of vout through the handover at both strengths. At slow_cold it reads 0.8352 at 40 us and 0.8333 at 200 us, which puts vout about 3 mV low at 40 us. A compensated divider can only remove that part, so it was not tried.
+- **Gate windup after the handover.** The coarse path leaves vout near 1.19 V, well under the fine knee, so the gain stage pulls the shunt gate down to about 0.17 V while vout climbs to the knee behind a vref that is still rising (1.03 V at the handover, 1.210 V at 35 us at tt). Once vout passes the knee, the gate has to climb about 0.33 V with only a few mV of input, and the stage's output current is then tens of nA into about 2 pF. The gate needs about 10 us, and vout overshoots to 1.486 V at tt. At slow_cold the same recovery rings, with a peak of 1.538 V, a dip to 1.389 V, 10 mV above the final value at 80 us and 3 mV at 100 us. The 5.4 mV figure at slow_cold only reflects where 40 us falls on that swing.
+- **Carrier ripple in the 2.0 Vpp figure.** The source's 30% ripple gives about 7.7 mV of 13.56 MHz ripple at the pin with 2 mA of shunt current. limstart samples that ripple at 40 us but takes the final value after the ripple has stopped. At tt 6.3 mV of the 8.0 mV is ripple, and the loop has settled by about 30 us.
+- **A gate floor from the rail costs idle current.** A clamp that holds the gate up has to carry the gain stage's whole 400 nA sink whenever vout is below the knee, and that includes the 1.2 V operating point, where the budget leaves about 20 nA.
+
+The cell now has a gate floor (xwfc) that follows a replica of the shunt (xwr1, 1/9 of its width, with a follower copy xwr2), and both branches take their current from copies of xmc. Below the coarse threshold they draw a few nA, and above it xwfc can source about 0.2 uA. The gate then stops near 0.38 V at tt instead of 0.17 V. The floor leaks a few nA into the gate at regulation, which lowers the 12 uA point by 5 to 13 mV. Two smaller sizings were tried on hand decks at tt, 1.2 Vpp strength.
+
+| xwf1, xwf2 | limdc i_1v2_ua, tt | limdc v_at_12ua, tt | 40 us cycle mean less final, tt | same, slow_cold |
+|---|---|---|---|---|
+| none (first pass) | 0.9818 | 1.4641 V | 19.0 mV | -6.8 mV |
+| 10u/2u, 10u/2u (kept) | 0.9931 | 1.4589 V | -1.4 mV | 0.1 mV |
+| 2u/2u, 10u/2u | 0.9890 | 1.4608 V | -2.8 mV | |
+| 2u/2u, 4u/2u | 0.9855 | 1.4608 V | -4.0 mV | -5.8 mV |
+
+`signoff sim` of limstart on commit e5818e2, with the 40 us reading taken as the mean of the carrier cycle that ends there, gave the following.
+
+| Figure | tt, 1.2 Vpp | tt, 2.0 Vpp | slow_cold, 1.2 Vpp | slow_cold, 2.0 Vpp |
+|---|---|---|---|---|
+| settle_mv | 1.355 | 1.112 | 0.015 | 0.849 |
+| vout_peak (V) | 1.4578 | 1.4845 | 1.4804 | 1.5114 |
+| t_valid_us | 22.16 | 11.72 | 30.27 | 11.15 |
+| floor_margin_mv | 197.1 | 163.3 | 146.5 | 136.9 |
+| coarse_overshoot_pct | 13.98 | 0.89 | 14.22 | 0.79 |
+
+- **Time-step failure in idle.** With the floor's supply at 8u/0.5u (about 0.9 uA, commit e5818e2), idle stopped at tt with 'timestep too small' at xq1 at 21.5 us, on the edge where valid rises, and the waveforms up to there matched those of the first-pass cell. 40 fF on wf and wd did not help. A 2u/0.5u supply (about 0.2 uA, commit d0b75dc) runs through. On hand decks it gave a 40 us cycle mean of -0.9 mV at tt and 2.8 mV at slow_cold, both at 1.2 Vpp strength, and limstart was not rerun through signoff with it.
+
+At fast_hot only the 200 us hand decks were run. The 1.2 Vpp source reaches only 1.32 V there, under the knee, so the shunt stays off and the figure is 0.1 mV. At 2.0 Vpp the cycle mean at 40 us is 0.6 mV from the value at 200 us.
+
+At slow_cold the handover comes at 31 us, and vout is still climbing at 40 us. It then rings with about 25 mV at 50 to 60 us, with vref moving by a few mV, and is settled by 80 us. The slow_cold figure therefore depends on where 40 us falls, and conv's 35 us handover row cannot be met at slow_cold with a handover that late.
+
+## Second pass: the 100 ms ramp
+
+A hand deck of limramp at 100 ms, tt, with the core nodes saved, stops at 33.39 ms with vout at 0.910 V, like the sign-off run. The oscillation is real. The core cannot reach its current at that supply (vref 0.845 V), so the start-up detector releases and fires again, and fdead swings fully between 0 and 0.8 V about every 33 us. Each kick moves pb by 30 mV and e1 by 10 mV, and the time step collapses at xq1 on one of these edges. The floor test has also raised valid at this supply (vb at 0.19 V with vref at 0.845 V), because its current source starves at a low vout. The 1 ms ramp crosses this supply range a hundred times faster and finishes. Why the 100 ms ramp finishes at slow_cold and fast_hot was not looked at.
+
+A mend needs hysteresis in the start-up detector, or a kick that is held off until vout can carry the core. It was not made in this pass.
+
+## Second pass: limdc above 1.6 V and the floor margin
+
+limdc now continues with 20 steps of 20 mV up to 2.0 V. On commit 4be99c1 at tt the clean cell gave the same figures as before (i_1v2_ua 0.9818, v_at_12ua 1.4641 V, v_at_2ma 1.4643 V). With the tap fault applied to a copy, the same run gave v_at_2ma = 1.8315 V and v_at_12ua = 1.8245 V, where the stair used to end at 1.6 V.
+
+limfloor ramps the limiter alone to 1.45 V in 10 us through 1 kOhm and prints the settled vref less the vref at which valid rose. One run takes about 9 s. 30 samples at tt on commit 2729c96 gave 119.1 to 231.4 mV (sigma 25.2 mV).
+
+## Second pass: loop gain over the shunt current
+
+limloop now sweeps the shunt current over 10 uA, 100 uA, 1 mA and 2 mA at each source resistance and starts its band at 1 Hz. Commit 2729c96 gave these phase margins (deg), for 0.5, 1, 2 and 5 kOhm.
+
+| Shunt current | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 10 uA | no crossover, 131.9, 90.1, 63.2 | no crossover, 63.0, 46.3, 30.8 | no crossover at 0.5 to 2 kOhm, 136.4 |
+| 100 uA | 60.1, 42.0, 28.6, 18.9 | 64.3, 49.8, 37.1, 26.7 | 60.2, 36.4, 21.8, 12.6 |
+| 1 mA | 106.4, 99.4, 95.9, 93.9 | 104.7, 98.2, 95.0, 93.0 | 109.4, 101.2, 97.3, 95.1 |
+| 2 mA | 100.0, 95.6, 93.4, 92.1 | 99.3, 95.1, 93.0, 91.7 | 101.0, 96.4, 94.1, 92.7 |
+
+- **Low phase margin at light clamping.** Between 10 and 100 uA the margin falls to 12.6 deg (fast_hot, 5 kOhm), against the specification's 45 deg. The cell of commit 2311679, without the gate floor, gave nearly the same figures at 100 uA and tt (59.2 to 18.3 deg) and lower ones at 10 uA (74.9 to 22.0 deg), so the floor does not cause it. A likely cause is the shunt's transconductance, which falls with its current and takes the pole at vout down towards the crossover, but this was not checked, and no compensation change was tried.
+- **No crossover at 10 uA and 500 Ohm.** There the loop gain is 0.75 at 1 Hz at tt, so the clamp hardly regulates at that point. The bench prints no figure for a run without a crossover.
+
+## Second pass: mismatch of the knee
+
+limdc with 30 samples at tt on commit 2311679, before the gate floor, gave v_at_12ua from 1.4278 to 1.5059 V and v_at_2ma from 1.4279 to 1.5061 V (sigma 21.7 mV), and i_1v2_ua from 0.913 to 1.082 uA. Three samples lie above the 1.50 V row at 2 mA, so limiter_knee_high_mc misses. The divider (about 1 mV of VT sigma an element) and the gain stage (its offset reaches vout 1.2 times) are too small to give that, which points at vref, where the core amplifier's offset reaches vout about 13 times. The spread was not split by device, and no larger core pair was tried.
+
+## Second pass: what is open
+
+- limiter_pm misses between 10 and 100 uA of shunt current (12.6 deg at fast_hot, 100 uA, 5 kOhm).
+- limiter_knee_high_mc misses, with 3 of 30 samples above 1.50 V.
+- limramp at 100 ms still stops at tt, on the start-up detector's relaxation near vout = 0.9 V (17.8 ms with the 0.9 uA floor supply).
+- limstart at slow_cold passes only because vout is mid-climb at 40 us, and conv's handover row cannot be met at slow_cold while the handover comes at 31 us.
+- The limiter current at 1.2 V grew by 11 nA with the floor (i_1v2_ua 0.9931 at tt).
