@@ -115,6 +115,6 @@ limdc with 30 samples at tt on commit 2311679, before the gate floor, gave v_at_
 
 - limiter_pm misses between 10 and 100 uA of shunt current (12.6 deg at fast_hot, 100 uA, 5 kOhm).
 - limiter_knee_high_mc misses, with 3 of 30 samples above 1.50 V.
-- limramp at 100 ms still stops at tt, on the start-up detector's relaxation near vout = 0.9 V (17.8 ms with the 0.9 uA floor supply).
+- limramp at 100 ms still stops at tt. With the cell of commit d0b75dc it stops at 17.74 ms, with vout at 0.48 V, on the edge where the floor test raises valid (vb falling from 0.46 V, vref at 0.40 V), before the start-up detector's relaxation is reached. The floor test should not trip at that supply, and it was not mended.
 - limstart at slow_cold passes only because vout is mid-climb at 40 us, and conv's handover row cannot be met at slow_cold while the handover comes at 31 us.
 - The limiter current at 1.2 V grew by 11 nA with the floor (i_1v2_ua 0.9931 at tt).
