@@ -56,14 +56,15 @@ Hand decks of limstart cut to 200 us (the same circuit and source, limiter and m
 - **Carrier ripple in the 2.0 Vpp figure.** The source's 30% ripple gives about 7.7 mV of 13.56 MHz ripple at the pin with 2 mA of shunt current. limstart samples that ripple at 40 us but takes the final value after the ripple has stopped. At tt 6.3 mV of the 8.0 mV is ripple, and the loop has settled by about 30 us.
 - **A gate floor from the rail costs idle current.** A clamp that holds the gate up has to carry the gain stage's whole 400 nA sink whenever vout is below the knee, and that includes the 1.2 V operating point, where the budget leaves about 20 nA.
 
-The cell now has a gate floor (xwfc) that follows a replica of the shunt (xwr1, 1/9 of its width, with a follower copy xwr2), and both branches take their current from copies of xmc. Below the coarse threshold they draw a few nA, and above it xwfc can source about 0.2 uA. The gate then stops near 0.38 V at tt instead of 0.17 V. The floor leaks a few nA into the gate at regulation, which lowers the 12 uA point by 5 to 13 mV. Two smaller sizings were tried on hand decks at tt, 1.2 Vpp strength.
+The cell now has a gate floor (xwfc) that follows a replica of the shunt (xwr1, 1/9 of its width, with a follower copy xwr2), and both branches take their current from copies of xmc. Below the coarse threshold they draw a few nA, and above it xwfc can source about 0.2 uA. The gate then stops near 0.38 V at tt instead of 0.17 V. The floor leaks a few nA into the gate at regulation, which lowers the 12 uA point by 2 to 13 mV. The sizings below were tried on hand decks at 1.2 Vpp strength.
 
-| xwf1, xwf2 | limdc i_1v2_ua, tt | limdc v_at_12ua, tt | 40 us cycle mean less final, tt | same, slow_cold |
+| xwf1, xwf2, xwfe2 | limdc i_1v2_ua, tt | limdc v_at_12ua, tt | 40 us cycle mean less final, tt | same, slow_cold |
 |---|---|---|---|---|
 | none (first pass) | 0.9818 | 1.4641 V | 19.0 mV | -6.8 mV |
-| 10u/2u, 10u/2u (kept) | 0.9931 | 1.4589 V | -1.4 mV | 0.1 mV |
-| 2u/2u, 10u/2u | 0.9890 | 1.4608 V | -2.8 mV | |
-| 2u/2u, 4u/2u | 0.9855 | 1.4608 V | -4.0 mV | -5.8 mV |
+| 10u/2u, 10u/2u, 8u/0.5u | 0.9931 | 1.4589 V | -1.4 mV | 0.1 mV |
+| 2u/2u, 10u/2u, 8u/0.5u | 0.9890 | 1.4608 V | -2.8 mV | |
+| 2u/2u, 4u/2u, 8u/0.5u | 0.9855 | 1.4608 V | -4.0 mV | -5.8 mV |
+| 10u/2u, 10u/2u, 2u/0.5u (kept) | 0.9931 | 1.4589 V | -0.9 mV | 2.8 mV |
 
 `signoff sim` of limstart on commit e5818e2, with the 40 us reading taken as the mean of the carrier cycle that ends there, gave the following.
 
@@ -77,13 +78,13 @@ The cell now has a gate floor (xwfc) that follows a replica of the shunt (xwr1, 
 
 - **Time-step failure in idle.** With the floor's supply at 8u/0.5u (about 0.9 uA, commit e5818e2), idle stopped at tt with 'timestep too small' at xq1 at 21.5 us, on the edge where valid rises, and the waveforms up to there matched those of the first-pass cell. 40 fF on wf and wd did not help. A 2u/0.5u supply (about 0.2 uA, commit d0b75dc) runs through. On hand decks it gave a 40 us cycle mean of -0.9 mV at tt and 2.8 mV at slow_cold, both at 1.2 Vpp strength, and limstart was not rerun through signoff with it.
 
-At fast_hot only the 200 us hand decks were run. The 1.2 Vpp source reaches only 1.32 V there, under the knee, so the shunt stays off and the figure is 0.1 mV. At 2.0 Vpp the cycle mean at 40 us is 0.6 mV from the value at 200 us.
+At fast_hot only the 200 us hand decks were run, on the cell of commit e5818e2. The 1.2 Vpp source reaches only 1.32 V there, under the knee, so the shunt stays off and the figure is 0.1 mV. At 2.0 Vpp the cycle mean at 40 us is 0.6 mV from the value at 200 us.
 
 At slow_cold the handover comes at 31 us, and vout is still climbing at 40 us. It then rings with about 25 mV at 50 to 60 us, with vref moving by a few mV, and is settled by 80 us. The slow_cold figure therefore depends on where 40 us falls, and conv's 35 us handover row cannot be met at slow_cold with a handover that late.
 
 ## Second pass: the 100 ms ramp
 
-A hand deck of limramp at 100 ms, tt, with the core nodes saved, stops at 33.39 ms with vout at 0.910 V, like the sign-off run. The oscillation is real. The core cannot reach its current at that supply (vref 0.845 V), so the start-up detector releases and fires again, and fdead swings fully between 0 and 0.8 V about every 33 us. Each kick moves pb by 30 mV and e1 by 10 mV, and the time step collapses at xq1 on one of these edges. The floor test has also raised valid at this supply (vb at 0.19 V with vref at 0.845 V), because its current source starves at a low vout. The 1 ms ramp crosses this supply range a hundred times faster and finishes. Why the 100 ms ramp finishes at slow_cold and fast_hot was not looked at.
+A hand deck of limramp at 100 ms, tt, with the core nodes saved, stops at 33.39 ms with vout at 0.910 V, like the sign-off run. The oscillation is real. The core cannot reach its current at that supply (vref 0.845 V), so the start-up detector releases and fires again, and fdead swings fully between 0 and 0.8 V about every 33 us. Each kick moves pb by 30 mV and e1 by 10 mV, and the time step collapses at xq1 on one of these edges. The floor test has also raised valid at this supply (vb at 0.19 V with vref at 0.845 V), which suggests that its current source starves at a low vout. The 1 ms ramp crosses this supply range a hundred times faster and finishes. Why the 100 ms ramp finishes at slow_cold and fast_hot was not looked at.
 
 A mend needs hysteresis in the start-up detector, or a kick that is held off until vout can carry the core. It was not made in this pass.
 
