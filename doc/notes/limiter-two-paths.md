@@ -76,7 +76,7 @@ The cell now has a gate floor (xwfc) that follows a replica of the shunt (xwr1, 
 | floor_margin_mv | 197.1 | 163.3 | 146.5 | 136.9 |
 | coarse_overshoot_pct | 13.98 | 0.89 | 14.22 | 0.79 |
 
-- **Time-step failure in idle.** With the floor's supply at 8u/0.5u (about 0.9 uA, commit e5818e2), idle stopped at tt with 'timestep too small' at xq1 at 21.5 us, on the edge where valid rises, and the waveforms up to there matched those of the first-pass cell. 40 fF on wf and wd did not help. A 2u/0.5u supply (about 0.2 uA, commit d0b75dc) runs through. On hand decks it gave a 40 us cycle mean of -0.9 mV at tt and 2.8 mV at slow_cold, both at 1.2 Vpp strength, and limstart was not rerun through signoff with it.
+- **Time-step failure in idle.** With the floor's supply at 8u/0.5u (about 0.9 uA, commit e5818e2), idle stopped at tt with 'timestep too small' at xq1 at 21.5 us, on the edge where valid rises, and the waveforms up to there matched those of the first-pass cell. 40 fF on wf and wd did not help. A 2u/0.5u supply (about 0.2 uA, commit d0b75dc) runs through. On hand decks it gave a 40 us cycle mean of -0.9 mV at tt and 2.8 mV at slow_cold, both at 1.2 Vpp strength, and `signoff sim` of limstart at tt on that commit gave settle_mv 0.891 (1.2 Vpp) and 1.208 mV (2.0 Vpp), with peaks of 1.458 and 1.485 V. limstart at slow_cold was not rerun through signoff with it.
 
 At fast_hot only the 200 us hand decks were run, on the cell of commit e5818e2. The 1.2 Vpp source reaches only 1.32 V there, under the knee, so the shunt stays off and the figure is 0.1 mV. At 2.0 Vpp the cycle mean at 40 us is 0.6 mV from the value at 200 us.
 
