@@ -152,20 +152,6 @@ xmg6 nm g2 vout vout sg13_hv_pmos w=2u l=10u
 xmg7 nm nm gnd gnd sg13_hv_nmos w=2u l=10u
 xmg8 gate nm gnd gnd sg13_hv_nmos w=8u l=10u
 
-* GATE FLOOR
-* While vout climbs to the knee after the handover, the gain stage would pull the gate to about 0.17 V
-* and then need about 10 us to bring it back, so vout overshot. xwfc holds the gate near the level at
-* which the shunt carries about 0.5 uA, set by the replica xwr1 and the follower copy xwr2. Both
-* branches take their current from copies of xmc, so they draw only a few nA below the coarse threshold.
-xwfe we cp vout vout sg13_hv_pmos w=1u l=1u           ; about one bias current
-xwf1 wf ng we vout sg13_hv_pmos w=10u l=2u            ; like xmc
-xwr2 wf wf wr gnd sg13_hv_nmos w=1u l=1u
-xwr1 wr wr gnd gnd sg13_hv_nmos w=44u l=0.5u ng=4      ; 1/9 of the shunt, about 0.5 uA in it at the floor
-* 8u/0.5u (about 0.9 uA) stopped idle with a time-step failure at the handover edge
-xwfe2 we2 cp vout vout sg13_hv_pmos w=2u l=0.5u       ; about 0.2 uA
-xwf2 wd ng we2 vout sg13_hv_pmos w=10u l=2u
-xwfc wd wf gate gnd sg13_hv_nmos w=8u l=1u            ; eight times xwr2
-
 * SHUNT
 * About 1.5 pF of Miller capacitance: the gate is the dominant pole of both loops (1 pF left 31 deg at
 * fast_hot with 5 kOhm, 2 pF stopped the 100 ms ramp with a time-step failure). A rise of vout faster

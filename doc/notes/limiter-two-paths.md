@@ -119,3 +119,7 @@ limdc with 30 samples at tt on commit 2311679, before the gate floor, gave v_at_
 - limramp at 100 ms still stops at tt. With the cell of commit d0b75dc it stops at 17.74 ms, with vout at 0.48 V, on the edge where the floor test raises valid (vb falling from 0.46 V, vref at 0.40 V), before the start-up detector's relaxation is reached. The floor test should not trip at that supply, and it was not mended.
 - limstart at slow_cold passes only because vout is mid-climb at 40 us, and conv's handover row cannot be met at slow_cold while the handover comes at 31 us.
 - The limiter current at 1.2 V grew by 11 nA with the floor (i_1v2_ua 0.9931 at tt).
+
+## The gate floor taken out again
+
+The gate floor of the second pass was merged beside the four-current coarse gate sink (doc/notes/limiter-startup-slew.md), and the two did not work together. On the extracted cascade with the merged cell, idle at tt stopped at 20.6 us with 'timestep too small' at xq1, limloop at tt found no crossover at 10 uA, and conv at 2.0 Vpp and slow_cold (fixed drive 9.30 mA) peaked at 1.9455 V against 1.7126 V without the floor. conv at 1.2 Vpp and tt (fixed drive 1.73 mA) gave 1.4586 V with 9.8 uA in the limiter and settled only at 39.9 us. The floor devices (xwr1, xwr2, xwfe, xwf1, xwfe2, xwf2, xwfc) are therefore not in the cell, which is the first-pass cell with the four-current sink. The windup after the handover, the 5 mV settling row at slow_cold and the light-current phase margin stay open.
