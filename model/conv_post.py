@@ -40,7 +40,7 @@ def gate_pairs(record):
 
 # FIGURES
 
-def supply_figures(record, info):
+def cascade_figures(record, info):
     t = record.time
     freq = info["freq"]
     if freq <= 0 or info["tstop"] <= 0:
@@ -51,7 +51,6 @@ def supply_figures(record, info):
 
     vin = record["rfp"] - record["rfn"]
     vout = record["vout"]
-    pg = record["pg"]
     vout_mean = mean(t, vout, last)
     if vout_mean <= 0:
         raise MeasureError(f"mean vout {vout_mean:.4g} V is not positive: the output polarity is reversed")
@@ -68,8 +67,30 @@ def supply_figures(record, info):
         "ripple_mv": 1e3 * peak_to_peak(t, vout, last),
         "vout_peak": maximum(t, vout),
         "vout_drift_mv": 1e3 * (vout_mean - mean(t, vout, previous)),
-        "pg_low_max_v": maximum_while_below(pg, vout, PG_LOW_LEVEL),
-        "pg_ratio": mean(t, pg, last) / vout_mean,
+    }
+
+
+def supply_figures(record, info):
+    results = cascade_figures(record, info)
+    t = record.time
+    last = last_cycles(t, info["freq"], CYCLES)
+    pg = record["pg"]
+    results.update({
+        "pg_low_max_v": maximum_while_below(pg, record["vout"], PG_LOW_LEVEL),
+        "pg_ratio": mean(t, pg, last) / results["vout"],
+    })
+    return results
+
+
+def stage_figures(record, info):
+    t = record.time
+    last = last_cycles(t, info["freq"], CYCLES)
+    stage3_in = record["s3_inp"] - record["s3_inn"]
+    vin = record["rfp"] - record["rfn"]
+    return {
+        "well_fwd_mv": 1e3 * largest_excess(well_pairs(record))[1],
+        "stage3_amp_ratio": peak_to_peak(t, stage3_in, last) / peak_to_peak(t, vin, last),
+        "lv_gate_max_v": largest_difference(gate_pairs(record))[1],
     }
 
 
@@ -78,19 +99,15 @@ def figures(record, info):
     results = supply_figures(record, info)
     last = last_cycles(t, info["freq"], CYCLES)
     vout = record["vout"]
-    stage3_in = record["s3_inp"] - record["s3_inn"]
-    vin = record["rfp"] - record["rfn"]
 
     # The fine path has the shunt once valid has passed half of vout for the last time, and the
     # output counts as settled once every later cycle mean lies within 5 mV of the measured mean.
     t_valid = last_rise(t, record["valid"], 0.5 * vout)
     t_settle = settling_time(t, vout, info["freq"], results["vout"], SETTLE_BAND)
 
+    results["i_lim_ua"] = 1e6 * mean(t, record["ilim"], last)
+    results.update(stage_figures(record, info))
     results.update({
-        "i_lim_ua": 1e6 * mean(t, record["ilim"], last),
-        "well_fwd_mv": 1e3 * largest_excess(well_pairs(record))[1],
-        "stage3_amp_ratio": peak_to_peak(t, stage3_in, last) / peak_to_peak(t, vin, last),
-        "lv_gate_max_v": largest_difference(gate_pairs(record))[1],
         "t_valid_us": None if t_valid is None else 1e6 * t_valid,
         "t_settle_us": None if t_settle is None else 1e6 * t_settle,
     })
