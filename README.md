@@ -40,7 +40,7 @@ The cascade is drawn by one Magic Tcl script, layout/hazir_cascade.tcl, with the
 
 ## Results
 
-The tables below are spec/table.md from `signoff run signoff/hazir.toml` and `signoff run signoff/cascade.toml`, as run by `.ci/run` in a fresh clone on commit 1b2b423 (1366 s wall, 115.5 CPU-minutes on 8 cores). The verdict of both runs was SIGNOFF OPEN, with every miss listed in `signoff/pending`. The conv, top and casc figures come from the drawn and extracted cascade, with the limiter and monitor as schematics. signoff's status column reads "on the schematic" for every row that also simulates those two blocks. The limiter, monitor and their benches are schematic figures.
+The tables below are spec/table.md from `signoff run signoff/hazir.toml` and `signoff run signoff/cascade.toml`, as run by `.ci/run` in a fresh clone on commit 1b2b423 (1366 s wall, 115.5 CPU-minutes on 8 cores). A second fresh-clone run on commit d174888, which changed only how the post scripts share code, gave the same verdicts in 1356 s wall and 115.2 CPU-minutes. The verdict of both runs was SIGNOFF OPEN, with every miss listed in `signoff/pending`. The conv, top and casc figures come from the drawn and extracted cascade, with the limiter and monitor as schematics. signoff's status column reads "on the schematic" for every row that also simulates those two blocks. The limiter, monitor and their benches are schematic figures.
 
 | Corner | vout, 1.2 Vpp | PCE | Start-up to 1.1 V | vout, 2.0 Vpp | Peak, 2.0 Vpp | Handover, 1.2 / 2.0 Vpp | Limiter at 1.2 Vpp |
 |---|---|---|---|---|---|---|---|
