@@ -12,9 +12,11 @@ HAZIR limloop: clamp loop phase margin against source resistance
 * injections run in two like copies of the circuit in one ac analysis.
 
 * SOURCE AND LOAD
-* vsrc puts about ishunt into the shunt at every source resistance: 1.46 V at the pin, 10 kOhm beside it.
-.param rs=1k ishunt=1m
-.param vdrive={1.46 + rs*(ishunt + 1.46/10k)}
+* vsrc puts ishunt into the shunt at every source resistance, with vknee at the pin and 10 kOhm beside
+* it. vknee starts at 1.46 V and is then taken from the operating point five times, because at 500 Ohm
+* a knee 10 mV off moves the shunt current by 20 uA.
+.param rs=1k ishunt=1m vknee=1.46
+.param vdrive={vknee + rs*(ishunt + vknee/10k)}
 
 * COPY V: VOLTAGE INJECTION
 vsrcv srcv 0 dc {vdrive}
@@ -75,8 +77,15 @@ while n < 4
   while j < 4
     let rnow = const.rlist[const.j]
     alterparam rs = $&rnow
+    alterparam vknee = 1.46
     reset
     op
+    repeat 5
+      let vknow = v(pinv)
+      alterparam vknee = $&vknow
+      reset
+      op
+    end
     let isink = -i(vinj)
     let validratio = v(xlimv.valid)/v(pinv)
     echo "limloop: rs $&rnow Ohm, shunt current $&isink A for $&inow A, pin $&v(pinv) V"

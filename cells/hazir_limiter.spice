@@ -144,13 +144,14 @@ xmg1 g1 tap tg gnd sg13_hv_nmos w=18u l=9u            ; offset reaches vout 1.2 
 xmg2 g2 vref tg gnd sg13_hv_nmos w=18u l=9u
 xmt2 tg nb ten gnd sg13_hv_nmos w=4u l=20u            ; one core current
 xmt3 ten valid gnd gnd sg13_hv_nmos w=2u l=0.5u
-* 1:4 output mirrors
+* 1:1 output mirrors. With 1:4 the stage's integrating zero sat near 500 kHz, above the crossover at
+* 100 uA of shunt current, and limloop gave 11 deg at fast_hot.
 xmg3 g1 g1 vout vout sg13_hv_pmos w=2u l=10u
-xmg4 gate g1 vout vout sg13_hv_pmos w=8u l=10u
+xmg4 gate g1 vout vout sg13_hv_pmos w=2u l=10u
 xmg5 g2 g2 vout vout sg13_hv_pmos w=2u l=10u
 xmg6 nm g2 vout vout sg13_hv_pmos w=2u l=10u
 xmg7 nm nm gnd gnd sg13_hv_nmos w=2u l=10u
-xmg8 gate nm gnd gnd sg13_hv_nmos w=8u l=10u
+xmg8 gate nm gnd gnd sg13_hv_nmos w=2u l=10u
 
 * SHUNT
 * About 1.5 pF of Miller capacitance: the gate is the dominant pole of both loops (1 pF left 31 deg at
