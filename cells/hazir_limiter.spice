@@ -92,12 +92,14 @@ xr1 sb e2 gnd rhigh w=0.5u l=190u
 
 * CORE AMPLIFIER
 * Forces e1 = sb. Its tail comes from the coarse bias, so its slew does not grow with the core current
-* and the core approaches its final current from below. The pair offset reaches vout about 13 times.
-xmn1 pb e1 tc gnd sg13_hv_nmos w=20u l=5u             ; 100 um2 a side, 0.7 mV sigma
-xmn2 oa sb tc gnd sg13_hv_nmos w=20u l=5u
-xml1 pb oa vout vout sg13_hv_pmos w=2u l=8u           ; small, so oa keeps up with pb
-xml2 oa oa vout vout sg13_hv_pmos w=2u l=8u
-xmt1 tc cn gnd gnd sg13_hv_nmos w=2u l=2u
+* and the core approaches its final current from below. The pair and load offsets reach vout about 13
+* times and set most of the knee's spread. Larger loads than these slow oa enough for vref to overshoot
+* after a fast rise at slow_cold.
+xmn1 pb e1 tc gnd sg13_hv_nmos w=40u l=5u             ; 200 um2 a side
+xmn2 oa sb tc gnd sg13_hv_nmos w=40u l=5u
+xml1 pb oa vout vout sg13_hv_pmos w=1u l=16u          ; long, for a low gm against the pair's
+xml2 oa oa vout vout sg13_hv_pmos w=1u l=16u
+xmt1 tc cn gnd gnd sg13_hv_nmos w=3u l=2u             ; one and a half coarse bias currents
 
 * CORE START-UP
 * Three coarse bias currents pull pb down while fdead is high. fdead falls once a quarter-size copy of
