@@ -41,20 +41,26 @@ xcsc cs cp vout vout sg13_hv_pmos w=4u l=2u           ; twice the bias current, 
 xccs gnd cs gnd gnd sg13_hv_nmos w=4u l=4u            ; holds cs low while vout rises
 
 * COARSE THRESHOLD
-* xmc sources current into the shunt gate once vout exceeds ng plus its own VSG, against a sink of one
-* bias current. ng is a PTAT drop on 24 units against the 4 of Rb, so the knee is one HV VSG plus a
-* resistor-ratio PTAT term, about 1.30 V. Its gate is not degenerated, so it can charge the shunt gate
-* with microamperes when vout overshoots.
+* xmc sources current into the shunt gate once vout exceeds ng plus its own VSG, against the sink of
+* four bias currents below. ng is a PTAT drop on 24 units against the 4 of Rb, so the knee is one HV
+* VSG plus a resistor-ratio PTAT term.
 xcpg1 ng cp vout vout sg13_hv_pmos w=2u l=2u
 xcpg2 ng cp vout vout sg13_hv_pmos w=2u l=2u
 xrg ng gnd gnd rhigh w=0.5u l=84u b=23
 * enable: with the bias dead, cp sits at vout and xcen cuts xmc off
 xcen ce cp vout vout sg13_hv_pmos w=8u l=0.5u
-xmc cd ng ce vout sg13_hv_pmos w=10u l=2u             ; weak inversion, so its VSG falls with temperature
+* xcrd takes the detector's transconductance at the knee down about three times, which keeps the coarse
+* loop from ringing at light shunt current. It raises the knee by about 60 mV.
+xcrd ce cm gnd rhigh w=0.5u l=84u b=0                 ; one Rb unit
+xmc cd ng cm vout sg13_hv_pmos w=10u l=2u             ; weak inversion, so its VSG falls with temperature
 xcsw gate valid cd vout sg13_hv_pmos w=4u l=0.5u
 * Four bias currents: one alone let xcc hold the rise of vout to about 0.04 V/us, which took a 1.2 Vpp
-* start-up in conv to 20 us at tt. Four allow 0.15 V/us and lift the coarse knee by about 75 mV.
-xcsk1 gate cn ck gnd sg13_hv_nmos w=8u l=2u
+* start-up in conv to 20 us at tt. Four allow 0.15 V/us.
+* The sink is four copies of the bias branch (xcn2 on Rb), so it follows the branch current and not cn.
+* A plain 8u/2u mirror carried about 10 uA while cn overshoots at start-up, which pulled the gate down
+* during a 2.0 Vpp rise at slow_cold and let vout run to 1.80 V.
+xcsk1 gate cn sr gnd sg13_hv_nmos w=64u l=2u ng=8     ; four times xcn2
+xcsr sr ck gnd rhigh w=0.5u l=84u b=0                 ; Rb/4
 xcsk2 ck validn gnd gnd sg13_hv_nmos w=2u l=0.5u
 
 * FLOOR TEST
