@@ -50,7 +50,7 @@ xrg ng gnd gnd rhigh w=0.5u l=84u b=23
 * enable: with the bias dead, cp sits at vout and xcen cuts xmc off
 xcen ce cp vout vout sg13_hv_pmos w=8u l=0.5u
 * xcrd takes the detector's transconductance at the knee down about three times, which keeps the coarse
-* loop from ringing at light shunt current. It raises the knee by about 60 mV.
+* loop from ringing at light shunt current. It raises the knee by about 80 mV.
 xcrd ce cm gnd rhigh w=0.5u l=84u b=0                 ; one Rb unit
 xmc cd ng cm vout sg13_hv_pmos w=10u l=2u             ; weak inversion, so its VSG falls with temperature
 xcsw gate valid cd vout sg13_hv_pmos w=4u l=0.5u
