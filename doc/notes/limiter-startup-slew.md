@@ -81,8 +81,12 @@ Hand decks of limstart cut short (start-up copy for 20 us at 2.0 Vpp and 30 us a
 | limstart, slow_cold, 1.2 Vpp | vout_peak, t_valid_us, coarse_overshoot_pct, settle_mv | 1.5158 V, 29.43 us, 16.08%, 24.64 mV | 1.55 V, 35 us, 25%, 5 mV |
 | limstart, slow_cold, 2.0 Vpp | vout_peak, t_valid_us, coarse_overshoot_pct, settle_mv | 1.4637 V, 13.00 us, 0.31%, 2.42 mV | 1.55 V, 35 us, 25%, 5 mV |
 | conv, slow_cold, 1.2 Vpp, extracted cascade | t_start_us, t_valid_us, vout, i_lim_ua | 19.966 us, 34.14 us, 1.3478 V, 0.60 uA | 20 us, 35 us, 1.2 V, 12 uA |
+| conv, slow_cold, 2.0 Vpp, extracted cascade | vout_peak, vout, t_valid_us, t_settle_us | 1.4666 V, 1.4477 V, 14.05 us, 36.96 us | 1.55 V, 1.50 V, 35 us, 35 us |
+| limstart, tt, 1.2 Vpp | vout_peak, t_valid_us, coarse_overshoot_pct, settle_mv | 1.4885 V, 21.03 us, 0.00%, 23.45 mV | 1.55 V, 35 us, 25%, 5 mV |
 | limramp, fast_hot, 1 ms | vout_max | 1.5161 V | 1.50 V |
 
 The coarse knee, read on a hand deck of the limiter alone with vref held at 0 V and a current ramp from 5 uA to 2.5 mA over 2 ms into 1 nF with 1 MOhm, was 1.4359 V at 1 mA at slow_cold and 1.5247 V at 1 mA at fast_hot. The ramp peaked at 1.641 V (slow_cold) and 1.709 V (fast_hot), against 1.462 and 1.573 V with the add0c44 sink, because the degenerated detector recharges the gate more slowly on that stiff ramp. The 10 uA point could not be read on this deck, because the shunt passes 10 uA through the Miller coupling while vout is still rising (0.51 V at fast_hot).
 
 The start-up at slow_cold holds the row by only 34 ns (19.526 us before), and its drive search settled on 1.507 mA. The limramp miss is not the coarse path's. The same hand deck of limramp at fast_hot gave 1.5155 V with the add0c44 cell and 1.5162 V with the degenerated sink alone, with the peak at 559 us, on the fine knee.
+
+Two things are still wrong with this cell. conv at 2.0 Vpp and slow_cold now settles at 36.96 us against the 35 us row, which was met before, so the row regresses there. At tt the raised coarse knee leaves only 6.4 uA in the coarse copy's shunt at 1.2 Vpp strength, less than the 10% step, so the overshoot figure of 0% only shows that the step switches the shunt off.
