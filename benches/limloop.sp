@@ -37,30 +37,24 @@ xlimi pini 0 hazir_limiter
 
 * The reference core has a zero-current state, so the operating point is pointed at the clamping one.
 .nodeset v(pinv)=1.45 v(pini)=1.45 v(netv)=1.45 v(neti)=1.45
-* Clamping values of the fine path from a slow_cold transient at 1 mA, 1.45 V at the pin. Without them
-* the operating point can land in the coarse state, with the core at zero current, or fail to converge.
-.nodeset v(xlimv.cd)=1.447 v(xlimv.ce)=1.447 v(xlimv.ck)=0.2932 v(xlimv.cm)=1.447 v(xlimv.cn)=0.6072
-+ v(xlimv.cp)=0.7291 v(xlimv.cr)=0.05314 v(xlimv.cs)=1.447 v(xlimv.d2)=0.9651 v(xlimv.d3)=0.7238
-+ v(xlimv.d4)=0.4825 v(xlimv.d5)=0.2413 v(xlimv.e1)=0.7135 v(xlimv.e2)=0.6638 v(xlimv.e3)=0.661
-+ v(xlimv.fdead)=9.207e-10 v(xlimv.fh)=0.0001437 v(xlimv.fl)=0.4444 v(xlimv.fok)=1.402
-+ v(xlimv.fs)=0.1604 v(xlimv.g1)=0.642 v(xlimv.g2)=0.6411 v(xlimv.gate)=0.8259 v(xlimv.nb)=0.6812
-+ v(xlimv.ng)=0.6391 v(xlimv.nm)=1.226 v(xlimv.oa)=0.5646 v(xlimv.pb)=0.5848 v(xlimv.r2n1)=1.157
-+ v(xlimv.r2n10)=0.7106 v(xlimv.r2n2)=1.108 v(xlimv.r2n3)=1.058 v(xlimv.r2n4)=1.008
-+ v(xlimv.r2n5)=0.9587 v(xlimv.r2n6)=0.9091 v(xlimv.r2n7)=0.8595 v(xlimv.r2n8)=0.8098
-+ v(xlimv.r2n9)=0.7602 v(xlimv.sb)=0.7136 v(xlimv.sk)=0.2845 v(xlimv.sr)=0.2932 v(xlimv.tap)=1.206
-+ v(xlimv.tc)=0.1556 v(xlimv.ten)=0.0001066 v(xlimv.tg)=0.5018 v(xlimv.valid)=1.447
-+ v(xlimv.validn)=8.945e-10 v(xlimv.vb)=0.1613 v(xlimv.vref)=1.207
-.nodeset v(xlimi.cd)=1.447 v(xlimi.ce)=1.447 v(xlimi.ck)=0.2932 v(xlimi.cm)=1.447 v(xlimi.cn)=0.6072
-+ v(xlimi.cp)=0.7291 v(xlimi.cr)=0.05314 v(xlimi.cs)=1.447 v(xlimi.d2)=0.9651 v(xlimi.d3)=0.7238
-+ v(xlimi.d4)=0.4825 v(xlimi.d5)=0.2413 v(xlimi.e1)=0.7135 v(xlimi.e2)=0.6638 v(xlimi.e3)=0.661
-+ v(xlimi.fdead)=9.207e-10 v(xlimi.fh)=0.0001437 v(xlimi.fl)=0.4444 v(xlimi.fok)=1.402
-+ v(xlimi.fs)=0.1604 v(xlimi.g1)=0.642 v(xlimi.g2)=0.6411 v(xlimi.gate)=0.8259 v(xlimi.nb)=0.6812
-+ v(xlimi.ng)=0.6391 v(xlimi.nm)=1.226 v(xlimi.oa)=0.5646 v(xlimi.pb)=0.5848 v(xlimi.r2n1)=1.157
-+ v(xlimi.r2n10)=0.7106 v(xlimi.r2n2)=1.108 v(xlimi.r2n3)=1.058 v(xlimi.r2n4)=1.008
-+ v(xlimi.r2n5)=0.9587 v(xlimi.r2n6)=0.9091 v(xlimi.r2n7)=0.8595 v(xlimi.r2n8)=0.8098
-+ v(xlimi.r2n9)=0.7602 v(xlimi.sb)=0.7136 v(xlimi.sk)=0.2845 v(xlimi.sr)=0.2932 v(xlimi.tap)=1.206
-+ v(xlimi.tc)=0.1556 v(xlimi.ten)=0.0001066 v(xlimi.tg)=0.5018 v(xlimi.valid)=1.447
-+ v(xlimi.validn)=8.945e-10 v(xlimi.vb)=0.1613 v(xlimi.vref)=1.207
+* Clamping values of the fine path from a slow_cold transient, 1.45 V at the pin. Without them the
+* operating point can land in the coarse state or fail to converge.
+.nodeset v(xlimv.tap)=1.211 v(xlimv.d2)=0.9685 v(xlimv.d3)=0.7264 v(xlimv.d4)=0.4843 v(xlimv.d5)=0.2421
++ v(xlimv.vref)=1.206 v(xlimv.pb)=0.5903 v(xlimv.e1)=0.7135 v(xlimv.e2)=0.6638 v(xlimv.e3)=0.6609
++ v(xlimv.sb)=0.7134 v(xlimv.nb)=0.6811 v(xlimv.tc)=0.1492 v(xlimv.oa)=0.6944 v(xlimv.tg)=0.5032
++ v(xlimv.g1)=0.6421 v(xlimv.g2)=0.6523 v(xlimv.nm)=0.6443 v(xlimv.gate)=0.8259 v(xlimv.valid)=1.453
++ v(xlimv.vb)=0.1613 v(xlimv.cp)=0.7345 v(xlimv.cn)=0.6072 v(xlimv.cr)=0.05315 v(xlimv.cs)=1.453
++ v(xlimv.ng)=0.6393 v(xlimv.ce)=1.453 v(xlimv.cd)=1.453 v(xlimv.ck)=0.2841 v(xlimv.fs)=0.1605
++ v(xlimv.fh)=0.0001427 v(xlimv.fok)=1.408 v(xlimv.sk)=0.2945 v(xlimv.ten)=0.0001058 v(xlimv.validn)=0
++ v(xlimv.fdead)=0
+.nodeset v(xlimi.tap)=1.211 v(xlimi.d2)=0.9685 v(xlimi.d3)=0.7264 v(xlimi.d4)=0.4843 v(xlimi.d5)=0.2421
++ v(xlimi.vref)=1.206 v(xlimi.pb)=0.5903 v(xlimi.e1)=0.7135 v(xlimi.e2)=0.6638 v(xlimi.e3)=0.6609
++ v(xlimi.sb)=0.7134 v(xlimi.nb)=0.6811 v(xlimi.tc)=0.1492 v(xlimi.oa)=0.6944 v(xlimi.tg)=0.5032
++ v(xlimi.g1)=0.6421 v(xlimi.g2)=0.6523 v(xlimi.nm)=0.6443 v(xlimi.gate)=0.8259 v(xlimi.valid)=1.453
++ v(xlimi.vb)=0.1613 v(xlimi.cp)=0.7345 v(xlimi.cn)=0.6072 v(xlimi.cr)=0.05315 v(xlimi.cs)=1.453
++ v(xlimi.ng)=0.6393 v(xlimi.ce)=1.453 v(xlimi.cd)=1.453 v(xlimi.ck)=0.2841 v(xlimi.fs)=0.1605
++ v(xlimi.fh)=0.0001427 v(xlimi.fok)=1.408 v(xlimi.sk)=0.2945 v(xlimi.ten)=0.0001058 v(xlimi.validn)=0
++ v(xlimi.fdead)=0
 
 .control
 let rlist = vector(4)

@@ -158,13 +158,8 @@ xmg3 g1 g1 vout vout sg13_hv_pmos w=2u l=10u
 xmg4 gate g1 vout vout sg13_hv_pmos w=2u l=10u
 xmg5 g2 g2 vout vout sg13_hv_pmos w=2u l=10u
 xmg6 nm g2 vout vout sg13_hv_pmos w=2u l=10u
-xmg7 nm nm fl gnd sg13_hv_nmos w=2u l=10u
-xmg8 gate nm fl gnd sg13_hv_nmos w=2u l=10u
-* GATE FLOOR
-* The sink mirror stands on a diode twice the shunt's size, so the stage cannot pull the gate below the
-* VGS at which the shunt carries about half the stage's sink current. Wound down to 0 V, the gate took
-* 15 us to come back on the 1 ms ramp at fast_hot, and vout passed the knee by 45 mV.
-xfr fl fl gnd gnd sg13_hv_nmos w=800u l=0.5u ng=80
+xmg7 nm nm gnd gnd sg13_hv_nmos w=2u l=10u
+xmg8 gate nm gnd gnd sg13_hv_nmos w=2u l=10u
 
 * SHUNT
 * About 1.5 pF of Miller capacitance: the gate is the dominant pole of both loops (1 pF left 31 deg at
