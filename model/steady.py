@@ -1,3 +1,4 @@
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -14,20 +15,45 @@ T_RUN = 400e-6
 TOLERANCE = {"vout": (1e3, 5.0, "mV"), "pce_pct": (1.0, 1.0, "points"), "i_lim_ua": (1.0, 2.0, "uA")}
 
 
-def read_figures(path) -> dict[str, float]:
+def read_figures(path, names=tuple(TOLERANCE)) -> dict[str, float]:
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
+
+    # Figures that are not compared may read failed or anything else, so only the named lines are parsed.
     figures = {}
-    for line in path.read_text().splitlines():
-        name, _, value = (field.strip() for field in line.partition("="))
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        name, equals, value = (field.strip() for field in line.partition("="))
+        fields = name.split()
+        if not fields or fields[0] not in names:
+            continue
+        name = fields[0]
+        if len(fields) > 1 or not equals:
+            raise MeasureError(f"{path}:{number}: {name} is not read as 'name = value': {line[:60]!r}")
+        if name in figures:
+            raise MeasureError(f"{path}:{number}: {name} given twice")
+        if value == "failed":
+            raise MeasureError(f"{path}:{number}: {name} failed")
         try:
             figures[name] = float(value)
         except ValueError:
-            raise MeasureError(f"{path}: {name} reads {value!r}") from None
-    missing = [name for name in TOLERANCE if name not in figures]
+            raise MeasureError(f"{path}:{number}: {name} reads {value!r}") from None
+        if not math.isfinite(figures[name]):
+            raise MeasureError(f"{path}:{number}: {name} is not finite")
+
+    missing = [name for name in names if name not in figures]
     if missing:
         raise MeasureError(f"{path}: missing {' '.join(missing)}")
     return figures
+
+
+def compare(corner, signed, settled):
+    rows, failed = [], False
+    for name, (scale, limit, unit) in TOLERANCE.items():
+        difference = scale * (settled[name] - signed[name])
+        failed |= abs(difference) > limit
+        rows.append(f"| {corner} | {name} | {signed[name]:.6g} | {settled[name]:.6g} | "
+                    f"{difference:+.3g} {unit} | {limit:g} {unit} |")
+    return rows, failed
 
 
 def long_run(corner, drive):
@@ -63,11 +89,9 @@ def main() -> int:
         except MeasureError as error:
             print(f"steady: {error}", file=sys.stderr)
             return 1
-        for name, (scale, limit, unit) in TOLERANCE.items():
-            difference = scale * (settled[name] - signed[corner][name])
-            failed |= abs(difference) > limit
-            rows.append(f"| {corner} | {name} | {signed[corner][name]:.6g} | {settled[name]:.6g} | "
-                        f"{difference:+.3g} {unit} | {limit:g} {unit} |")
+        corner_rows, corner_failed = compare(corner, signed[corner], settled)
+        rows += corner_rows
+        failed |= corner_failed
 
     print(f"Drive of the signed-off 1.2 Vpp run held for {T_RUN * 1e6:g} us.\n")
     print("| Corner | Figure | 50 us run | Long run | Difference | Allowed |")
