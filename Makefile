@@ -67,14 +67,18 @@ crossings-monitor: netlists
 	  cat build/crossings/$$bench-$$corner.txt; \
 	done; done; exit $$status
 
-# The whole circuit at the crossings in crossings/runs, three runs at a time, outside CI
+# The whole circuit at the crossings in crossings/runs, three runs at a time, outside CI.
+# Every case is run even after a failed one, and the target fails at the end.
 crossings: netlists extracted
 	@mkdir -p build/crossings
-	grep -v '^#' crossings/runs | xargs -P 3 -L 1 sh -c \
+	@rm -f build/crossings/failed
+	@grep -v '^#' crossings/runs | xargs -P 3 -L 1 sh -c \
 	  'out=$$(echo "$$0 $$*" | tr -c "a-zA-Z0-9._\n" "_"); \
 	   signoff sim -j 1 --out build/signoff/crossings-$$out crossings/hazir.toml "$$0" --corner "$$@" \
-	     > build/crossings/$$out.txt 2>&1 || echo "failed: $$0 $$*"'
-	@cat build/crossings/*.txt
+	     > build/crossings/$$out.txt 2>&1 || echo "$$0 $$*" >> build/crossings/failed'; \
+	  status=$$?; cat build/crossings/*.txt; \
+	  if [ -s build/crossings/failed ]; then sed 's/^/failed: /' build/crossings/failed; exit 1; fi; \
+	  exit $$status
 
 clean:
 	rm -rf build
