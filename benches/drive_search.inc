@@ -23,8 +23,10 @@ let amp_high = 0
 let drive_prev = 0
 let amp_prev = 0
 let exponent = 0.6
+let least_exponent = 0
 let found = 0
 let runs = 0
+let max_runs = 6
 tran 1n 2n
 let target_pp = target[0]
 let fixed = drivefixed[0]
@@ -38,7 +40,7 @@ end
 if fixed > 0
   let drive = fixed
 end
-while runs < 4
+while runs < max_runs
   let runs = runs + 1
   alterparam iamp = $&drive
   reset
@@ -65,26 +67,47 @@ while runs < 4
   if runs > 1
     let exponent = 0.85 * ln(amp_run / amp_prev) / ln(drive / drive_prev)
   end
-  if exponent < 0.3
-    let exponent = 0.3
+
+  * Exponent floor
+  * Below the target on the clamped branch (ff_cold) the fitted exponent fell
+  * to about 0.08, and a floor of 0.3 crept up by 4 to 6% a run. There the
+  * floor is 0.05 and the step is held to 1.25, because a slope fitted to two
+  * close runs carries their scatter. Above the target the floor stays 0.3,
+  * because below the clamp's onset the exponent is larger again.
+  let least_exponent = 0.3
+  if amp_run < target_pp
+    let least_exponent = ln(target_pp / amp_run) / ln(1.25)
+    if least_exponent < 0.05
+      let least_exponent = 0.05
+    end
+    if least_exponent > 0.3
+      let least_exponent = 0.3
+    end
+  end
+  if exponent < least_exponent
+    let exponent = least_exponent
   end
   if exponent > 1
     let exponent = 1
   end
   let drive_prev = drive
   let amp_prev = amp_run
+
+  * Next drive
+  * A bracket whose higher drive gave no more amplitude is halved on a log scale.
   if drive_low > 0 & drive_high > 0
     let exponent = ln(amp_high / amp_low) / ln(drive_high / drive_low)
-    if exponent < 0.3
-      let exponent = 0.3
+    if exponent > 0.01
+      let drive = drive_low * (target_pp / amp_low) ^ (1 / exponent)
+    else
+      let drive = sqrt(drive_low * drive_high)
     end
-    let drive = drive_low * (target_pp / amp_low) ^ (1 / exponent)
   else
     let drive = drive * (target_pp / amp_run) ^ (1 / exponent)
   end
 end
 if found = 0
-  echo "drive search: terminal amplitude not within 0.25% after 4 runs"
+  echo "drive search: terminal amplitude not within 0.25% after $&max_runs runs"
   quit 1
 end
 .endc
