@@ -9,14 +9,14 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 | ss_hot, 10 kOhm | 1.2027 V | 1.4403 V | 76.7% | 13.3 us | 1.4424 V | 1.02 uA | 22.3 us | 39.2 us |
 | ss_capwcs, 10 kOhm | 1.1981 V | 1.3523 V | 75.2% | **21.0 us** | 1.3548 V | 0.64 uA | **36.1 us** | 46.2 us |
 | ff_capbcs, 10 kOhm | 1.2001 V | 1.4578 V | 55.7% | 6.8 us | 1.4624 V | 2.03 uA | 11.9 us | 21.7 us |
-| ff_cold, 10 kOhm | **search failed** | | | | | | | |
+| ff_cold, 10 kOhm, commit 01938b6 | 1.1997 V | 1.4616 V | **42.3%** | 7.3 us | 1.4768 V | **108.7 uA** | 16.4 us | **35.4 us** |
 | fast_hot, 0.6 Vpp, 10 kOhm | 0.5991 V | 0.3793 V | 43.5% | none | 0.3799 V | 0.64 uA | none | 40.3 us |
 | tt, 2.0 Vpp, 50 kOhm | 1.9987 V | 1.4645 V | 0.97% | 0.80 us | 1.5002 V | 1844 uA | 10.6 us | 30.9 us |
 | slow_cold, 2.0 Vpp, 50 kOhm | 1.9986 V | 1.4531 V | 1.17% | 0.98 us | **1.7640 V** | 1463 uA | 10.5 us | 33.7 us |
 | fast_hot, 2.0 Vpp, 50 kOhm | 2.0025 V | 1.4766 V | 0.83% | 0.76 us | 1.5041 V | 2200 uA | 8.4 us | 25.1 us |
 
 - ss_capwcs misses the 20 us start-up row by 1.0 us. It is slow_cold with 10% more capacitance everywhere, so the thin margin at slow_cold (19.5 us) does not cover it. The limiter costs about 2.6 us of the start-up at slow_cold (doc/notes/limiter-startup-slew.md), and recovering that is the mend.
-- At ff_cold the drive search missed 0.25% after four runs (1.136, 1.178, 1.184 and 1.189 Vpp for 1.73 to 2.16 mA). The rectifier is strongest there and the limiter clamps at 1.2 Vpp, so the terminal amplitude hardly grows with the drive. The run gives no figures, and the search needs a bracket on the clamped branch before this case can be measured.
+- At ff_cold the drive search of 1b2b423 missed 0.25% after four runs, because the limiter clamps at 1.2 Vpp and the terminal amplitude hardly grows with the drive. The row above is from commit 01938b6, whose search met it in five runs (1.1997 Vpp at 2.438 mA), with the limiter cell of add0c44. The rest of the table is from 1b2b423. At ff_cold the limiter sinks 108.7 uA at the 1.2 Vpp operating point against the 12 uA row, PCE falls to 42.3% against the 45% row, and the output settles 0.4 us after the 35 us row.
 - At fast_hot and 0.6 Vpp the output reaches 0.379 V, as the three-stage pump allows (the specification asks for 1.2 V only at 1.2 Vpp), and pg stays low (pg over vout 9.5e-6).
 - At 2.0 Vpp and 50 kOhm the clamp holds 1.453 to 1.477 V at all three corners, and the slow_cold peak of the start-up is 1.764 V, the same miss as vout_peak_clamped at 10 kOhm.
 - Well and gate stress stayed inside their rows in every run (well excess at most 286.6 mV, LV gate voltage at most 1.163 V).
