@@ -18,4 +18,4 @@ At tt and ff_cold the pump reaches the fine knee (about 1.46 V) at 1.2 Vpp, and 
 
 ## Fix
 
-None in this change. The limiter cell is not part of it.
+None yet. The cell is unchanged on this branch.
