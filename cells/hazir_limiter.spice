@@ -49,13 +49,10 @@ xcpg2 ng cp vout vout sg13_hv_pmos w=2u l=2u
 xrg ng gnd gnd rhigh w=0.5u l=84u b=23
 * enable: with the bias dead, cp sits at vout and xcen cuts xmc off
 xcen ce cp vout vout sg13_hv_pmos w=8u l=0.5u
-* xcrd takes the detector's transconductance at the knee down about three times, which keeps the coarse
-* loop from ringing at light shunt current. It raises the knee by about 80 mV.
-xcrd ce cm gnd rhigh w=0.5u l=84u b=0                 ; one Rb unit
-xmc cd ng cm vout sg13_hv_pmos w=10u l=2u             ; weak inversion, so its VSG falls with temperature
+xmc cd ng ce vout sg13_hv_pmos w=10u l=2u             ; weak inversion, so its VSG falls with temperature
 xcsw gate valid cd vout sg13_hv_pmos w=4u l=0.5u
 * Four bias currents: one alone let xcc hold the rise of vout to about 0.04 V/us, which took a 1.2 Vpp
-* start-up in conv to 20 us at tt. Four allow 0.15 V/us.
+* start-up in conv to 20 us at tt. Four allow about 0.2 V/us against 1 pF.
 * The sink is four copies of the bias branch (xcn2 on Rb), so it follows the branch current and not cn.
 * A plain 8u/2u mirror carried about 10 uA while cn overshoots at start-up, which pulled the gate down
 * during a 2.0 Vpp rise at slow_cold and let vout run to 1.80 V.
@@ -71,6 +68,9 @@ xfl2 vb vref fs gnd sg13_hv_nmos w=4u l=4u
 xrf fs fh gnd rhigh w=0.5u l=84u b=11
 xrh fh gnd gnd rhigh w=0.5u l=84u b=3
 xfh fh valid gnd gnd sg13_hv_nmos w=2u l=1u
+* Without about 40 fF on fh the floor test's regenerative edge had no time constant, and the time step
+* collapsed at xq1 when valid rose.
+xcfh fh gnd cap_cmim w=5u l=5u
 
 * CORE MIRROR
 * 100 nA a branch. 80 um2 keeps the vref branch within about 0.5% of the core current.
@@ -105,7 +105,7 @@ xmn1 pb e1 tc gnd sg13_hv_nmos w=40u l=5u             ; 200 um2 a side
 xmn2 oa sb tc gnd sg13_hv_nmos w=40u l=5u
 xml1 pb oa vout vout sg13_hv_pmos w=1u l=16u          ; long, for a low gm against the pair's
 xml2 oa oa vout vout sg13_hv_pmos w=1u l=16u
-xmt1 tc cn gnd gnd sg13_hv_nmos w=3u l=2u             ; one and a half coarse bias currents
+xmt1 tc cn gnd gnd sg13_hv_nmos w=4u l=2u             ; two coarse bias currents
 
 * CORE START-UP
 * Three coarse bias currents pull pb down while fdead is high. fdead falls once a quarter-size copy of
@@ -153,19 +153,27 @@ xmg2 g2 vref tg gnd sg13_hv_nmos w=18u l=9u
 xmt2 tg nb ten gnd sg13_hv_nmos w=4u l=20u            ; one core current
 xmt3 ten valid gnd gnd sg13_hv_nmos w=2u l=0.5u
 * 1:1 output mirrors. With 1:4 the stage's integrating zero sat near 500 kHz, above the crossover at
-* 100 uA of shunt current, and limloop gave 11 deg at fast_hot.
-xmg3 g1 g1 vout vout sg13_hv_pmos w=2u l=10u
-xmg4 gate g1 vout vout sg13_hv_pmos w=2u l=10u
-xmg5 g2 g2 vout vout sg13_hv_pmos w=2u l=10u
-xmg6 nm g2 vout vout sg13_hv_pmos w=2u l=10u
-xmg7 nm nm gnd gnd sg13_hv_nmos w=2u l=10u
-xmg8 gate nm gnd gnd sg13_hv_nmos w=2u l=10u
+* 100 uA of shunt current, and limloop gave 11 deg at fast_hot. Square devices leave the pair enough
+* headroom at 1.2 V, where a 2u/10u load kept both outputs at half the tail.
+xmg3 g1 g1 vout vout sg13_hv_pmos w=4u l=4u
+xmg4 gate g1 vout vout sg13_hv_pmos w=4u l=4u
+xmg5 g2 g2 vout vout sg13_hv_pmos w=4u l=4u
+xmg6 nm g2 vout vout sg13_hv_pmos w=4u l=4u
+xmg7 nm nm gnd gnd sg13_hv_nmos w=4u l=4u
+xmg8 gs nm gnd gnd sg13_hv_nmos w=4u l=4u
+
+* GATE FLOOR
+* The sink reaches the gate through a diode half the shunt's size, so below the knee the gate stays near
+* the VGS at which the shunt carries twice the stage's leftover sink current instead of falling to 0 V.
+* Wound down to 0 V, the gate needed about 20 us to come back on the 1 ms ramp, and vout passed the knee
+* by up to 70 mV. A smaller diode leaves the sink too little headroom at 10 uA of shunt current.
+xgd gate gate gs gnd sg13_hv_nmos w=200u l=0.5u ng=20
 
 * SHUNT
-* About 1.5 pF of Miller capacitance: the gate is the dominant pole of both loops (1 pF left 31 deg at
-* fast_hot with 5 kOhm, 2 pF stopped the 100 ms ramp with a time-step failure). A rise of vout faster
-* than the coarse sink allows couples into the gate and clamps vout before the coarse bias is up.
-xcc vout gate cap_cmim w=32u l=32u
+* About 1 pF of Miller capacitance: the gate is the dominant pole of both loops. A rise of vout faster
+* than the coarse sink allows couples into the gate and clamps vout before the coarse bias is up. With
+* 1.5 pF the coupling took the 1.2 Vpp start-up at slow_cold to 20.7 us.
+xcc vout gate cap_cmim w=26u l=26u
 * 400u/0.5u sinks 2 mA at slow_cold with about 0.9 V on its gate
 xshunt vout gate gnd gnd sg13_hv_nmos w=400u l=0.5u ng=40
 

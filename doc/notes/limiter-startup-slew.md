@@ -90,3 +90,21 @@ The coarse knee, read on a hand deck of the limiter alone with vref held at 0 V 
 The start-up at slow_cold holds the row by only 34 ns (19.526 us before), and its drive search settled on 1.507 mA. The limramp miss is not the coarse path's. The same hand deck of limramp at fast_hot gave 1.5155 V with the add0c44 cell and 1.5162 V with the degenerated sink alone, with the peak at 559 us, on the fine knee.
 
 Two things are still wrong with this cell. conv at 2.0 Vpp and slow_cold now settles at 36.96 us against the 35 us row, which was met before, so the row regresses there. At tt the raised coarse knee leaves only 6.4 uA in the coarse copy's shunt at 1.2 Vpp strength, less than the 10% step, so the overshoot figure of 0% only shows that the step switches the shunt off.
+
+## The degenerated detector at tt and fast_hot, and 1 pF of Miller capacitance
+
+The degenerated detector of a25b3aa was checked at the other corners with the core of 033a892. conv at tt and 1.2 Vpp then peaked at 1.5612 V, 22.6 us after the start, and conv at 2.0 Vpp and fast_hot at 1.5612 V, against the 1.55 V row. With the Rb unit in its source, xmc's current grows by only about 1 uA/V, so the coarse path needs about 0.2 V more than its onset before it outweighs the four-current sink. At tt vout rose to 1.556 V with about 1 uA in the shunt until the fine path took over at 19.5 us.
+
+The variants below were run with `signoff sim` at a fixed coil drive (the drive that each case's search found on 033a892: 1.507 mA at slow_cold and 1.907 mA at tt for 1.2 Vpp, 9.309 mA at slow_cold and 13.31 mA at fast_hot for 2.0 Vpp), and limstart at slow_cold and 1.2 Vpp strength for the coarse-phase overshoot. Each was a worktree of 731b1f1 with only the named lines changed.
+
+| Detector degeneration, Miller capacitor | Start-up, slow_cold | Peak, tt 1.2 Vpp | Peak, fast_hot 2.0 Vpp | Peak, slow_cold 2.0 Vpp | Coarse overshoot |
+|---|---|---|---|---|---|
+| one Rb unit, 1.5 pF (a25b3aa) | 19.97 us | 1.5612 V | 1.5612 V | 1.4611 V | 16.1% |
+| one Rb unit, 1.0 pF | 17.94 us | not run | not run | 1.4631 V | 20.8% |
+| half a unit, 1.0 pF | 17.98 us | 1.5392 V | 1.5321 V | 1.4572 V | 26.8% |
+| none, 1.5 pF | 20.67 us | 1.4747 V | 1.4904 V | 1.4569 V | 27.5% |
+| none, 1.0 pF (kept) | 18.42 us | 1.4924 V | 1.4937 V | 1.4570 V | 31.9% |
+
+The two one-unit rows are searched runs (a25b3aa's cell on 731b1f1, and a worktree of 731b1f1 with 1 pF), so their drives differ slightly. The kept cell has no degeneration and 1 pF of Miller capacitance. It meets the peak rows at every corner with about 60 mV to spare and starts up at slow_cold in 18.4 us. limloop on it gave at least 51.8 deg.
+
+The coarse-phase overshoot stays open. The detector runs at the sink current at the knee, and the start-up needs that sink to outweigh the Miller current (about 0.15 uA at 0.15 V/us on 1 pF). The detector's transconductance over the Miller capacitance then puts the integrating corner of the coarse loop near 1 MHz, well above its crossover at 30 to 40 uA of shunt current (below 100 kHz). A smaller capacitor needs a proportionally smaller sink, so the corner does not move, and degeneration softens the knee until the peak rows fail.

@@ -123,3 +123,60 @@ limdc with 30 samples at tt on commit 2311679, before the gate floor, gave v_at_
 ## The gate floor taken out again
 
 The gate floor of the second pass was merged beside the four-current coarse gate sink (doc/notes/limiter-startup-slew.md), and the two did not work together. On the extracted cascade with the merged cell, idle at tt stopped at 20.6 us with 'timestep too small' at xq1, limloop at tt found no crossover at 10 uA, and conv at 2.0 Vpp and slow_cold (fixed drive 9.30 mA) peaked at 1.9455 V against 1.7126 V without the floor. conv at 1.2 Vpp and tt (fixed drive 1.73 mA) gave 1.4586 V with 9.8 uA in the limiter and settled only at 39.9 us. The floor devices (xwr1, xwr2, xwfe, xwf1, xwfe2, xwf2, xwfc) are therefore not in the cell, which is the first-pass cell with the four-current sink. The windup after the handover, the 5 mV settling row at slow_cold and the light-current phase margin stay open.
+
+## Third pass: the loop at light current
+
+- **Case.** limloop gave 11.1 deg at fast_hot with 100 uA in the shunt and 5 kOhm of source, against the 45 deg row. Its 10 uA cases landed at 2 to 5 uA, because the source was set for a 1.46 V pin.
+- **Cause.** Above the output pole vout reaches the shunt gate along two paths. The Miller capacitor puts about half of a fast step of vout onto the gate (Cc against Cc plus the gate's own capacitance), so the shunt acts as a conductance of about gm/2 with no phase shift. The gain stage integrates the error onto the gate, and this path takes over below (5/6) gm_stage / (2 pi Cc). With 1:4 output mirrors on a 100 nA tail that corner sat near 500 kHz. The crossover at 100 uA is near 250 kHz (gm/2 of the shunt against 1 nF), so the integrating path set the phase there, and the mirror poles near 200 kHz added to it. At 1 mA the crossover moves above 1 MHz, where the capacitive path dominates, which is why the margin was 90 deg or more there.
+- **Fix.** 1:1 output mirrors move the corner to about 120 kHz. limloop now reads the pin voltage from the operating point and sets its source again, five times, so each case lands within 1% of its shunt current.
+
+limloop on commit add0c44, lowest margin over 0.5 to 5 kOhm (deg):
+
+| Shunt current | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 10 uA | 66.3 | 71.1 | 62.5 |
+| 100 uA | 82.1 | 87.5 | 75.5 |
+| 1 mA | 92.4 | 92.3 | 92.3 |
+| 2 mA | 91.7 | 91.5 | 91.9 |
+
+1:2 mirrors gave 41.3 deg at fast_hot (100 uA, 5 kOhm). A 1.5 and a 2 times larger tail with 1:1 mirrors gave 55.4 and 56.2 deg.
+
+## Third pass: the knee's spread
+
+- **Case.** limdc with 30 samples at tt put 3 samples above the 1.50 V row (1.5061 V at 2 mA).
+- **Cause.** An operating point at 1 mA into the pin, 30 seeds at tt, split the spread by mismatch library: 16.5 mV of sigma with every library, 20.3 mV with the MOS library alone, 4.5 mV with the resistors alone, and none from the HBT library. Making one group of devices four times wider and longer, with MOS mismatch only, gave 16.6 mV for the core amplifier's pair, 13.3 mV for its loads, 19.8 mV for the core mirror and no change for the gain stage or the divider. The core amplifier's pair and loads therefore give about 12 and 15 mV, the core mirror about 5 mV, and their offset reaches vout about 13 times.
+- **Attempts.** Each was read with the same 30 operating points (every library) and on hand decks of limstart cut to 80 or 150 us.
+
+| Core pair, loads, tail | Sigma | Highest of 30 | Highest vref, slow_cold, 2.0 Vpp | idle at tt |
+|---|---|---|---|---|
+| 20u/5u, 2u/8u, one bias current (before) | 16.5 mV | 1.5079 V | 1.275 V | 1.127 uA |
+| 40u/10u, 4u/16u, one | 11.6 mV | 1.4862 V | 1.531 V | not run |
+| 20u/5u, 1u/16u, one | 16.1 mV | 1.5029 V | not run | not run |
+| 40u/5u, 1u/16u, one | 13.7 mV | 1.4938 V | 1.305 V | 1.129 uA |
+| 40u/5u, 1u/16u, two | 13.6 mV | 1.4930 V | 1.208 V | time-step failure at 20.2 us |
+| 60u/5u, 1.5u/24u, two | 12.3 mV | 1.4870 V | 1.287 V | 1.185 uA |
+| 40u/5u, 1u/16u, one and a half (kept) | 13.6 mV | 1.4932 V | 1.231 V | 1.156 uA |
+
+- **Fix.** The kept core uses a 40u/5u pair, 1u/16u loads and a tail of one and a half coarse bias currents. A larger pair or larger loads slow the core loop, and vref then overshoots further after a fast rise at slow_cold. The faster tail brings it back, but with two bias currents idle stopped with a time-step failure. The settled vref is 1.207 V at slow_cold, so the kept core overshoots by 24 mV (2%) after the 2.0 Vpp rise there. vout stays below 1.47 V during it and is settled by 40 us.
+
+## Third pass: the gate after a slow approach to the knee
+
+- **Case.** With the 1:1 output mirrors, limramp at 1 ms peaked at 1.5183 V at fast_hot (1.4990 V with 1:4), against the 1.50 V row. With the 1 pF Miller capacitor it missed at every corner (1.5148 V at tt, 1.5174 V at slow_cold, 1.5126 V at fast_hot).
+- **Cause.** Below the fine knee the gain stage holds the shunt gate near 0 V. When vout reaches the knee at 2.7 mV/us, the gate has to climb about 0.45 V, and the stage gives at most 100 nA, or a few tens of nA at 20 mV of error. On a hand deck of limramp at fast_hot the gate read 0.03 V at 500 us and 0.40 V at 560 us, while vout passed the knee by 45 mV. At slow_cold it read 0.01 V at 500 us and 0.64 V at 560 us.
+- **Attempts.** Each was a hand deck of limramp (1 ms) at fast_hot, or at all three corners where three figures are given, with idle at tt, limloop and the first 900 us of the limdc stair at tt where noted. The first six rows were tried on the cell of 7831b2a and the diode rows on that of the 1 pF Miller capacitor (doc/notes/limiter-startup-slew.md).
+
+| Attempt | limramp, 1 ms | What else it did |
+|---|---|---|
+| 1:2 output mirrors, fast_hot | 1.5087 V | limloop 41.3 deg at 100 uA and 5 kOhm |
+| 1:1 mirrors on a 1.5 or 2 times larger tail | 1.5107 V, 1.5083 V | limloop 55.4 and 56.2 deg |
+| sink mirror standing on a diode of twice the shunt's size, a gate floor at the VGS of about half the stage's sink current | 1.4929 V | idle 1.293 uA, and limloop needed new operating-point hints. In the limdc stair at tt the limiter latched near 0.91 V with 3.5 to 6.3 mA in the shunt, because the diode took the headroom of the sink mirror and the source side won once valid rose at about 1.0 V. With 8u/2u mirror devices it still latched from 300 to 460 us |
+| follower from the coarse detector's drain, lifting the gate to the VGS of about 0.1 uA of shunt current while vout is above the coarse knee | 1.4794 V | limloop found no crossover at 10 uA with 0.5 to 2 kOhm, because the follower loads the gate and the loop gain at 1 Hz fell to 0.24 to 0.94 |
+| slew boost, 0.4 uA into the gate once the tap is about 15 mV above vref | 1.5043 V | with 1 uA, 1.5039 V and a dip to 1.31 V. A 1.25:1 threshold latched vout at 0.83 V |
+| the same floor on a diode as large as the shunt | 1.4890 V | idle 1.426 uA |
+| a diode between the gate and the sink (30u/0.5u), 2u/10u mirrors | 1.4741, 1.4564, 1.4659 V | idle 2.464 uA. At 1.2 V the pair had no headroom under its 2u/10u loads, so both outputs carried about half the tail, and the sink could hold the gate only one diode drop up |
+| the same diode with 8u/2u mirrors | 1.4769, 1.4583, 1.4684 V | no crossover at 10 uA with 0.5 and 1 kOhm at fast_hot (loop gain 0.32 and 0.66 at 1 Hz), because the sink had too little drain voltage left at 10 uA, and idle stopped with a time-step failure |
+| 60u/0.5u diode, 4u/4u mirrors | 1.4802, 1.4624, 1.4723 V | no crossover at 10 uA and 0.5 kOhm at fast_hot (0.47 at 1 Hz) |
+| 200u/0.5u diode, 4u/4u mirrors (kept) | 1.4874, 1.4699, 1.4797 V | limloop at least 60.2 deg, idle 1.202 uA, and the limdc stair ran through without latching |
+| 400u/0.5u diode, 4u/4u mirrors | 1.4922, 1.4752, 1.4847 V | limloop at least 57.8 deg, idle 1.193 uA |
+
+The three limramp figures of the diode rows are fast_hot, slow_cold and tt. The kept cell takes the sink to the gate through a diode-connected HV nMOS of half the shunt's width. Below the knee the sink then stops one diode drop above its own drain, where the shunt carries about twice the stage's leftover sink current, so the gate starts its climb a few hundred mV higher. The diode leaves the loop alone at 10 uA and above, because it only carries the sink current. The square mirror devices give the pair about 0.3 V of drain voltage at 1.2 V.
