@@ -12,9 +12,10 @@ chold vout 0 1n
 rload vout 0 10k
 xlim vout 0 hazir_limiter
 
-* The step bound keeps the 100 ms case to about 4000 points.
+* With a bound of t_ramp/4000 the 100 ms case stopped with 'timestep too small' at xq1 at tt, on the
+* edge where the floor test raises valid near 0.87 V, and t_ramp/20000 still stopped at fast_hot.
 .save v(vout)
-.tran {t_ramp/4000} {1.2*t_ramp} 0 {t_ramp/4000}
+.tran {t_ramp/4000} {1.2*t_ramp} 0 {t_ramp/40000}
 .meas tran vout_max max v(vout)
 
 .end

@@ -157,7 +157,11 @@ every CI run.
        and PCE would fall to 44.4%.
      - blocks the specification
      - Fine knee at least 1.45 V at fast_hot and near 1.47 V at tt, limiter
-       at most 1.0 uA and monitor at most 0.4 uA at 1.2 V.
+       at most 1.0 uA and monitor at most 0.4 uA at 1.2 V. Once the limiter
+       settles within conv's run, the drive search holding 1.2 Vpp at tt
+       feeds about 49 uA into the 1.46 V knee. The 12 uA row would need the
+       knee near 1.48 V at tt, against the 2 mA and mismatch rows, so it is
+       open (doc/notes/limiter-current-at-1v2.md).
      - conv (``pce``, ``limiter_leak_1v2``), limdc (``limiter_knee_low``,
        ``limiter_knee_high``), idle (``idle_current``)
    * - E2
@@ -183,14 +187,20 @@ every CI run.
      - blocks the specification
      - The core's amplifier takes its tail from the coarse bias, so vref
        approaches from below. The handover is counted from the start of
-       conv's run.
+       conv's run. Larger core devices for the knee's spread slowed the
+       core until vref overshot after a fast rise at slow_cold, which a tail
+       of two bias currents mends (doc/notes/limiter-two-paths.md).
      - conv ``t_valid_us`` (``handover_1v2``, ``handover_2v0``), limstart,
        limfloor with 30 samples
    * - E5
      - A current-starved driver cannot make the hold capacitor the dominant
        pole.
      - blocks the specification
-     - A Miller capacitor of about 1.5 pF from vout makes the shunt gate the
-       dominant pole of both loops.
+     - A Miller capacitor of about 1 pF from vout makes the shunt gate the
+       dominant pole of both loops. The gain stage has 1:1 output mirrors, so
+       its integrating corner (about 180 kHz) stays below the crossover at
+       100 uA of shunt current. With 1:4 mirrors limloop gave 11 deg at
+       fast_hot. The coarse loop's overshoot stays open, with four attempts
+       in doc/notes/limiter-startup-slew.md.
      - limloop over 0.5 to 5 kOhm at every corner (``limiter_pm``), limstart
        coarse-phase load step (``limstart_coarse_overshoot``)

@@ -15,7 +15,7 @@ HAZIR is the 13.56 MHz wireless-power front end of an implanted vascular-graft b
 
 Each stage has two LV nMOS switches to its low side and two LV pMOS switches to its high side, with every gate driven from the opposite input, so each switch sees the whole differential swing as gate drive. A dynamic body selector ties each pMOS well to the higher of its input and the stage output. The input-side selector device takes its gate from the opposite input, because the input swings less than a threshold about the stage centre at 1.2 Vpp. Stages 2 and 3 are coupled through 150 pF MIM capacitors whose bottom plates face the coil terminals.
 
-The limiter drives one wide HV nMOS shunt from two paths, with a Miller capacitor from vout that makes the shunt gate the dominant pole of both loops. The coarse path needs no settled reference. It has its own small bias with a start-up path, trips at one HV gate-source voltage plus a PTAT drop set by a resistor ratio (about 1.38 V at tt), and holds the gate whenever the fine path is not valid, so the output is clamped from the first microseconds of a start-up and stays clamped if the fine reference is dead. The fine path sets the DC knee (about 1.46 V at tt). A divider of six like diode-connected HV pMOS gives 5/6 of vout, and a current-starved gain stage compares that tap with a VBE plus PTAT reference made with the kit's pnpMPA. The reference approaches its final value from below, so an unsettled reference can only lower the knee, and a floor test on vref hands the gate from the coarse path to the fine one and back (node `valid` of the cell).
+The limiter drives one wide HV nMOS shunt from two paths, with a 1 pF Miller capacitor from vout that makes the shunt gate the dominant pole of both loops. The coarse path needs no settled reference. It has its own small bias with a start-up path, trips at one HV gate-source voltage plus a PTAT drop set by a resistor ratio (about 1.38 V at 1 mA at tt), and holds the gate whenever the fine path is not valid, so the output is clamped from the first microseconds of a start-up and stays clamped if the fine reference is dead. The fine path sets the DC knee (about 1.46 V at tt). A divider of six like diode-connected HV pMOS gives 5/6 of vout, and a current-starved gain stage with 1:1 output mirrors compares that tap with a VBE plus PTAT reference made with the kit's pnpMPA. Its sink reaches the gate through a diode, so below the knee the gate waits one diode drop up instead of at 0 V. The reference approaches its final value from below, so an unsettled reference can only lower the knee, and a floor test on vref hands the gate from the coarse path to the fine one and back (node `valid` of the cell).
 
 The monitor trips at one HV gate-source voltage plus a PTAT drop set by a resistor ratio, with hysteresis from its own output and a start-up path of its own.
 
@@ -114,7 +114,7 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Magic
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn cascade with layout/rules.py |
 | `make test` | runs the measurement tests (pytest), `make rules`, and `signoff run` on each configuration in `signoff/` |
 | `make steady` | holds the drive of the last `make signoff` at each corner for 400 us and compares vout, PCE and limiter current with the signed-off run (outside CI) |
-| `make crossings` | runs the whole circuit's benches at the crossings listed in crossings/runs with crossings/hazir.toml (outside CI) |
+| `make crossings` | runs the whole circuit's benches at the crossings listed in crossings/runs with crossings/hazir.toml, lists every failed case and then exits non-zero (outside CI) |
 | `make crossings-monitor` | runs pgth and pgstart at the eight crossings of crossings/hazir.toml (outside CI) |
 | `make layout-png` | draws doc/hazir_cascade_layout.png from the GDS |
 
@@ -124,7 +124,7 @@ CI runs `.ci/run`, which installs what the project uses, calls `make test`, prin
 
 | Bench | What it does | Figures |
 |---|---|---|
-| conv | drives the coil tank (benches/tank.inc), searches the drive in at most four runs until the terminal amplitude is within 0.25% of vin_pp (benches/drive_search.inc), and measures the last run from 0 V with `model/conv_post.py` | vin_pp_meas, vout, pce_pct, t_start_us, ripple_mv, vout_peak, vout_drift_mv, pg_low_max_v, pg_ratio, i_lim_ua, well_fwd_mv, stage3_amp_ratio, lv_gate_max_v, t_valid_us, t_settle_us |
+| conv | drives the coil tank (benches/tank.inc), searches the drive in at most six runs, bracketing once two runs straddle the target, until the terminal amplitude is within 0.25% of vin_pp (benches/drive_search.inc), and measures the last run from 0 V with `model/conv_post.py` | vin_pp_meas, vout, pce_pct, t_start_us, ripple_mv, vout_peak, vout_drift_mv, pg_low_max_v, pg_ratio, i_lim_ua, well_fwd_mv, stage3_amp_ratio, lv_gate_max_v, t_valid_us, t_settle_us |
 | top | the shipped top level `hazir` in the same tank at a fixed coil drive, measured by `model/top_post.py` | the supply figures of conv |
 | casc | the drawn cascade alone in conv's tank with 10 kOhm and 1 nF, the same drive search (signoff/cascade.toml) | vout and the cascade's conv figures |
 | pgth | monitor alone, vout ramped 0 to 1.6 to 0 V over 2 ms through 1 kOhm | rise_v, fall_v, hyst_mv, pg_ratio_high |
