@@ -40,65 +40,65 @@ The cascade is drawn by one Magic Tcl script, layout/hazir_cascade.tcl, with the
 
 ## Results
 
-The tables below are spec/table.md from `signoff run signoff/hazir.toml` and `signoff run signoff/cascade.toml`, as run by `.ci/run` in a fresh clone on commit 1b2b423 (1366 s wall, 115.5 CPU-minutes on 8 cores). A second fresh-clone run on commit d174888, which changed only how the post scripts share code, gave the same verdicts in 1356 s wall and 115.2 CPU-minutes. The verdict of both runs was SIGNOFF OPEN, with every miss listed in `signoff/pending`. The conv, top and casc figures come from the drawn and extracted cascade, with the limiter and monitor as schematics. signoff's status column reads "on the schematic" for every row that also simulates those two blocks. The limiter, monitor and their benches are schematic figures.
+The tables below are spec/table.md from `signoff run signoff/hazir.toml` and `signoff run signoff/cascade.toml`, as run by `.ci/run` in a fresh clone with an empty HOME on commit 0350be6 (1114 s wall, 120.0 CPU-minutes on 8 cores). The verdict was SIGNOFF OPEN for both, with every miss listed in `signoff/pending`. The conv, top and casc figures come from the drawn and extracted cascade, with the limiter and monitor as schematics. signoff's status column reads "on the schematic" for every row that also simulates those two blocks. The limiter, monitor and their benches are schematic figures.
 
 | Corner | vout, 1.2 Vpp | PCE | Start-up to 1.1 V | vout, 2.0 Vpp | Peak, 2.0 Vpp | Handover, 1.2 / 2.0 Vpp | Limiter at 1.2 Vpp |
 |---|---|---|---|---|---|---|---|
-| tt | 1.4869 V | 72.8% | 11.1 us | 1.4645 V | 1.5001 V | 20.3 / 10.7 us | 2.64 uA |
-| slow_cold | 1.3440 V | 75.2% | 19.5 us | 1.4527 V | 1.7126 V | 32.4 / 11.8 us | 0.62 uA |
-| fast_hot | 1.4696 V | 54.9% | 7.2 us | 1.4766 V | 1.5042 V | 13.1 / 8.4 us | 2.08 uA |
+| tt | 1.4599 V | 56.5% | 7.9 us | 1.4605 V | 1.4730 V | 17.7 / 9.0 us | 49.18 uA |
+| slow_cold | 1.3521 V | 75.6% | 17.3 us | 1.4467 V | 1.4565 V | 31.1 / 7.4 us | 0.62 uA |
+| fast_hot | 1.4664 V | 54.6% | 6.4 us | 1.4736 V | 1.4925 V | 12.8 / 7.4 us | 4.04 uA |
 
-Limiter and monitor draw 1.206 uA at 1.2 V at tt (idle). The open rows are the slow_cold peak at 2.0 Vpp, settling after the handover at 1.2 Vpp, the fine loop's phase margin at light shunt current, the 2 mA knee in three of 30 mismatch samples, the kit's recommended chip MIM area, and the model. The 1.2 Vpp figures at tt were still moving at 50 us (doc/notes/conv-steady-state.md).
+Limiter and monitor draw 1.202 uA at 1.2 V at tt (idle). limloop gives at least 60.2 deg over 10 uA to 2 mA and 0.5 to 5 kOhm, and the 1 ms ramp peaks at 1.487 V at worst. The open rows are the limiter current at the 1.2 Vpp operating point at tt (the settled 1.46 V knee lies under the pump's 1.487 V, which also takes PCE at tt to 56.5%, under the 60% stretch row), the coarse loop's overshoot on a load step, settling within 35 us at slow_cold at 1.2 Vpp (the pump's own time constant) and within 5 mV at 40 us in limstart at slow_cold, the kit's recommended chip MIM area, and the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, whole circuit, typical | at least 1.2 | 1.4869 | V | tt rload=10000.0 vin_pp=1.2 | 1.4869 | 1.4869 | met on the schematic |
-| Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, extracted cascade | at least 1.2 | 1.344 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.344 | 1.4869 | met on the schematic |
-| PCE at 1.2 Vpp into 10 kOhm, P_out,DC over P_in,AC over the last 20 cycles | at least 45 | 54.901 | % | fast_hot rload=10000.0 vin_pp=1.2 | 54.901 | 75.187 | met on the schematic |
-| Vout at 2.0 Vpp into 10 kOhm \|\| 1 nF, limiter active | at most 1.5 | 1.4766 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.4527 | 1.4766 | met on the schematic |
-| Start-up from 0 V to 1.1 V at 1.2 Vpp into 10 kOhm \|\| 1 nF | at most 20 | 19.526 | us | slow_cold rload=10000.0 vin_pp=1.2 | 7.1703 | 19.526 | met on the schematic |
+| Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, whole circuit, typical | at least 1.2 | 1.4599 | V | tt rload=10000.0 vin_pp=1.2 | 1.4599 | 1.4599 | met on the schematic |
+| Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, extracted cascade | at least 1.2 | 1.3521 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.3521 | 1.4664 | met on the schematic |
+| PCE at 1.2 Vpp into 10 kOhm, P_out,DC over P_in,AC over the last 20 cycles | at least 45 | 54.558 | % | fast_hot rload=10000.0 vin_pp=1.2 | 54.558 | 75.589 | met on the schematic |
+| Vout at 2.0 Vpp into 10 kOhm \|\| 1 nF, limiter active | at most 1.5 | 1.4736 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.4467 | 1.4736 | met on the schematic |
+| Start-up from 0 V to 1.1 V at 1.2 Vpp into 10 kOhm \|\| 1 nF | at most 20 | 17.349 | us | slow_cold rload=10000.0 vin_pp=1.2 | 6.3674 | 17.349 | met on the schematic |
 | Power-good rising threshold | at least 0.9, at most 1.15 | 1.0692 | V | slow_cold | 1.0174 | 1.0692 | met on the schematic |
 | Power-good rising threshold, mismatch | at least 0.9, at most 1.15 | 1.0444 | V | tt sample 25 | 1.0229 | 1.0444 | met on the schematic |
 | Power-good hysteresis | at least 50 | 89.894 | mV | fast_hot | 89.894 | 99.091 | met on the schematic |
 | Power-good hysteresis, mismatch | at least 50 | 90.811 | mV | tt sample 6 | 90.811 | 93.774 | met on the schematic |
 | Monitor self-bias start-up: PG level over Vout after a 1 ms ramp of the output from 0 V to vdd | at least 0.9 | 1 |  | fast_hot | 1 | 1 | met on the schematic |
-| Limiter clamp loop phase margin, clamping, with the 1 nF hold capacitor | at least 45 |  | deg |  |  |  | not measured |
-| Limiter and monitor supply current at a 1.2 V output, from a transient | at most 1.5 | 1.2057 | uA | tt | 1.2057 | 1.2057 | met on the schematic |
+| Limiter clamp loop phase margin, clamping, with the 1 nF hold capacitor | at least 45 | 60.159 | deg | tt | 60.159 | 123.12 | met on the schematic |
+| Limiter and monitor supply current at a 1.2 V output, from a transient | at most 1.5 | 1.2016 | uA | tt | 1.2016 | 1.2016 | met on the schematic |
 | Model Vout against the transistors at 1.2 Vpp into 10 kOhm | at most 4 |  | % |  |  |  | not measured |
 | Vout at 1.0 Vpp into 10 kOhm, extracted, typical | at least 1.2 | 1.1182 | V | tt rload=10000.0 vin_pp=1.0 | 1.1182 | 1.1182 | missed on the schematic (stretch) |
-| PCE at 1.2 Vpp into 10 kOhm, extracted, typical | at least 60 | 72.761 | % | tt rload=10000.0 vin_pp=1.2 | 72.761 | 72.761 | met on the schematic (stretch) |
-| Highest pg while vout is below 0.85 V, real start-up at 1.2 Vpp | at most 0.1 | 0.0098007 | V | slow_cold rload=10000.0 vin_pp=1.2 | 0.0068123 | 0.0098007 | met on the schematic |
-| pg over vout at the end of a start-up at 1.2 Vpp | at least 0.9 | 0.99989 |  | slow_cold rload=10000.0 vin_pp=1.2 | 0.99989 | 1 | met on the schematic |
-| Limiter current at the 1.2 Vpp operating point | at most 12 | 2.6359 | uA | tt rload=10000.0 vin_pp=1.2 | 0.61553 | 2.6359 | met on the schematic |
-| Largest excess of a pMOS terminal over its well, 1.2 Vpp | at most 300 | 261.45 | mV | slow_cold rload=10000.0 vin_pp=1.2 | 148.91 | 261.45 | met on the schematic |
-| Stage-3 input amplitude over the terminal amplitude, 1.2 Vpp | at least 0.95 | 0.99035 |  | fast_hot rload=10000.0 vin_pp=1.2 | 0.99035 | 0.99917 | met on the schematic |
-| Peak vout during a 2.0 Vpp start-up | at most 1.55 | 1.7126 | V | slow_cold rload=10000.0 vin_pp=2.0 | 1.5001 | 1.7126 | missed on the schematic |
-| Largest gate-source or gate-drain voltage of any LV device, 2.0 Vpp | at most 1.5 | 1.1694 | V | tt rload=10000.0 vin_pp=2.0 | 1.1304 | 1.1694 | met on the schematic |
-| Largest excess of a pMOS terminal over its well, 2.0 Vpp | at most 300 | 286.55 | mV | slow_cold rload=10000.0 vin_pp=2.0 | 191.8 | 286.55 | met on the schematic |
-| Limiter output at 12 uA sink current | at least 1.4 | 1.4535 | V | slow_cold | 1.4535 | 1.4762 | met on the schematic |
-| Limiter output at 2 mA sink current | at most 1.48 | 1.4767 | V | fast_hot | 1.4528 | 1.4767 | met on the schematic |
-| Limiter output at 12 uA sink current, mismatch | at least 1.4 | 1.4278 | V | tt sample 27 | 1.4278 | 1.5059 | met on the schematic |
-| Limiter output at 2 mA sink current, mismatch | at most 1.5 | 1.5061 | V | tt sample 1 | 1.4279 | 1.5061 | missed on the schematic |
-| Peak vout under a slow current-limited ramp (reference start-up) | at most 1.5 | 1.499 | V | fast_hot t_ramp=0.001 | 1.4554 | 1.499 | met on the schematic |
-| Peak vout from 0 V, source of the rectifier's strength, limiter and monitor | at most 1.55 | 1.8036 | V | slow_cold vin_pp=2.0 | 1.3232 | 1.8036 | missed on the schematic |
-| Time from 0 V until the fine path holds the shunt gate | at most 35 | 28.488 | us | slow_cold vin_pp=1.2 | 8.1076 | 28.488 | met on the schematic |
-| vout at 40 us less its mean over the last 100 us of 1 ms, magnitude | at most 5 | 27.985 | mV | slow_cold vin_pp=1.2 | 0.04 | 27.985 | missed on the schematic |
-| Shunt current overshoot on a 10% load step, coarse path with the fine reference held dead | at most 25 | 32.553 | % | slow_cold vin_pp=1.2 | 0 | 32.553 | missed on the schematic |
-| Settled vref less the vref at which valid rises, mismatch | at least 50 | 100.98 | mV | tt sample 8 | 100.98 | 216.43 | met on the schematic |
+| PCE at 1.2 Vpp into 10 kOhm, extracted, typical | at least 60 | 56.474 | % | tt rload=10000.0 vin_pp=1.2 | 56.474 | 56.474 | missed on the schematic (stretch) |
+| Highest pg while vout is below 0.85 V, real start-up at 1.2 Vpp | at most 0.1 | 0.0098061 | V | slow_cold rload=10000.0 vin_pp=1.2 | 0.0068196 | 0.0098061 | met on the schematic |
+| pg over vout at the end of a start-up at 1.2 Vpp | at least 0.9 | 0.99991 |  | slow_cold rload=10000.0 vin_pp=1.2 | 0.99991 | 0.99998 | met on the schematic |
+| Limiter current at the 1.2 Vpp operating point | at most 12 | 49.184 | uA | tt rload=10000.0 vin_pp=1.2 | 0.62382 | 49.184 | missed on the schematic |
+| Largest excess of a pMOS terminal over its well, 1.2 Vpp | at most 300 | 261.47 | mV | slow_cold rload=10000.0 vin_pp=1.2 | 148.92 | 261.47 | met on the schematic |
+| Stage-3 input amplitude over the terminal amplitude, 1.2 Vpp | at least 0.95 | 0.99064 |  | fast_hot rload=10000.0 vin_pp=1.2 | 0.99064 | 0.99988 | met on the schematic |
+| Peak vout during a 2.0 Vpp start-up | at most 1.55 | 1.4925 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.4565 | 1.4925 | met on the schematic |
+| Largest gate-source or gate-drain voltage of any LV device, 2.0 Vpp | at most 1.5 | 1.17 | V | tt rload=10000.0 vin_pp=2.0 | 1.131 | 1.17 | met on the schematic |
+| Largest excess of a pMOS terminal over its well, 2.0 Vpp | at most 300 | 286.64 | mV | slow_cold rload=10000.0 vin_pp=2.0 | 192.06 | 286.64 | met on the schematic |
+| Limiter output at 12 uA sink current | at least 1.4 | 1.4476 | V | slow_cold | 1.4476 | 1.4719 | met on the schematic |
+| Limiter output at 2 mA sink current | at most 1.48 | 1.4738 | V | fast_hot | 1.4481 | 1.4738 | met on the schematic |
+| Limiter output at 12 uA sink current, mismatch | at least 1.4 | 1.43 | V | tt sample 16 | 1.43 | 1.4843 | met on the schematic |
+| Limiter output at 2 mA sink current, mismatch | at most 1.5 | 1.4856 | V | tt sample 1 | 1.4309 | 1.4856 | met on the schematic |
+| Peak vout under a slow current-limited ramp (reference start-up) | at most 1.5 | 1.4874 | V | fast_hot t_ramp=0.001 | 1.448 | 1.4874 | met on the schematic |
+| Peak vout from 0 V, source of the rectifier's strength, limiter and monitor | at most 1.55 | 1.4975 | V | slow_cold vin_pp=2.0 | 1.3231 | 1.4975 | met on the schematic |
+| Time from 0 V until the fine path holds the shunt gate | at most 35 | 26.302 | us | slow_cold vin_pp=1.2 | 6.2149 | 26.302 | met on the schematic |
+| vout at 40 us less its mean over the last 100 us of 1 ms, magnitude | at most 5 | 7.5 | mV | slow_cold vin_pp=1.2 | 0.015 | 7.5 | missed on the schematic |
+| Shunt current overshoot on a 10% load step, coarse path with the fine reference held dead | at most 25 | 33.121 | % | slow_cold vin_pp=1.2 | 0 | 33.121 | missed on the schematic |
+| Settled vref less the vref at which valid rises, mismatch | at least 50 | 115.41 | mV | tt sample 29 | 115.41 | 205.68 | met on the schematic |
 | pg over vout after a 5 us ramp of the output from 0 V to vdd | at least 0.9 | 1 |  | fast_hot | 1 | 1 | met on the schematic |
 | Lowest pg over vout from the rising threshold up to a 1.6 V output | at least 0.9 | 0.99981 |  | slow_cold | 0.99981 | 0.99988 | met on the schematic |
-| Fine path valid, from the start of a 1.2 Vpp run | at most 35 | 32.376 | us | slow_cold rload=10000.0 vin_pp=1.2 | 13.091 | 32.376 | met on the schematic |
-| Fine path valid, from the start of a 2.0 Vpp run | at most 35 | 11.809 | us | slow_cold rload=10000.0 vin_pp=2.0 | 8.4499 | 11.809 | met on the schematic |
-| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 1.2 Vpp run | at most 35 | 45.46 | us | slow_cold rload=10000.0 vin_pp=1.2 | 24.947 | 45.46 | missed on the schematic |
-| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 2.0 Vpp run | at most 35 | 31.007 | us | tt rload=10000.0 vin_pp=2.0 | 25.103 | 31.007 | met on the schematic |
-| Vout of the shipped top level at a fixed coil drive of 1.8 mA into 10 kOhm \|\| 1 nF | at least 1.2 | 1.3507 | V | fast_hot drive_fixed=0.0018 t_run=5e-05 | 1.3507 | 1.4898 | met on the schematic |
-| pg over vout of the shipped top level at a fixed coil drive of 1.8 mA | at least 0.9 | 0.99998 |  | fast_hot drive_fixed=0.0018 t_run=5e-05 | 0.99998 | 1.0022 | met on the schematic |
+| Fine path valid, from the start of a 1.2 Vpp run | at most 35 | 31.113 | us | slow_cold rload=10000.0 vin_pp=1.2 | 12.774 | 31.113 | met on the schematic |
+| Fine path valid, from the start of a 2.0 Vpp run | at most 35 | 8.9931 | us | tt rload=10000.0 vin_pp=2.0 | 7.4038 | 8.9931 | met on the schematic |
+| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 1.2 Vpp run | at most 35 | 44.657 | us | slow_cold rload=10000.0 vin_pp=1.2 | 27.999 | 44.657 | missed on the schematic |
+| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 2.0 Vpp run | at most 35 | 24.362 | us | tt rload=10000.0 vin_pp=2.0 | 18.657 | 24.362 | met on the schematic |
+| Vout of the shipped top level at a fixed coil drive of 1.8 mA into 10 kOhm \|\| 1 nF | at least 1.2 | 1.3505 | V | fast_hot drive_fixed=0.0018 t_run=5e-05 | 1.3505 | 1.46 | met on the schematic |
+| pg over vout of the shipped top level at a fixed coil drive of 1.8 mA | at least 0.9 | 0.99994 |  | slow_cold drive_fixed=0.0018 t_run=5e-05 | 0.99994 | 0.99999 | met on the schematic |
 
 The cascade alone (casc):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Vout of the extracted cascade alone at 1.2 Vpp into 10 kOhm \|\| 1 nF | at least 1.2 | 1.3501 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.3501 | 1.493 | met |
+| Vout of the extracted cascade alone at 1.2 Vpp into 10 kOhm \|\| 1 nF | at least 1.2 | 1.35 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.35 | 1.493 | met |
 
 The drawn cascade passed LVS and extraction and covers 523110 um2 (hazir_cascade.area_um2). Its DRC has one open rule, MIM.gR, the kit's recommended total MIM area for a chip. `make rules` measured LU.b at 2.94 um at worst and found no wide-metal spacing violation.
 

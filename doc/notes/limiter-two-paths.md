@@ -185,6 +185,6 @@ The three limramp figures of the diode rows are fast_hot, slow_cold and tt. The 
 
 A handover latch was tried on hand decks of limstart (cell of add0c44, 150 us, tt and slow_cold). valid was set only once the floor test passed and the gain stage no longer asked for more shunt current than the coarse path gave (a replica output with a 1.5:1 sink, about 15 mV at the tap), and cleared when the floor test failed. At 2.0 Vpp strength and tt vout then settled within 5 mV by 35 us, but the handover moved from 11.3 to about 17 us. At 1.2 Vpp strength it moved from 20.5 to about 23.5 us and vout at 40 us was still 18 mV above its final value, the same as without it, because the dip before the handover came from the coarse path. The latch was not kept. The first try of it reused the node name fok of the core's start-up detector, which held fdead high and let vref run to 1.64 V, a reminder that the cell's node names are flat.
 
-With the cell of this pass the handover comes at 17.7 us at tt, 31.1 us at slow_cold and 13.3 us at fast_hot in conv at 1.2 Vpp, and limstart settles within 2.3 mV at tt. At slow_cold and 1.2 Vpp strength limstart still reads 7.5 mV at 40 us, 14 us after its handover, because the coarse copy overshoots on its way to the knee (doc/notes/limiter-startup-slew.md).
+With the cell of this pass the handover comes at 17.7 us at tt, 31.1 us at slow_cold and 12.8 us at fast_hot in conv at 1.2 Vpp (CI run of 0350be6), and limstart settles within 2.3 mV at tt. At slow_cold and 1.2 Vpp strength limstart still reads 7.5 mV at 40 us, 14 us after its handover, because the coarse copy overshoots on its way to the knee (doc/notes/limiter-startup-slew.md).
 
 The coarse knee of the kept cell, read on a hand deck of the limiter alone with vref held at 0 V and a current ramp from 5 uA to 2.5 mA over 2 ms into 1 nF with 1 MOhm, is 1.377 V at tt, 1.354 V at slow_cold and 1.417 V at fast_hot at 1 mA, inside the 1.15 to 1.55 V window. At fast_hot the same deck rose to 1.513 V at 25 us, before the ramp current reached 10 uA.
