@@ -188,3 +188,9 @@ A handover latch was tried on hand decks of limstart (cell of add0c44, 150 us, t
 With the cell of this pass the handover comes at 17.7 us at tt, 31.1 us at slow_cold and 12.8 us at fast_hot in conv at 1.2 Vpp (CI run of 0350be6), and limstart settles within 2.3 mV at tt. At slow_cold and 1.2 Vpp strength limstart still reads 7.5 mV at 40 us, 14 us after its handover, because the coarse copy overshoots on its way to the knee (doc/notes/limiter-startup-slew.md).
 
 The coarse knee of the kept cell, read on a hand deck of the limiter alone with vref held at 0 V and a current ramp from 5 uA to 2.5 mA over 2 ms into 1 nF with 1 MOhm, is 1.377 V at tt, 1.354 V at slow_cold and 1.417 V at fast_hot at 1 mA, inside the 1.15 to 1.55 V window. At fast_hot the same deck rose to 1.513 V at 25 us, before the ramp current reached 10 uA.
+
+## Third pass: time-step failures at the floor test's edge
+
+- **Case.** With the core tail at two bias currents, idle stopped at tt at 20.2 us with 'timestep too small' at xq1, on the edge where valid rises. In the CI run of a639e48 limramp at 100 ms stopped the same way at tt at 32.05 ms, with vout at 0.873 V, where the floor test raises valid early.
+- **Cause.** The floor test's hysteresis (xfh shorting four units of its resistor) closes a regenerative loop through vb, valid, fh and fs. None of those nodes had a capacitance to slow it, so the edge had no time constant, and the step collapsed on it. 37 fF on fh, fs or valid let idle run through on a hand deck, and so did a step bound of 0.1 us.
+- **Fix.** 40 fF of MIM on fh (xcfh). For the 100 ms ramp this was not enough, and 40 fF on vb or valid did not help either. The bench's step bound is now t_ramp/40000, which ran through at all three corners on hand decks (about 30 s a run), where t_ramp/20000 still stopped at fast_hot. The early trip of the floor test near 0.87 V is itself left open.
