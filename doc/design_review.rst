@@ -121,7 +121,11 @@ every CI run.
        and 0.37 uA.
      - loses margin
      - The reference approaches from below and hands over within 35 us. conv
-       prints the handover and settling times.
+       prints the handover and settling times. At tt and fast_hot a 400 us run
+       now agrees with conv's 50 us figures within 0.04 mV. At slow_cold the
+       limiter does not act at 1.2 Vpp and the pump's output time constant of
+       about 9 us leaves settle_1v2 at 44.7 us and the 50 us vout 6.9 mV low;
+       both stay pending (doc/notes/conv-settle-slow-cold.md).
      - conv (``handover_1v2``, ``settle_1v2``), limstart
        (``limstart_settle``), ``make steady`` (400 us at the signed-off drive,
        recorded in doc/notes/conv-steady-state.md)

@@ -48,7 +48,7 @@ The tables below are spec/table.md from `signoff run signoff/hazir.toml` and `si
 | slow_cold | 1.3521 V | 75.6% | 17.3 us | 1.4467 V | 1.4565 V | 31.1 / 7.4 us | 0.62 uA |
 | fast_hot | 1.4664 V | 54.6% | 6.4 us | 1.4736 V | 1.4925 V | 12.8 / 7.4 us | 4.04 uA |
 
-Limiter and monitor draw 1.202 uA at 1.2 V at tt (idle). limloop gives at least 60.2 deg over 10 uA to 2 mA and 0.5 to 5 kOhm, and the 1 ms ramp peaks at 1.487 V at worst. The open rows are the limiter current at the 1.2 Vpp operating point at tt (the settled 1.46 V knee lies under the pump's 1.487 V, which also takes PCE at tt to 56.5%, under the 60% stretch row), the coarse loop's overshoot on a load step, settling within 35 us at slow_cold at 1.2 Vpp (the pump's own time constant) and within 5 mV at 40 us in limstart at slow_cold, the kit's recommended chip MIM area, and the model.
+Limiter and monitor draw 1.202 uA at 1.2 V at tt (idle). limloop gives at least 60.2 deg over 10 uA to 2 mA and 0.5 to 5 kOhm, and the 1 ms ramp peaks at 1.487 V at worst. The open rows are the limiter current at the 1.2 Vpp operating point at tt (the settled 1.46 V knee lies under the pump's 1.487 V, which also takes PCE at tt to 56.5%, under the 60% stretch row), the coarse loop's overshoot on a load step, settling within 35 us at slow_cold at 1.2 Vpp (the coil tank's source resistance seen through the pump gives the output a time constant of about 9 us there, doc/notes/conv-settle-slow-cold.md) and within 5 mV at 40 us in limstart at slow_cold, the kit's recommended chip MIM area, and the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

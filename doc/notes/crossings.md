@@ -1,36 +1,40 @@
 # Crossings
 
-Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, with crossings/hazir.toml and `make crossings` (commit 1b2b423, extracted cascade) and `make crossings-monitor` (commit b9eb152, the same monitor cell). The corners are ss_hot (ss, 70 C, res wcs, cap bcs, hbt wcs), ff_cold (ff, 0 C, res bcs, cap wcs, hbt bcs), ss_capwcs (ss, 0 C, every passive wcs), ff_capbcs (ff, 70 C, every passive bcs), and sf and fs at 0 C and 70 C with typical passives. Misses are marked in bold.
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, with crossings/hazir.toml: `make crossings` on commit 2e50c2c (extracted cascade, the limiter cell of 0350be6; about 35 minutes wall, three runs at a time) and `make crossings-monitor` on commit b9eb152 (the monitor cell has not changed since). The corners are ss_hot (ss, 70 C, res wcs, cap bcs, hbt wcs), ff_cold (ff, 0 C, res bcs, cap wcs, hbt bcs), ss_capwcs (ss, 0 C, every passive wcs), ff_capbcs (ff, 70 C, every passive bcs), and sf and fs at 0 C and 70 C with typical passives. Misses against the rows that CI holds at the three corners are marked in bold.
 
 ## Whole circuit, conv
 
 | Case | vin_pp | vout | PCE | Start-up | Peak | Limiter | Handover | Settled |
 |---|---|---|---|---|---|---|---|---|
-| ss_hot, 10 kOhm | 1.2027 V | 1.4403 V | 76.7% | 13.3 us | 1.4424 V | 1.02 uA | 22.3 us | 39.2 us |
-| ss_capwcs, 10 kOhm | 1.1981 V | 1.3523 V | 75.2% | **21.0 us** | 1.3548 V | 0.64 uA | **36.1 us** | 46.2 us |
-| ff_capbcs, 10 kOhm | 1.2001 V | 1.4578 V | 55.7% | 6.8 us | 1.4624 V | 2.03 uA | 11.9 us | 21.7 us |
-| ff_cold, 10 kOhm, commit 01938b6 | 1.1997 V | 1.4616 V | **42.3%** | 7.3 us | 1.4768 V | **108.7 uA** | 16.4 us | **35.4 us** |
-| fast_hot, 0.6 Vpp, 10 kOhm | 0.5991 V | 0.3793 V | 43.5% | none | 0.3799 V | 0.64 uA | none | 40.3 us |
-| tt, 2.0 Vpp, 50 kOhm | 1.9987 V | 1.4645 V | 0.97% | 0.80 us | 1.5002 V | 1844 uA | 10.6 us | 30.9 us |
-| slow_cold, 2.0 Vpp, 50 kOhm | 1.9986 V | 1.4531 V | 1.17% | 0.98 us | **1.7640 V** | 1463 uA | 10.5 us | 33.7 us |
-| fast_hot, 2.0 Vpp, 50 kOhm | 2.0025 V | 1.4766 V | 0.83% | 0.76 us | 1.5041 V | 2200 uA | 8.4 us | 25.1 us |
+| ss_hot, 10 kOhm | 1.1997 V | 1.4348 V | 76.6% | 12.6 us | 1.4368 V | 1.28 uA | 22.2 us | **37.7 us** |
+| ss_capwcs, 10 kOhm | 1.2021 V | 1.3675 V | 76.0% | 17.8 us | 1.3697 V | 0.62 uA | 34.3 us | **45.2 us** |
+| ff_capbcs, 10 kOhm | 1.2004 V | 1.4577 V | 55.5% | 6.2 us | 1.4623 V | 2.89 uA | 11.6 us | 15.7 us |
+| ff_cold, 10 kOhm | 1.1998 V | 1.4626 V | **42.6%** | 6.1 us | 1.4668 V | **106.8 uA** | 15.0 us | 29.5 us |
+| fast_hot, 0.6 Vpp, 10 kOhm | 0.6000 V | 0.3844 V | 44.4% | none | 0.3850 V | 0.19 uA | none | 41.1 us |
+| tt, 2.0 Vpp, 50 kOhm | 1.9993 V | 1.4605 V | 0.96% | 0.72 us | 1.4730 V | 1845 uA | 8.9 us | 24.2 us |
+| slow_cold, 2.0 Vpp, 50 kOhm | 1.9997 V | 1.4469 V | 1.16% | 0.84 us | 1.4651 V | 1465 uA | 6.7 us | 18.6 us |
+| fast_hot, 2.0 Vpp, 50 kOhm | 1.9953 V | 1.4737 V | 0.83% | 0.69 us | 1.4924 V | 2187 uA | 7.4 us | 18.6 us |
 
-- ss_capwcs misses the 20 us start-up row by 1.0 us. It is slow_cold with 10% more capacitance everywhere, so the thin margin at slow_cold (19.5 us) does not cover it. The limiter costs about 2.6 us of the start-up at slow_cold (doc/notes/limiter-startup-slew.md), and recovering that is the mend.
-- At ff_cold the drive search of 1b2b423 missed 0.25% after four runs, because the limiter clamps at 1.2 Vpp and the terminal amplitude hardly grows with the drive. The row above is from commit 01938b6, whose search met it in five runs (1.1997 Vpp at 2.438 mA), with the limiter cell of add0c44. The rest of the table is from 1b2b423. At ff_cold the limiter sinks 108.7 uA at the 1.2 Vpp operating point against the 12 uA row, PCE falls to 42.3% against the 45% row, and the output settles 0.4 us after the 35 us row.
-- At fast_hot and 0.6 Vpp the output reaches 0.379 V, as the three-stage pump allows (the specification asks for 1.2 V only at 1.2 Vpp), and pg stays low (pg over vout 9.5e-6).
-- At 2.0 Vpp and 50 kOhm the clamp holds 1.453 to 1.477 V at all three corners, and the slow_cold peak of the start-up is 1.764 V, the same miss as vout_peak_clamped at 10 kOhm.
-- Well and gate stress stayed inside their rows in every run (well excess at most 286.6 mV, LV gate voltage at most 1.163 V).
+- ss_hot and ss_capwcs settle late for the reason slow_cold does: the limiter does not act there at 1.2 Vpp, and the pump approaches its final value with a time constant near 9 us (doc/notes/conv-settle-slow-cold.md). ss_capwcs now starts up in 17.8 us and hands over in 34.3 us, inside the 20 us and 35 us rows that it missed on the cell of 1b2b423 (21.0 and 36.1 us).
+- At ff_cold the pump reaches the fine knee at 1.2 Vpp, and the settled limiter takes 106.8 uA, so PCE falls to 42.6% against the 45% row. It is the case of limiter_leak_1v2 at tt with a stronger pump (doc/notes/limiter-current-at-1v2.md), and it stays on the crossings item of signoff/pending.
+- At fast_hot and 0.6 Vpp the output reaches 0.384 V, as the three-stage pump allows (the specification asks for 1.2 V only at 1.2 Vpp), and pg stays low (pg over vout 9.0e-6).
+- At 2.0 Vpp and 50 kOhm the clamp holds 1.447 to 1.474 V at all three corners, with peaks of at most 1.492 V. The 1.764 V peak of slow_cold on the cell of 1b2b423 is gone.
+- Well and gate stress stayed inside their rows in every run (well excess at most 286.6 mV, LV gate voltage at most 1.170 V).
 
 ## Limiter
 
-| Case | limdc 12 uA point | limdc 2 mA point | Current at 1.2 V | limramp 1 ms peak | limstart 2.0 Vpp peak | limstart handover | limstart settled at 40 us |
-|---|---|---|---|---|---|---|---|
-| ss_hot | 1.4615 V | 1.4611 V | 0.95 uA | 1.4944 V | 1.4835 V | 11.7 us | 1.83 mV |
-| ff_cold | 1.4677 V | 1.4674 V | 1.05 uA | 1.4966 V | 1.4863 V | 10.9 us | 0.34 mV |
-| ss_capwcs | 1.4533 V | 1.4528 V | 0.63 uA | not run | not run | not run | not run |
-| ff_capbcs | 1.4762 V | 1.4767 V | 1.69 uA | not run | not run | not run | not run |
+| Case | limdc 12 uA point | limdc 2 mA point | Current at 1.2 V | limramp 1 ms peak | limstart 2.0 Vpp peak | limstart handover | limstart settled at 40 us | limstart coarse overshoot |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | 1.4568 V | 1.4579 V | 0.94 uA | 1.4800 V | 1.4960 V | 10.0 us | 0.39 mV | 1.5% |
+| ff_cold | 1.4619 V | 1.4631 V | 1.06 uA | 1.4782 V | 1.4710 V | 9.4 us | 0.26 mV | 1.7% |
+| ss_capwcs | 1.4477 V | 1.4481 V | 0.63 uA | not run | not run | not run | not run | not run |
+| ff_capbcs | 1.4719 V | 1.4738 V | 1.69 uA | not run | not run | not run | not run | not run |
 
-limstart picks its source strength by temperature, so ss_hot ran with the fast_hot source and ff_cold with the slow_cold source. Both met every limstart row.
+limstart picks its source strength by temperature, and crossings/runs runs it at its 2.0 Vpp strength, so ss_hot ran with the fast_hot source and ff_cold with the slow_cold source. Both met every limstart row. The 1.2 Vpp strength was not run at the crossings.
+
+## On the cell of 1b2b423
+
+The first crossings run (commit 1b2b423) missed the start-up row at ss_capwcs (21.0 us), the handover row there (36.1 us), the 2.0 Vpp peak at slow_cold (1.764 V) and, with the drive search of 01938b6 and the limiter of add0c44, PCE at ff_cold (42.3%, 108.7 uA in the limiter). Its 12 uA points were 1.4533 to 1.4762 V.
 
 ## Monitor
 
