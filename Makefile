@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ss_hot ff_cold ss_capwcs ff_capbcs sf_cold sf_hot fs_cold fs_hot
 
-.PHONY: all netlists layout extracted layout-png typical test pytest signoff steady crossings crossings-monitor rules clean
+.PHONY: all netlists layout extracted layout-png typical test pytest signoff steady crossings crossings-monitor rules plots clean
 
 all: netlists extracted
 
@@ -79,6 +79,16 @@ crossings: netlists extracted
 	  status=$$?; cat build/crossings/*.txt; \
 	  if [ -s build/crossings/failed ]; then sed 's/^/failed: /' build/crossings/failed; exit 1; fi; \
 	  exit $$status
+
+# DATASHEET CURVES
+# signoff sim exits 1 when a row misses (limiter_leak_1v2 in the 1.2 Vpp run), so its status is
+# ignored here. doc/plots.py fails on a run that is missing or stopped early, and on a missing sweep.
+plots: netlists extracted
+	-signoff sim -j 1 --out build/plots/conv12 signoff/hazir.toml conv --corner tt --at vin_pp=1.2 --at rload=10e3
+	-signoff sim -j 1 --out build/plots/conv20 signoff/hazir.toml conv --corner tt --at vin_pp=2.0 --at rload=10e3
+	signoff sim -j 1 --out build/plots/limiv doc/plots.toml limiv --corner tt,slow_cold,fast_hot
+	signoff sim -j 1 --out build/plots/pghyst doc/plots.toml pghyst --corner tt
+	python3 doc/plots.py
 
 clean:
 	rm -rf build
