@@ -1,0 +1,213 @@
+# HAZIR datasheet
+
+HAZIR is the wireless-power front end of an implanted blood-flow monitor in a vascular graft, built in IHP SG13G2. It takes the 13.56 MHz voltage of the receive coil's parallel tank and turns it into a DC supply for the low-dropout regulator that follows, with a 1 nF hold capacitor on its output. Nothing in it is trimmed.
+
+The rectifier, `hazir_cascade`, is a cascade of three gate cross-coupled CMOS stages. Each stage has two LV nMOS switches to its low side and two LV pMOS switches to its high side, and every gate is driven from the opposite coil terminal, so each switch sees the whole differential swing as gate drive whatever the stage's DC level. A dynamic body selector ties each pMOS well to the higher of its input and the stage output. The input-side selector device takes its gate from the opposite input, because at 1.2 Vpp the input swings less than a threshold about the stage centre. Stages 2 and 3 are coupled through 150 pF MIM capacitors whose bottom plates face the coil terminals, where the tank absorbs their parasitic capacitance.
+
+The shunt limiter, `hazir_limiter`, keeps vout below 1.5 V when the coil comes close. It drives one wide HV nMOS shunt from two paths, with a 1 pF Miller capacitor from vout that makes the shunt gate the dominant pole of both loops.
+
+- The coarse path needs no settled reference. It trips at one HV gate-source voltage plus a PTAT drop set by a resistor ratio, has its own small bias with a start-up path, and holds the gate whenever the fine path is not valid. The output is therefore clamped from the first microseconds of a start-up, and stays clamped if the fine reference is dead.
+- The fine path sets the DC knee. A divider of six like diode-connected HV pMOS gives 5/6 of vout, and a current-starved gain stage compares that tap with a VBE plus PTAT reference built on the kit's pnpMPA.
+- The reference approaches its final value from below, so an unsettled reference can only lower the knee. A floor test on vref hands the gate from the coarse path to the fine one and back (node `valid` of the cell).
+
+The power-good monitor, `hazir_pgood`, tells the regulator when vout can be used. It trips at one HV gate-source voltage plus a resistor-ratio PTAT drop from its self-biased core, takes its hysteresis from its own output and has a start-up path of its own. pg is driven to vout when power is good and to gnd otherwise. The limiter and the monitor sit across the output, so both use HV devices.
+
+## Ports
+
+The top level is `hazir` (cells/hazir.spice).
+
+| Port | Direction | Function |
+|---|---|---|
+| rfp | input | coil terminal |
+| rfn | input | coil terminal |
+| vout | output | rectified supply, to the hold capacitor and the regulator |
+| pg | output | power good, at vout when asserted and at gnd otherwise |
+| gnd | ground | ground and substrate |
+
+The blocks are placed in `hazir` as below.
+
+| Cell | Ports | Made from |
+|---|---|---|
+| hazir_cascade | rfp rfn v1 v2 vout gnd | cells/hazir_cascade.spice with the xschem cells hazir_stage and hazir_bodysel, drawn by layout/hazir_cascade.tcl |
+| hazir_limiter | vout gnd | cells/hazir_limiter.spice |
+| hazir_pgood | vout pg gnd | cells/hazir_pgood.spice |
+
+v1 and v2 are the outputs of stages 1 and 2. They are ports of the cascade only so that each stage can be characterised on the extracted netlist, and they connect to nothing else in `hazir`.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Carrier | 13.56 MHz |
+| Input amplitude | 0.6 to 2.0 Vpp differential at rfp and rfn, 1.2 Vpp nominal |
+| Temperature | 0 to 70 C, 37 C typical |
+| Hold capacitor | 1 nF |
+| Load | 5 to 50 kOhm, 10 kOhm nominal |
+| pg load | 50 fF |
+
+Every testbench drives the rectifier through the same lumped coil tank (benches/tank.inc): a sinusoidal current across L = 1 uH, Rp = 852 Ohm (Q = 10 at 13.56 MHz) and C = 132.5 pF. C was chosen once at tt, with the rectifier's input capacitance across the tank, for the highest terminal amplitude at a fixed drive. rfp and rfn each have 100 MOhm to gnd. The input amplitude is the differential peak-to-peak voltage at rfp and rfn over the last 20 carrier cycles, and the conv bench searches the coil current until it lies within 0.25% of the target.
+
+The corners are those of signoff/hazir.limits.toml.
+
+| Corner | MOS | Temperature | Resistors | Capacitors | HBT |
+|---|---|---|---|---|---|
+| tt | tt | 37 C | typical | typical | typical |
+| slow_cold | ss | 0 C | wcs | bcs | wcs |
+| fast_hot | ff | 70 C | bcs | wcs | bcs |
+
+The MIM corner runs against the kit's speed naming, because less capacitance weakens the pump.
+
+## Electrical characteristics
+
+The figures below are those of the sign-off run. Each row names the netlist that it comes from.
+
+- extracted cascade: conv, top and casc simulate the drawn and extracted cascade. In conv and top the limiter and monitor are still schematics, which is why signoff's status column reads "on the schematic" for those rows.
+- schematic: the limiter and monitor benches (pgth, pgstart, idle, limloop, limdc, limramp, limstart, limfloor) simulate the schematics with estimated wire loads.
+- model: the Python rectifier model.
+
+PCE is P_out,DC = mean(vout) mean(i_load) over P_in = mean(v(rfp) i(rfp) + v(rfn) i(rfn)), both over the last 20 carrier cycles, with currents into the rectifier. The mismatch rows are 30 samples at tt with fixed seeds. A stretch row is printed and gates nothing, and the reasons for the misses are in signoff/pending.
+
+<!-- BEGIN GENERATED TABLES -->
+
+The tables in this block were generated by `doc/datasheet_tables.py` from spec/table.md, spec/values.csv and report.json of `signoff run signoff/hazir.toml` and `signoff run signoff/cascade.toml`, as run by `.ci/run` on commit 0350be6.
+The verdicts were SIGNOFF OPEN (hazir) and SIGNOFF OPEN (cascade), and the drawn cascade covers 523108 um2 (hazir_cascade.area_um2).
+
+### At each corner
+
+| Figure | Condition | tt | slow_cold | fast_hot | Unit | From |
+|---|---|---|---|---|---|---|
+| Vout | 1.2 Vpp, 10 kOhm | 1.4599 | 1.3521 | 1.4664 | V | extracted cascade |
+| Vout, cascade alone | 1.2 Vpp, 10 kOhm | 1.493 | 1.35 | 1.4699 | V | extracted cascade |
+| PCE | 1.2 Vpp, 10 kOhm | 56.474 | 75.589 | 54.558 | % | extracted cascade |
+| Start-up to 1.1 V | 1.2 Vpp, 10 kOhm | 7.9451 | 17.349 | 6.3674 | us | extracted cascade |
+| Fine path valid | 1.2 Vpp, 10 kOhm | 17.708 | 31.113 | 12.774 | us | extracted cascade |
+| Limiter current | 1.2 Vpp, 10 kOhm | 49.184 | 0.62382 | 4.0377 | uA | extracted cascade |
+| Vout, clamped | 2.0 Vpp, 10 kOhm | 1.4605 | 1.4467 | 1.4736 | V | extracted cascade |
+| Peak vout at start-up | 2.0 Vpp, 10 kOhm | 1.473 | 1.4565 | 1.4925 | V | extracted cascade |
+| Fine path valid | 2.0 Vpp, 10 kOhm | 8.9931 | 7.4129 | 7.4038 | us | extracted cascade |
+| Limiter knee | 12 uA sink | 1.4596 | 1.4476 | 1.4719 | V | schematic |
+| Limiter knee | 2 mA sink | 1.4606 | 1.4481 | 1.4738 | V | schematic |
+| Power-good rising threshold | 2 ms triangle of vout | 1.0345 | 1.0692 | 1.0174 | V | schematic |
+| Power-good hysteresis | 2 ms triangle of vout | 91.79 | 99.091 | 89.894 | mV | schematic |
+
+### Every row of signoff/hazir.toml
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
+|---|---|---|---|---|---|---|---|---|
+| Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, whole circuit, typical | at least 1.2 | 1.4599 | V | tt rload=10000.0 vin_pp=1.2 | 1.4599 | 1.4599 | met on the schematic | extracted cascade |
+| Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, extracted cascade | at least 1.2 | 1.3521 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.3521 | 1.4664 | met on the schematic | extracted cascade |
+| PCE at 1.2 Vpp into 10 kOhm, P_out,DC over P_in,AC over the last 20 cycles | at least 45 | 54.558 | % | fast_hot rload=10000.0 vin_pp=1.2 | 54.558 | 75.589 | met on the schematic | extracted cascade |
+| Vout at 2.0 Vpp into 10 kOhm \|\| 1 nF, limiter active | at most 1.5 | 1.4736 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.4467 | 1.4736 | met on the schematic | extracted cascade |
+| Start-up from 0 V to 1.1 V at 1.2 Vpp into 10 kOhm \|\| 1 nF | at most 20 | 17.349 | us | slow_cold rload=10000.0 vin_pp=1.2 | 6.3674 | 17.349 | met on the schematic | extracted cascade |
+| Power-good rising threshold | at least 0.9, at most 1.15 | 1.0692 | V | slow_cold | 1.0174 | 1.0692 | met on the schematic | schematic |
+| Power-good rising threshold, mismatch | at least 0.9, at most 1.15 | 1.0444 | V | tt sample 25 | 1.0229 | 1.0444 | met on the schematic | schematic |
+| Power-good hysteresis | at least 50 | 89.894 | mV | fast_hot | 89.894 | 99.091 | met on the schematic | schematic |
+| Power-good hysteresis, mismatch | at least 50 | 90.811 | mV | tt sample 6 | 90.811 | 93.774 | met on the schematic | schematic |
+| Monitor self-bias start-up: PG level over Vout after a 1 ms ramp of the output from 0 V to vdd | at least 0.9 | 1 |  | fast_hot | 1 | 1 | met on the schematic | schematic |
+| Limiter clamp loop phase margin, clamping, with the 1 nF hold capacitor | at least 45 | 60.159 | deg | tt | 60.159 | 123.12 | met on the schematic | schematic |
+| Limiter and monitor supply current at a 1.2 V output, from a transient | at most 1.5 | 1.2016 | uA | tt | 1.2016 | 1.2016 | met on the schematic | schematic |
+| Model Vout against the transistors at 1.2 Vpp into 10 kOhm | at most 4 |  | % |  |  |  | not measured | model |
+| Vout at 1.0 Vpp into 10 kOhm, extracted, typical | at least 1.2 | 1.1182 | V | tt rload=10000.0 vin_pp=1.0 | 1.1182 | 1.1182 | missed on the schematic (stretch) | extracted cascade |
+| PCE at 1.2 Vpp into 10 kOhm, extracted, typical | at least 60 | 56.474 | % | tt rload=10000.0 vin_pp=1.2 | 56.474 | 56.474 | missed on the schematic (stretch) | extracted cascade |
+| Highest pg while vout is below 0.85 V, real start-up at 1.2 Vpp | at most 0.1 | 0.0098061 | V | slow_cold rload=10000.0 vin_pp=1.2 | 0.0068196 | 0.0098061 | met on the schematic | extracted cascade |
+| pg over vout at the end of a start-up at 1.2 Vpp | at least 0.9 | 0.99991 |  | slow_cold rload=10000.0 vin_pp=1.2 | 0.99991 | 0.99998 | met on the schematic | extracted cascade |
+| Limiter current at the 1.2 Vpp operating point | at most 12 | 49.184 | uA | tt rload=10000.0 vin_pp=1.2 | 0.62382 | 49.184 | missed on the schematic | extracted cascade |
+| Largest excess of a pMOS terminal over its well, 1.2 Vpp | at most 300 | 261.47 | mV | slow_cold rload=10000.0 vin_pp=1.2 | 148.92 | 261.47 | met on the schematic | extracted cascade |
+| Stage-3 input amplitude over the terminal amplitude, 1.2 Vpp | at least 0.95 | 0.99064 |  | fast_hot rload=10000.0 vin_pp=1.2 | 0.99064 | 0.99988 | met on the schematic | extracted cascade |
+| Peak vout during a 2.0 Vpp start-up | at most 1.55 | 1.4925 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.4565 | 1.4925 | met on the schematic | extracted cascade |
+| Largest gate-source or gate-drain voltage of any LV device, 2.0 Vpp | at most 1.5 | 1.17 | V | tt rload=10000.0 vin_pp=2.0 | 1.131 | 1.17 | met on the schematic | extracted cascade |
+| Largest excess of a pMOS terminal over its well, 2.0 Vpp | at most 300 | 286.64 | mV | slow_cold rload=10000.0 vin_pp=2.0 | 192.06 | 286.64 | met on the schematic | extracted cascade |
+| Limiter output at 12 uA sink current | at least 1.4 | 1.4476 | V | slow_cold | 1.4476 | 1.4719 | met on the schematic | schematic |
+| Limiter output at 2 mA sink current | at most 1.48 | 1.4738 | V | fast_hot | 1.4481 | 1.4738 | met on the schematic | schematic |
+| Limiter output at 12 uA sink current, mismatch | at least 1.4 | 1.43 | V | tt sample 16 | 1.43 | 1.4843 | met on the schematic | schematic |
+| Limiter output at 2 mA sink current, mismatch | at most 1.5 | 1.4856 | V | tt sample 1 | 1.4309 | 1.4856 | met on the schematic | schematic |
+| Peak vout under a slow current-limited ramp (reference start-up) | at most 1.5 | 1.4874 | V | fast_hot t_ramp=0.001 | 1.448 | 1.4874 | met on the schematic | schematic |
+| Peak vout from 0 V, source of the rectifier's strength, limiter and monitor | at most 1.55 | 1.4975 | V | slow_cold vin_pp=2.0 | 1.3231 | 1.4975 | met on the schematic | schematic |
+| Time from 0 V until the fine path holds the shunt gate | at most 35 | 26.302 | us | slow_cold vin_pp=1.2 | 6.2149 | 26.302 | met on the schematic | schematic |
+| vout at 40 us less its mean over the last 100 us of 1 ms, magnitude | at most 5 | 7.5 | mV | slow_cold vin_pp=1.2 | 0.015 | 7.5 | missed on the schematic | schematic |
+| Shunt current overshoot on a 10% load step, coarse path with the fine reference held dead | at most 25 | 33.121 | % | slow_cold vin_pp=1.2 | 0 | 33.121 | missed on the schematic | schematic |
+| Settled vref less the vref at which valid rises, mismatch | at least 50 | 115.41 | mV | tt sample 29 | 115.41 | 205.68 | met on the schematic | schematic |
+| pg over vout after a 5 us ramp of the output from 0 V to vdd | at least 0.9 | 1 |  | fast_hot | 1 | 1 | met on the schematic | schematic |
+| Lowest pg over vout from the rising threshold up to a 1.6 V output | at least 0.9 | 0.99981 |  | slow_cold | 0.99981 | 0.99988 | met on the schematic | schematic |
+| Fine path valid, from the start of a 1.2 Vpp run | at most 35 | 31.113 | us | slow_cold rload=10000.0 vin_pp=1.2 | 12.774 | 31.113 | met on the schematic | extracted cascade |
+| Fine path valid, from the start of a 2.0 Vpp run | at most 35 | 8.9931 | us | tt rload=10000.0 vin_pp=2.0 | 7.4038 | 8.9931 | met on the schematic | extracted cascade |
+| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 1.2 Vpp run | at most 35 | 44.657 | us | slow_cold rload=10000.0 vin_pp=1.2 | 27.999 | 44.657 | missed on the schematic | extracted cascade |
+| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 2.0 Vpp run | at most 35 | 24.362 | us | tt rload=10000.0 vin_pp=2.0 | 18.657 | 24.362 | met on the schematic | extracted cascade |
+| Vout of the shipped top level at a fixed coil drive of 1.8 mA into 10 kOhm \|\| 1 nF | at least 1.2 | 1.3505 | V | fast_hot drive_fixed=0.0018 t_run=5e-05 | 1.3505 | 1.46 | met on the schematic | extracted cascade |
+| pg over vout of the shipped top level at a fixed coil drive of 1.8 mA | at least 0.9 | 0.99994 |  | slow_cold drive_fixed=0.0018 t_run=5e-05 | 0.99994 | 0.99999 | met on the schematic | extracted cascade |
+
+### The drawn cascade, signoff/cascade.toml
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
+|---|---|---|---|---|---|---|---|---|
+| Vout of the extracted cascade alone at 1.2 Vpp into 10 kOhm \|\| 1 nF | at least 1.2 | 1.35 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.35 | 1.493 | met | extracted cascade |
+
+<!-- END GENERATED TABLES -->
+
+## Curves
+
+`make plots` runs the benches behind the curves and then `python3 doc/plots.py`, which writes the PNGs into doc/. The model curves also need `build/sweeps/sweeps.csv` and `build/sweeps/xtor.csv` from `make sweeps`. The script fails if any input is missing or a run stopped early.
+
+### Output against input and load
+
+The model's sweep at each corner, with the transistor points of the same sweep as markers. The first plot holds 10 kOhm and sweeps the input from 0.6 to 2.0 Vpp, and the second holds 1.2 Vpp and sweeps the load from 5 to 50 kOhm.
+
+![Vout and PCE against input amplitude](sweep_input.png)
+
+![Vout and PCE against load](sweep_load.png)
+
+### Start-up
+
+vout and pg from 0 V at 1.2 and 2.0 Vpp into 10 kOhm and 1 nF at tt, from the measured run of conv's drive search on the extracted cascade.
+
+![Start-up at 1.2 and 2.0 Vpp](startup.png)
+
+### Limiter
+
+Limiter current against vout at the three corners, from benches/limiv.sp. It is the stair of limdc up to 1.6 V, through 25 Ohm with 1 nF at the pin, read once a step just before the next one starts. Above the knee the pin barely moves while the current rises by decades, which is the clamp's regulation.
+
+![Limiter current against vout](limiter_iv.png)
+
+### Power-good monitor
+
+pg against vout on pgth's triangle (0 to 1.6 V and back in 2 ms through 1 kOhm, 50 fF on pg) at tt, from benches/pghyst.sp. The rising and falling branches show the hysteresis.
+
+![Power-good hysteresis](pg_hysteresis.png)
+
+### Layout
+
+The drawn cascade, from layout/plot_layout.py. The three stages sit in a column between the two coupling arrays, with the rfp and rfn halves mirrored.
+
+![Cascade layout](hazir_cascade_layout.png)
+
+## Port from the 0.18 um design
+
+HAZIR ports the rectifier of "A 13.56 MHz CMOS Multi-Stage Rectifier for Wireless Power Transfer in Biomedical Applications" (H.-K. Cha, Journal of the Institute of Electronics Engineers of Korea, vol. 50, no. 3, in Korean with an English abstract). HAZIR keeps that design's three gate cross-coupled stages, the differential gate drive of every switch, the body selectors of the pMOS switches and the MIM coupling into stages 2 and 3. The rest changed as follows.
+
+| Item | 0.18 um design | HAZIR |
+|---|---|---|
+| Process | 0.18 um CMOS, one poly, six metals | IHP SG13G2, LV devices in the rectifier and HV devices across vout |
+| Thresholds | Vtp 0.49 V, Vtn 0.42 V | LV nMOS 0.50 V at 0.13 um and 0.20 V at 10 um in the kit's models |
+| pMOS switch | 316 um / 0.18 um | 240 um / 0.13 um, 48 fingers |
+| nMOS switch | 68 um / 0.18 um | 80 um / 0.3 um, 16 fingers |
+| Coupling capacitors | MIM at the inputs of stages 2 and 3 | 150 pF, 20 units of 70.62 um each |
+| Storage capacitors | not stated | 20 pF, 4 units of 57.47 um each |
+| Limiter | diode-connected low-threshold pMOS, meant to hold 1.5 V (1.55 V measured) | two-path shunt limiter, knee below 1.5 V |
+| Power-good monitor | none | hazir_pgood |
+| Hold capacitor | 10 uF | 1 nF |
+
+The switches were sized for slow_cold. There the SG13G2 LV pMOS carries about a tenth of the nMOS current at 0.5 V of gate drive, so the pMOS switches set the drop. The first sizes (120 um and 40 um) gave 0.977 V at slow_cold, and doubling both widths gave 1.337 V (doc/notes/cascade-slow-cold-drop.md). The nMOS switches stay at 0.3 um, because at the kit's shortest length the cascade reached only 0.956 V at slow_cold (doc/notes/conv-settle-slow-cold.md).
+
+The kit allows at most 5625 um2 for one MIM device (MIM.g), so each 150 pF coupling capacitor, about one 316 by 316 um plate, became an array of 20 equal units of 70.62 um, in the schematic as in the layout, and LVS merges like with like. The whole cascade still exceeds the kit's recommended MIM area for a chip (MIM.gR), which stays open (doc/notes/cascade-mim-area.md).
+
+We could not keep the bare diode string as the limiter. The kit has no low-threshold device, and a knee of two or more HV thresholds moves by 0.3 to 0.5 V between slow_cold and fast_hot (finding D1 of doc/design_review.rst), while it must sit above the 1.2 Vpp operating point at fast_hot and clamp below 1.5 V at slow_cold. A referenced clamp has the accuracy, but its sub-microampere reference needs time to start, and a 2.0 Vpp start-up takes vout past 1.5 V long before that (finding C1). The coarse path covers the start-up and the fine path sets the knee.
+
+The 0.18 um design has no power-good monitor. The regulator that follows HAZIR must know when vout can be used, so the monitor was added, and its output is checked during every conv start-up as well as on its own benches.
+
+The 0.18 um design was simulated and measured with 10 uF on its output. The specification sets 1 nF, and every figure above is taken with it. The 20 us start-up row and the limiter's phase margin (limloop) both depend on it, so the paper's 10 uF figures do not carry over.
+
+## Not covered
+
+Noise is not claimed, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+HAZIR contains no logic, so it has no logic bench and no digital flow.
