@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ss_hot ff_cold ss_capwcs ff_capbcs sf_cold sf_hot fs_cold fs_hot
 
-.PHONY: all netlists layout extracted layout-png typical test pytest signoff steady crossings crossings-monitor rules plots clean
+.PHONY: all netlists layout extracted layout-png typical test pytest signoff steady crossings crossings-monitor rules plots sweeps clean
 
 all: netlists extracted
 
@@ -89,6 +89,12 @@ plots: netlists extracted
 	signoff sim -j 1 --out build/plots/limiv doc/plots.toml limiv --corner tt,slow_cold,fast_hot
 	signoff sim -j 1 --out build/plots/pghyst doc/plots.toml pghyst --corner tt
 	python3 doc/plots.py
+
+# MODEL SWEEPS
+# The model bench at each corner, conv at four points off the CI grid, then the model's grid and
+# its comparison with those points (build/sweeps/sweeps.md). Outside CI.
+sweeps: netlists extracted
+	python3 -m model.sweeps build/sweeps $$(git rev-parse --short HEAD)
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ from model.measure import MeasureError
 
 HOLD_F = 1e-9          # hold capacitor of the testbench
 CONDUCTANCE_SCALE = 1e-9   # S; tables are interpolated in asinh(g / CONDUCTANCE_SCALE)
-PHASES = 64
+PHASES = 128
 SWITCH_KEYS = ("pp", "pn", "np", "nn")
 STAGES = (1, 2, 3)
 GAP = 1e-3            # V; least lo-to-hi step a stage is tried at

@@ -1,0 +1,12 @@
+# Rectifier model: what failed on the way to the solver
+
+The model (model/rectifier.py) solves each stage over one carrier cycle from tables of its four switches, which model/characterise.py measures on the netlist that signoff simulates, and chains the stages so that each passes the load current. These failures were met while it was built, on the characterisation of the extracted cascade at tt (commit 725c963 cells).
+
+- **Droop as an amplitude loss.** Taking each coupling capacitor's droop as a loss of I / (2 f Cc) from the stage input's peak gave 1.405 V at 1.2027 Vpp into 10 kOhm at tt, 3.7% under the transistors' 1.4599 V. Solving each input's waveform with the charge its capacitor passes during the cycle gave 1.457 V. A clamp that conducts over a finite angle moves its input by less than the whole charge step.
+- **Droop by fixed-point passes.** Updating the droop waveform from the last pass's currents diverged wherever the switches pass milliamperes (2.0 Vpp, or a stage tried with lo equal to hi), because a switch's conductance times one phase step is near the coupling capacitance. Damping only slowed it. Newton on the whole periodic waveform of both inputs (128 unknowns, the charge sum implicit in the phase it ends) converges in four to six passes.
+- **Current interpolated in asinh(I).** Between the drop points 0 and 25 mV, a linear interpolation of asinh(I / 1 nA) gives a current hundreds of times too small, and a conducting switch's drop lies mostly in that cell. The tables are now held as conductance I / x, interpolated in asinh(g / 1 nS), which is exact for a channel linear in its drop. The known-answer test (a plain 3.3 Ohm conductance) checks it.
+- **Threaded BLAS.** A 128 by 128 solve took 0.27 s instead of well under a millisecond while other simulations ran, because numpy's BLAS started a thread per core. model/__init__.py and tests/conftest.py set one thread before numpy loads.
+- **Subnormal Jacobian entries.** Off-state conductances near 1e-300 S made the same solve about a hundred times slower; entries under 1e-30 are set to zero.
+- **Probes far from the operating point.** A stage tried at hi = lo with a 1.0 V peak is far from any operating point, and its Newton passes may not settle. There the sign of the answer is plain (the stage passes any load current), so the chain takes it without a solution; near lo + peak it takes the opposite sign.
+
+The model's figures against the transistors are in doc/notes/model-agreement.md.
