@@ -38,6 +38,20 @@ The cascade is drawn by one Magic Tcl script, layout/hazir_cascade.tcl, with the
 
 ![Cascade layout](doc/hazir_cascade_layout.png)
 
+## Model
+
+A Python model (model/rectifier.py, numpy and scipy) gives vout, PCE and ripple against input amplitude and load, with the limiter and monitor included. It is built from per-stage simulations at the same corner on the netlist that signoff simulates, which is the extracted cascade (model/characterise.py):
+
+- each of the twelve switches alone, from its own device line in the netlist, with its drive (the differential between the stage inputs) and its drop swept from conduction through reverse leakage, and each nMOS at six source levels for its body effect
+- the coupling capacitors from their MIM units at the corner, the stage inputs' wiring load and the coil terminals' bottom-plate capacitance from the netlist's capacitors
+- the limiter's and the monitor's DC currents against vout
+
+Each stage is solved over one carrier cycle from those tables. Stage 1 sits on the coil, whose inductor ties its two inputs together at DC. Each input of stages 2 and 3 finds its own level and waveform at zero mean current through its coupling capacitor, which moves the input by the charge it passes (the droop). The stages are chained so that each passes the current that the load, the limiter and the monitor take at the output, and PCE counts the stages' input power and a bottom-plate loss of C_bp V^2 f at each coil terminal. Ripple is the load current over 2 f times the 1 nF hold capacitor. Nothing is fitted to a conv result. Failures met while the solver was built are in doc/notes/model-solver.md.
+
+The model bench characterises, runs the transistors once in conv's tank at a fixed coil drive (conv's 1.2 Vpp search result of each corner), and evaluates the model at the terminal amplitude that the transistor run measured (vout_err_pct, the locked model_agreement row) and at exactly 1.2 Vpp into 10 kOhm (model_vout, a project row). Fault F1 (tests/faults/stage2_pmos_gate.patch) gates one stage-2 pMOS switch from its own input, in the layout and in the schematic, and must fail model_vout.
+
+The datasheet is doc/datasheet.md.
+
 ## Results
 
 The tables below are spec/table.md from `signoff run signoff/hazir.toml` and `signoff run signoff/cascade.toml`, as run by `.ci/run` in a fresh clone with an empty HOME on commit 0350be6 (1114 s wall, 120.0 CPU-minutes on 8 cores). The verdict was SIGNOFF OPEN for both, with every miss listed in `signoff/pending`. The conv, top and casc figures come from the drawn and extracted cascade, with the limiter and monitor as schematics. signoff's status column reads "on the schematic" for every row that also simulates those two blocks. The limiter, monitor and their benches are schematic figures.
@@ -117,6 +131,8 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Magic
 | `make crossings` | runs the whole circuit's benches at the crossings listed in crossings/runs with crossings/hazir.toml, lists every failed case and then exits non-zero (outside CI) |
 | `make crossings-monitor` | runs pgth and pgstart at the eight crossings of crossings/hazir.toml (outside CI) |
 | `make layout-png` | draws doc/hazir_cascade_layout.png from the GDS |
+| `make sweeps` | runs the model bench at every corner, conv at four points off the CI grid, the model over 0.6 to 2.0 Vpp and 5 to 50 kOhm, and writes build/sweeps/sweeps.csv, xtor.csv and sweeps.md (outside CI) |
+| `make plots` | runs the datasheet's transistor curves and draws the doc/*.png curves with doc/plots.py, the sweep curves from `make sweeps` (outside CI) |
 
 CI runs `.ci/run`, which installs what the project uses, calls `make test`, prints the open items and records the wall and CPU time of the run.
 
@@ -135,6 +151,7 @@ CI runs `.ci/run`, which installs what the project uses, calls `make test`, prin
 | limramp | limiter under a current-limited ramp of 1 ms and 100 ms | vout_max |
 | limstart | limiter and monitor behind a source of the rectifier's strength at 1.2 and 2.0 Vpp for 1 ms, and a copy held in its coarse phase with a 10% load step | vout_peak, t_valid_us, settle_mv, coarse_overshoot_pct |
 | limfloor | limiter alone ramped to 1.45 V, settled vref less the vref at the handover | floor_margin_mv |
+| model | command `python3 -m model.bench`: characterises the stages, the limiter and the monitor, runs conv's circuit at a fixed drive and solves the model | vout_err_pct, model_vout, model_pce, model_ripple_mv, model_ilim_ua, model_vout_at_xtor, xtor_vin_pp, xtor_vout, xtor_pce |
 
 PCE is P_out,DC = mean(vout) mean(i_load) over P_in = mean(v(rfp) i(rfp) + v(rfn) i(rfn)), both over the last 20 carrier cycles, with currents into the rectifier. The corners are tt (37 C), slow_cold (ss, 0 C, res wcs, cap bcs, hbt wcs) and fast_hot (ff, 70 C, res bcs, cap wcs, hbt bcs). The MIM corners run against the kit's speed naming, because less capacitance weakens the pump.
 
