@@ -52,14 +52,26 @@ def transistor_deck(header, netlist, drive):
         ".endc", ".end", ""])
 
 
+def nominal(folder, header, netlist):
+    """The model alone at 1.2 Vpp into 10 kOhm."""
+    folder = Path(folder)
+    characterisation = folder / "characterisation.json"
+    characterisation.write_text(json.dumps(characterise(folder / "stages", header, netlist)))
+    char = load(characterisation)
+    result = solve(char, VIN_PP, RLOAD)
+    return char, {
+        "model_vout": result.vout,
+        "model_pce": result.pce_pct,
+        "model_ripple_mv": 1e3 * result.ripple_v,
+        "model_ilim_ua": 1e6 * result.limiter_a,
+    }
+
+
 def run(folder, header, netlist, corner):
     if corner not in DRIVE_A:
         raise MeasureError(f"no fixed drive for corner {corner}")
     folder = Path(folder)
-
-    characterisation = folder / "characterisation.json"
-    characterisation.write_text(json.dumps(characterise(folder / "stages", header, netlist)))
-    char = load(characterisation)
+    char, results = nominal(folder, header, netlist)
 
     xtor = folder / "xtor"
     xtor.mkdir(exist_ok=True)
@@ -69,24 +81,27 @@ def run(folder, header, netlist, corner):
     measured = cascade_figures(record, load_info(xtor / "conv.info", INFO))
 
     at_measured = solve(char, measured["vin_pp_meas"], RLOAD)
-    nominal = solve(char, VIN_PP, RLOAD)
-    return {
+    results.update({
         "xtor_vin_pp": measured["vin_pp_meas"],
         "xtor_vout": measured["vout"],
         "xtor_pce": measured["pce_pct"],
         "model_vout_at_xtor": at_measured.vout,
         "vout_err_pct": 100 * abs(at_measured.vout - measured["vout"]) / measured["vout"],
-        "model_vout": nominal.vout,
-        "model_pce": nominal.pce_pct,
-        "model_ripple_mv": 1e3 * nominal.ripple_v,
-        "model_ilim_ua": 1e6 * nominal.limiter_a,
-    }
+    })
+    return results
 
 
-def main() -> int:
+def main(argv) -> int:
+    if argv[1:] not in ([], ["--model-only"]):
+        print("usage: python3 -m model.bench [--model-only]", file=sys.stderr)
+        return 2
     try:
-        results = run(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"),
-                      environment("SIGNOFF_NETLIST"), environment("SIGNOFF_CORNER"))
+        folder, header = environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        if argv[1:]:
+            results = nominal(folder, header, netlist)[1]
+        else:
+            results = run(folder, header, netlist, environment("SIGNOFF_CORNER"))
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -96,4 +111,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

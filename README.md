@@ -48,7 +48,7 @@ A Python model (model/rectifier.py, numpy and scipy) gives vout, PCE and ripple 
 
 Each stage is solved over one carrier cycle from those tables. Stage 1 sits on the coil, whose inductor ties its two inputs together at DC. Each input of stages 2 and 3 finds its own level and waveform at zero mean current through its coupling capacitor, which moves the input by the charge it passes (the droop). The stages are chained so that each passes the current that the load, the limiter and the monitor take at the output, and PCE counts the stages' input power and a bottom-plate loss of C_bp V^2 f at each coil terminal. Ripple is the load current over 2 f times the 1 nF hold capacitor. Nothing is fitted to a conv result. Failures met while the solver was built are in doc/notes/model-solver.md.
 
-The model bench characterises, runs the transistors once in conv's tank at a fixed coil drive (conv's 1.2 Vpp search result of each corner), and evaluates the model at the terminal amplitude that the transistor run measured (vout_err_pct, the locked model_agreement row) and at exactly 1.2 Vpp into 10 kOhm (model_vout, a project row). Fault F1 (tests/faults/stage2_pmos_gate.patch) gates one stage-2 pMOS switch from its own input, in the layout and in the schematic, and must fail model_vout.
+The model bench characterises, runs the transistors once in conv's tank at a fixed coil drive (conv's 1.2 Vpp search result of each corner), and evaluates the model at the terminal amplitude that the transistor run measured (vout_err_pct, the locked model_agreement row). The modelonly bench characterises and solves the model alone at exactly 1.2 Vpp into 10 kOhm for the project row model_vout, so that a fault rerun of that row needs no transistor run. Fault F1 (tests/faults/stage2_pmos_gate.patch) gates one stage-2 pMOS switch from its own input, in the layout and in the schematic, and must fail model_vout.
 
 The datasheet is doc/datasheet.md.
 
@@ -152,6 +152,7 @@ CI runs `.ci/run`, which installs what the project uses, calls `make test`, prin
 | limstart | limiter and monitor behind a source of the rectifier's strength at 1.2 and 2.0 Vpp for 1 ms, and a copy held in its coarse phase with a 10% load step | vout_peak, t_valid_us, settle_mv, coarse_overshoot_pct |
 | limfloor | limiter alone ramped to 1.45 V, settled vref less the vref at the handover | floor_margin_mv |
 | model | command `python3 -m model.bench`: characterises the stages, the limiter and the monitor, runs conv's circuit at a fixed drive and solves the model | vout_err_pct, model_vout, model_pce, model_ripple_mv, model_ilim_ua, model_vout_at_xtor, xtor_vin_pp, xtor_vout, xtor_pce |
+| modelonly | command `python3 -m model.bench --model-only`: the characterisation and the model at 1.2 Vpp into 10 kOhm | model_vout, model_pce, model_ripple_mv, model_ilim_ua |
 
 PCE is P_out,DC = mean(vout) mean(i_load) over P_in = mean(v(rfp) i(rfp) + v(rfn) i(rfn)), both over the last 20 carrier cycles, with currents into the rectifier. The corners are tt (37 C), slow_cold (ss, 0 C, res wcs, cap bcs, hbt wcs) and fast_hot (ff, 70 C, res bcs, cap wcs, hbt bcs). The MIM corners run against the kit's speed naming, because less capacitance weakens the pump.
 

@@ -2,7 +2,7 @@
 
 ## Case
 
-F1 is planted by tests/faults/stage2_pmos_gate.patch, a change to layout/hazir_cascade.tcl only. In stage 2 the pMOS switch mp1 (a2p to v2) takes its gate contacts out at the bottom, onto the a2p gate bar, which is lengthened to reach them. Its top contacts no longer reach the a2n bar. The switch is then a diode-connected pMOS from a2p to v2, and the other seven devices of the stage and both other stages are drawn as before.
+F1 is planted by tests/faults/stage2_pmos_gate.patch, a change to layout/hazir_cascade.tcl and cells/hazir_cascade.spice. In stage 2 the pMOS switch mp1 (a2p to v2) takes its gate contacts out at the bottom, onto the a2p gate bar, which is lengthened to reach them. Its top contacts no longer reach the a2n bar. The switch is then a diode-connected pMOS from a2p to v2, and the other seven devices of the stage and both other stages are drawn as before.
 
 ## Extracted netlist
 
@@ -15,7 +15,7 @@ F1 is planted by tests/faults/stage2_pmos_gate.patch, a change to layout/hazir_c
 
 Only capacitor values on stage-2 nets move. The gate plate's coupling to the well follows the gate (a2n to xs2_wp falls from 19.2 to 1.0 fF, a2p to xs2_wp rises from 2.3 to 20.7 fF), a2n to v2 falls from 86.7 to 78.5 fF and a2p to v2 rises from 86.1 to 94.1 fF. Magic's layout and extraction logs are the same as on the clean copy, and Magic's own full DRC reports the same 1048 items on both GDS files (the Slt.c, MIM.i and MIM.e items that Magic's rule set also gives on the clean cascade).
 
-Note that signoff matches the extraction against the schematic before it simulates it. With the layout patched alone, conv stops with "not an extraction of this cell" on nets a2p and a2n and no row is measured. The conv runs below were therefore made on a copy in which stage 2 of cells/hazir_cascade.spice was also given the slip (a stage subcircuit with XMP1 hi inp inp wp), so that netgen matched the patched extraction uniquely.
+Note that signoff matches the extraction against the schematic before it simulates it. With the layout patched alone, conv stopped with "not an extraction of this cell" on nets a2p and a2n and no row was measured, which would have caught the fault for the wrong reason. The patch therefore gives stage 2 of cells/hazir_cascade.spice the same slip, through a copy of the stage (hazir_stage_slip, with XMP1 hi inp inp wp), and netgen matches the patched extraction uniquely. The [[fault]] entry rebuilds with `make extracted` and fails the model_vout row, which the modelonly bench (the characterisation and the model, with no transistor run) prints.
 
 ## Results
 
@@ -34,3 +34,16 @@ conv (`signoff sim -j 1 signoff/hazir.toml conv --at vin_pp=1.2 --at rload=10e3`
 - At tt and slow_cold the drive search settles at a lower coil drive than on the clean cascade, because the slipped rectifier loads the tank less at the same terminal amplitude.
 - At tt the limiter no longer takes its 49 uA, and PCE rises with the slip. At fast_hot PCE falls under the 45% row.
 - At slow_cold the output stays at 0.59 V and pg stays low.
+
+## Caught by the model
+
+The model reads the slipped device line from the extracted netlist and characterises mp1 with its gate on its own input. `signoff run signoff/hazir.toml --only faults` on commit 66cbb36 (the model with 64 phases a cycle) failed model_vout under the patch at slow_cold.
+
+| Corner | model_vout, clean | model_vout, F1 | Transistors, F1, 1.2 Vpp searched | Fixed-drive run, F1: vin_pp, vout | Model at that amplitude |
+|---|---|---|---|---|---|
+| tt | 1.458 V | 1.328 V | 1.214 V | 1.341 Vpp, 1.413 V | 1.460 V |
+| slow_cold | 1.315 V | **1.032 V** | 0.594 V | 1.339 Vpp, 1.080 V | 1.306 V |
+| fast_hot | 1.434 V | 1.319 V | 1.235 V | 1.247 Vpp, 1.276 V | 1.367 V |
+
+- Like the transistors, the model takes vout under 1.20 V only at slow_cold, which is enough for the fault to fail its row.
+- Under the slip the model reads high, by 3.3% at tt, 7.1% at fast_hot and 20.9% at slow_cold against the fixed-drive transistor run, because the half-wave stage 2 conducts once a cycle at an angle far from the clean operating point, where the 4% row holds. The slipped rectifier also loads the tank less, so at the fixed drive the terminals reach 1.25 to 1.34 Vpp instead of 1.2 Vpp.
