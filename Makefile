@@ -92,9 +92,10 @@ plots: netlists extracted
 
 # MODEL SWEEPS
 # The model bench at each corner, conv at four points off the CI grid, then the model's grid and
-# its comparison with those points (build/sweeps/sweeps.md). Outside CI.
+# its comparison with those points (build/sweeps/sweeps.md, copied to doc/model-sweeps.md). Outside CI.
 sweeps: netlists extracted
 	python3 -m model.sweeps build/sweeps $$(git rev-parse --short HEAD)
+	cp build/sweeps/sweeps.md doc/model-sweeps.md
 
 clean:
 	rm -rf build

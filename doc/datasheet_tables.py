@@ -20,6 +20,7 @@ SOURCES = {
     "top": "extracted cascade",
     "casc": "extracted cascade",
     "model": "model",
+    "modelonly": "model",
     "pgth": "schematic",
     "pgstart": "schematic",
     "idle": "schematic",

@@ -54,21 +54,21 @@ The datasheet is doc/datasheet.md.
 
 ## Results
 
-The tables below are spec/table.md from `signoff run signoff/hazir.toml` and `signoff run signoff/cascade.toml`, as run by `.ci/run` in a fresh clone with an empty HOME on commit 0350be6 (1114 s wall, 120.0 CPU-minutes on 8 cores). The verdict was SIGNOFF OPEN for both, with every miss listed in `signoff/pending`. The conv, top and casc figures come from the drawn and extracted cascade, with the limiter and monitor as schematics. signoff's status column reads "on the schematic" for every row that also simulates those two blocks. The limiter, monitor and their benches are schematic figures.
+The tables below are spec/table.md from `signoff run signoff/hazir.toml` and `signoff run signoff/cascade.toml`, as run by `.ci/run` in a fresh clone with an empty HOME on commit 781201a (1482 s wall, 142.7 CPU-minutes on 8 cores). The verdict was SIGNOFF OPEN for both, with every miss listed in `signoff/pending`. The conv, top and casc figures come from the drawn and extracted cascade, with the limiter and monitor as schematics. signoff's status column reads "on the schematic" for every row that also simulates those two blocks. The limiter, monitor and their benches are schematic figures.
 
 | Corner | vout, 1.2 Vpp | PCE | Start-up to 1.1 V | vout, 2.0 Vpp | Peak, 2.0 Vpp | Handover, 1.2 / 2.0 Vpp | Limiter at 1.2 Vpp |
 |---|---|---|---|---|---|---|---|
-| tt | 1.4599 V | 56.5% | 7.9 us | 1.4605 V | 1.4730 V | 17.7 / 9.0 us | 49.18 uA |
-| slow_cold | 1.3521 V | 75.6% | 17.3 us | 1.4467 V | 1.4565 V | 31.1 / 7.4 us | 0.62 uA |
+| tt | 1.4599 V | 56.5% | 7.9 us | 1.4605 V | 1.4730 V | 17.7 / 9.0 us | 49.19 uA |
+| slow_cold | 1.3522 V | 75.6% | 17.3 us | 1.4467 V | 1.4565 V | 31.1 / 7.4 us | 0.62 uA |
 | fast_hot | 1.4664 V | 54.6% | 6.4 us | 1.4736 V | 1.4925 V | 12.8 / 7.4 us | 4.04 uA |
 
-Limiter and monitor draw 1.202 uA at 1.2 V at tt (idle). limloop gives at least 60.2 deg over 10 uA to 2 mA and 0.5 to 5 kOhm, and the 1 ms ramp peaks at 1.487 V at worst. The open rows are the limiter current at the 1.2 Vpp operating point at tt (the settled 1.46 V knee lies under the pump's 1.487 V, which also takes PCE at tt to 56.5%, under the 60% stretch row), the coarse loop's overshoot on a load step, settling within 35 us at slow_cold at 1.2 Vpp (the coil tank's source resistance seen through the pump gives the output a time constant of about 9 us there, doc/notes/conv-settle-slow-cold.md) and within 5 mV at 40 us in limstart at slow_cold, the kit's recommended chip MIM area, and the model.
+Limiter and monitor draw 1.202 uA at 1.2 V at tt (idle). limloop gives at least 60.2 deg over 10 uA to 2 mA and 0.5 to 5 kOhm, and the 1 ms ramp peaks at 1.487 V at worst. The open rows are the limiter current at the 1.2 Vpp operating point at tt (the settled 1.46 V knee lies under the pump's 1.487 V, which also takes PCE at tt to 56.5%, under the 60% stretch row), the coarse loop's overshoot on a load step, settling within 35 us at slow_cold at 1.2 Vpp (the coil tank's source resistance seen through the pump gives the output a time constant of about 9 us there, doc/notes/conv-settle-slow-cold.md) and within 5 mV at 40 us in limstart at slow_cold, and the kit's recommended chip MIM area. The model agrees with the transistors within 0.11% at tt, 2.13% at slow_cold and 2.14% at fast_hot (doc/notes/model-agreement.md).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, whole circuit, typical | at least 1.2 | 1.4599 | V | tt rload=10000.0 vin_pp=1.2 | 1.4599 | 1.4599 | met on the schematic |
-| Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, extracted cascade | at least 1.2 | 1.3521 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.3521 | 1.4664 | met on the schematic |
-| PCE at 1.2 Vpp into 10 kOhm, P_out,DC over P_in,AC over the last 20 cycles | at least 45 | 54.558 | % | fast_hot rload=10000.0 vin_pp=1.2 | 54.558 | 75.589 | met on the schematic |
+| Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, extracted cascade | at least 1.2 | 1.3522 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.3522 | 1.4664 | met on the schematic |
+| PCE at 1.2 Vpp into 10 kOhm, P_out,DC over P_in,AC over the last 20 cycles | at least 45 | 54.558 | % | fast_hot rload=10000.0 vin_pp=1.2 | 54.558 | 75.592 | met on the schematic |
 | Vout at 2.0 Vpp into 10 kOhm \|\| 1 nF, limiter active | at most 1.5 | 1.4736 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.4467 | 1.4736 | met on the schematic |
 | Start-up from 0 V to 1.1 V at 1.2 Vpp into 10 kOhm \|\| 1 nF | at most 20 | 17.349 | us | slow_cold rload=10000.0 vin_pp=1.2 | 6.3674 | 17.349 | met on the schematic |
 | Power-good rising threshold | at least 0.9, at most 1.15 | 1.0692 | V | slow_cold | 1.0174 | 1.0692 | met on the schematic |
@@ -78,16 +78,16 @@ Limiter and monitor draw 1.202 uA at 1.2 V at tt (idle). limloop gives at least 
 | Monitor self-bias start-up: PG level over Vout after a 1 ms ramp of the output from 0 V to vdd | at least 0.9 | 1 |  | fast_hot | 1 | 1 | met on the schematic |
 | Limiter clamp loop phase margin, clamping, with the 1 nF hold capacitor | at least 45 | 60.159 | deg | tt | 60.159 | 123.12 | met on the schematic |
 | Limiter and monitor supply current at a 1.2 V output, from a transient | at most 1.5 | 1.2016 | uA | tt | 1.2016 | 1.2016 | met on the schematic |
-| Model Vout against the transistors at 1.2 Vpp into 10 kOhm | at most 4 |  | % |  |  |  | not measured |
+| Model Vout against the transistors at 1.2 Vpp into 10 kOhm | at most 4 | 2.1448 | % | fast_hot | 0.11147 | 2.1448 | met |
 | Vout at 1.0 Vpp into 10 kOhm, extracted, typical | at least 1.2 | 1.1182 | V | tt rload=10000.0 vin_pp=1.0 | 1.1182 | 1.1182 | missed on the schematic (stretch) |
-| PCE at 1.2 Vpp into 10 kOhm, extracted, typical | at least 60 | 56.474 | % | tt rload=10000.0 vin_pp=1.2 | 56.474 | 56.474 | missed on the schematic (stretch) |
-| Highest pg while vout is below 0.85 V, real start-up at 1.2 Vpp | at most 0.1 | 0.0098061 | V | slow_cold rload=10000.0 vin_pp=1.2 | 0.0068196 | 0.0098061 | met on the schematic |
+| PCE at 1.2 Vpp into 10 kOhm, extracted, typical | at least 60 | 56.475 | % | tt rload=10000.0 vin_pp=1.2 | 56.475 | 56.475 | missed on the schematic (stretch) |
+| Highest pg while vout is below 0.85 V, real start-up at 1.2 Vpp | at most 0.1 | 0.0098055 | V | slow_cold rload=10000.0 vin_pp=1.2 | 0.0068196 | 0.0098055 | met on the schematic |
 | pg over vout at the end of a start-up at 1.2 Vpp | at least 0.9 | 0.99991 |  | slow_cold rload=10000.0 vin_pp=1.2 | 0.99991 | 0.99998 | met on the schematic |
-| Limiter current at the 1.2 Vpp operating point | at most 12 | 49.184 | uA | tt rload=10000.0 vin_pp=1.2 | 0.62382 | 49.184 | missed on the schematic |
-| Largest excess of a pMOS terminal over its well, 1.2 Vpp | at most 300 | 261.47 | mV | slow_cold rload=10000.0 vin_pp=1.2 | 148.92 | 261.47 | met on the schematic |
-| Stage-3 input amplitude over the terminal amplitude, 1.2 Vpp | at least 0.95 | 0.99064 |  | fast_hot rload=10000.0 vin_pp=1.2 | 0.99064 | 0.99988 | met on the schematic |
+| Limiter current at the 1.2 Vpp operating point | at most 12 | 49.185 | uA | tt rload=10000.0 vin_pp=1.2 | 0.62382 | 49.185 | missed on the schematic |
+| Largest excess of a pMOS terminal over its well, 1.2 Vpp | at most 300 | 261.48 | mV | slow_cold rload=10000.0 vin_pp=1.2 | 148.92 | 261.48 | met on the schematic |
+| Stage-3 input amplitude over the terminal amplitude, 1.2 Vpp | at least 0.95 | 0.99063 |  | fast_hot rload=10000.0 vin_pp=1.2 | 0.99063 | 0.99988 | met on the schematic |
 | Peak vout during a 2.0 Vpp start-up | at most 1.55 | 1.4925 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.4565 | 1.4925 | met on the schematic |
-| Largest gate-source or gate-drain voltage of any LV device, 2.0 Vpp | at most 1.5 | 1.17 | V | tt rload=10000.0 vin_pp=2.0 | 1.131 | 1.17 | met on the schematic |
+| Largest gate-source or gate-drain voltage of any LV device, 2.0 Vpp | at most 1.5 | 1.1698 | V | tt rload=10000.0 vin_pp=2.0 | 1.131 | 1.1698 | met on the schematic |
 | Largest excess of a pMOS terminal over its well, 2.0 Vpp | at most 300 | 286.64 | mV | slow_cold rload=10000.0 vin_pp=2.0 | 192.06 | 286.64 | met on the schematic |
 | Limiter output at 12 uA sink current | at least 1.4 | 1.4476 | V | slow_cold | 1.4476 | 1.4719 | met on the schematic |
 | Limiter output at 2 mA sink current | at most 1.48 | 1.4738 | V | fast_hot | 1.4481 | 1.4738 | met on the schematic |
@@ -101,18 +101,19 @@ Limiter and monitor draw 1.202 uA at 1.2 V at tt (idle). limloop gives at least 
 | Settled vref less the vref at which valid rises, mismatch | at least 50 | 115.41 | mV | tt sample 29 | 115.41 | 205.68 | met on the schematic |
 | pg over vout after a 5 us ramp of the output from 0 V to vdd | at least 0.9 | 1 |  | fast_hot | 1 | 1 | met on the schematic |
 | Lowest pg over vout from the rising threshold up to a 1.6 V output | at least 0.9 | 0.99981 |  | slow_cold | 0.99981 | 0.99988 | met on the schematic |
-| Fine path valid, from the start of a 1.2 Vpp run | at most 35 | 31.113 | us | slow_cold rload=10000.0 vin_pp=1.2 | 12.774 | 31.113 | met on the schematic |
-| Fine path valid, from the start of a 2.0 Vpp run | at most 35 | 8.9931 | us | tt rload=10000.0 vin_pp=2.0 | 7.4038 | 8.9931 | met on the schematic |
-| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 1.2 Vpp run | at most 35 | 44.657 | us | slow_cold rload=10000.0 vin_pp=1.2 | 27.999 | 44.657 | missed on the schematic |
-| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 2.0 Vpp run | at most 35 | 24.362 | us | tt rload=10000.0 vin_pp=2.0 | 18.657 | 24.362 | met on the schematic |
+| Fine path valid, from the start of a 1.2 Vpp run | at most 35 | 31.111 | us | slow_cold rload=10000.0 vin_pp=1.2 | 12.774 | 31.111 | met on the schematic |
+| Fine path valid, from the start of a 2.0 Vpp run | at most 35 | 8.9927 | us | tt rload=10000.0 vin_pp=2.0 | 7.4037 | 8.9927 | met on the schematic |
+| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 1.2 Vpp run | at most 35 | 44.657 | us | slow_cold rload=10000.0 vin_pp=1.2 | 28.003 | 44.657 | missed on the schematic |
+| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 2.0 Vpp run | at most 35 | 24.365 | us | tt rload=10000.0 vin_pp=2.0 | 18.657 | 24.365 | met on the schematic |
 | Vout of the shipped top level at a fixed coil drive of 1.8 mA into 10 kOhm \|\| 1 nF | at least 1.2 | 1.3505 | V | fast_hot drive_fixed=0.0018 t_run=5e-05 | 1.3505 | 1.46 | met on the schematic |
 | pg over vout of the shipped top level at a fixed coil drive of 1.8 mA | at least 0.9 | 0.99994 |  | slow_cold drive_fixed=0.0018 t_run=5e-05 | 0.99994 | 0.99999 | met on the schematic |
+| Model Vout at 1.2 Vpp into 10 kOhm, from the per-stage characterisation | at least 1.2 | 1.3245 | V | slow_cold | 1.3245 | 1.4582 | met |
 
 The cascade alone (casc):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Vout of the extracted cascade alone at 1.2 Vpp into 10 kOhm \|\| 1 nF | at least 1.2 | 1.35 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.35 | 1.493 | met |
+| Vout of the extracted cascade alone at 1.2 Vpp into 10 kOhm \|\| 1 nF | at least 1.2 | 1.3499 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.3499 | 1.493 | met |
 
 The drawn cascade passed LVS and extraction and covers 523110 um2 (hazir_cascade.area_um2). Its DRC has one open rule, MIM.gR, the kit's recommended total MIM area for a chip. `make rules` measured LU.b at 2.94 um at worst and found no wide-metal spacing violation.
 
