@@ -22,12 +22,13 @@ build/xschem/%.spice: cells/%.sch cells/*.sym
 
 # LAYOUT
 # Magic returns 0 even when the script stops half way, so the GDS is removed
-# first and must exist afterwards.
+# first and must exist afterwards. The script's MIM total is shown from its log.
 layout:
 	@mkdir -p build/layout
 	@rm -f build/layout/hazir_cascade.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hazir_cascade.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/hazir_cascade.gds || { tail -20 build/layout/magic.log; echo "no GDS from layout/hazir_cascade.tcl"; exit 1; }
+	@grep '^MIM total' build/layout/magic.log
 
 # Magic's own extraction of the GDS, with the fingers of each switch merged
 # into one instance as in the schematic. Finger by finger the extracted

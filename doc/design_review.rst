@@ -50,8 +50,8 @@ every CI run.
      - The headroom table left out the divider of Cc against the stage input
        and counted 123 mV of droop as 100 mV.
      - loses margin
-     - Cc is 150 pF, at least 20 times the stage input, and the divider has
-       its own line in the budget.
+     - Cc is about 60 pF, at least 20 times the stage input, and the divider
+       has its own line in the budget.
      - conv ``stage3_amp_ratio`` at every corner (``stage3_amplitude``),
        ``vout_min``
    * - D5
@@ -139,8 +139,8 @@ every CI run.
      - One MIM device may cover at most 5625 um2 (MIM.g), and the 316 um
        plates could not be drawn.
      - blocks the layout
-     - Every capacitor is an array of equal units (Cc 20 units of 70.62 um,
-       Cs 4 units of 57.47 um), repeated in the schematic as in the layout.
+     - Every capacitor is built of equal units of 70.62 um (Cc 8 units, Cs
+       one unit), repeated in the schematic as in the layout.
      - drc and lvs in ``signoff/cascade.toml``
    * - C5
      - Start-up at slow_cold took 17.1 us against 20 us with estimated wire

@@ -4,7 +4,8 @@ import sys
 import klayout.lay as lay
 
 WIDTH = 900
-HEIGHT = 900
+HEIGHT = 900  # at most; the picture takes the cell's own proportions
+MARGIN = 1.05
 
 # Layers shown, so that the picture stays readable at this size
 SHOWN = {"Metal1", "Metal3", "Metal4", "Metal5", "TopMetal1", "MIM", "NWell", "Activ", "GatPoly"}
@@ -30,8 +31,10 @@ def main(gds, png):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
+    box = view.cellview(0).layout().top_cell().dbbox()
+    height = min(HEIGHT, round(WIDTH * MARGIN * box.height() / box.width()))
     view.zoom_fit()
-    view.save_image(png, WIDTH, HEIGHT)
+    view.save_image(png, WIDTH, height)
     return 0
 
 

@@ -13,7 +13,7 @@ HAZIR is the 13.56 MHz wireless-power front end of an implanted vascular-graft b
                                                                 monitor (vout, pg, gnd) --+-- pg
 ```
 
-Each stage has two LV nMOS switches to its low side and two LV pMOS switches to its high side, with every gate driven from the opposite input, so each switch sees the whole differential swing as gate drive. A dynamic body selector ties each pMOS well to the higher of its input and the stage output. The input-side selector device takes its gate from the opposite input, because the input swings less than a threshold about the stage centre at 1.2 Vpp. Stages 2 and 3 are coupled through 150 pF MIM capacitors whose bottom plates face the coil terminals.
+Each stage has two LV nMOS switches to its low side and two LV pMOS switches to its high side, with every gate driven from the opposite input, so each switch sees the whole differential swing as gate drive. A dynamic body selector ties each pMOS well to the higher of its input and the stage output. The input-side selector device takes its gate from the opposite input, because the input swings less than a threshold about the stage centre at 1.2 Vpp. Stages 2 and 3 are coupled through MIM capacitors of about 60 pF whose bottom plates face the coil terminals.
 
 The limiter drives one wide HV nMOS shunt from two paths, with a 1 pF Miller capacitor from vout that makes the shunt gate the dominant pole of both loops. The coarse path needs no settled reference. It has its own small bias with a start-up path, trips at one HV gate-source voltage plus a PTAT drop set by a resistor ratio (about 1.38 V at 1 mA at tt), and holds the gate whenever the fine path is not valid, so the output is clamped from the first microseconds of a start-up and stays clamped if the fine reference is dead. The fine path sets the DC knee (about 1.46 V at tt). A divider of six like diode-connected HV pMOS gives 5/6 of vout, and a current-starved gain stage with 1:1 output mirrors compares that tap with a VBE plus PTAT reference made with the kit's pnpMPA. Its sink reaches the gate through a diode, so below the knee the gate waits one diode drop up instead of at 0 V. The reference approaches its final value from below, so an unsettled reference can only lower the knee, and a floor test on vref hands the gate from the coarse path to the fine one and back (node `valid` of the cell).
 
@@ -34,7 +34,7 @@ v1 and v2 are ports of the cascade for per-stage characterisation only and conne
 
 ## Layout
 
-The cascade is drawn by one Magic Tcl script, layout/hazir_cascade.tcl, with the kit's device generators and plain paint and box commands. The three stages sit in a column between the two coupling arrays, with the rfp and rfn halves mirrored. Each coupling capacitor is an array of 20 units of 70.62 um and each storage capacitor of 4 units of 57.47 um, because one MIM device may cover at most 5625 um2 (MIM.g). The bottom plates of the coupling units lie on Metal5 sheets tied to rfp and rfn, where the tank absorbs their parasitic capacitance. Substrate ties keep every N+ area within 20 um of a tie (LU.b). The conv, top and casc rows simulate the extracted netlist, in which `make extracted` merges the fingers of each switch into one device, with their junctions and every wiring capacitor kept.
+The cascade is drawn by one Magic Tcl script, layout/hazir_cascade.tcl, with the kit's device generators and plain paint and box commands. The three stages sit in a column between the coupling arrays, with the rfp and rfn halves mirrored and one storage unit above and one below the column. Every capacitor is built of equal units of 70.62 um (7.49 pF), because one MIM device may cover at most 5625 um2 (MIM.g): each coupling capacitor is an array of 4 by 2 units and each storage capacitor one unit. The 34 units cover 169564 um2, within the kit's 174800 um2 of MIM for a whole chip (MIM.gR), and the script prints that total. The pMOS finger count and length and the body selector width are variables at the top of the script, from which every coordinate of a stage follows. The bottom plates of the coupling units lie on Metal5 sheets tied to rfp and rfn, where the tank absorbs their parasitic capacitance. Substrate ties keep every N+ area within 20 um of a tie (LU.b). The conv, top and casc rows simulate the extracted netlist, in which `make extracted` merges the fingers of each switch into one device, with their junctions and every wiring capacitor kept.
 
 ![Cascade layout](doc/hazir_cascade_layout.png)
 
@@ -62,7 +62,7 @@ The tables below are spec/table.md from `signoff run signoff/hazir.toml` and `si
 | slow_cold | 1.3522 V | 75.6% | 17.3 us | 1.4467 V | 1.4565 V | 31.1 / 7.4 us | 0.62 uA |
 | fast_hot | 1.4664 V | 54.6% | 6.4 us | 1.4736 V | 1.4925 V | 12.8 / 7.4 us | 4.04 uA |
 
-Limiter and monitor draw 1.202 uA at 1.2 V at tt (idle). limloop gives at least 60.2 deg over 10 uA to 2 mA and 0.5 to 5 kOhm, and the 1 ms ramp peaks at 1.487 V at worst. The open rows are the limiter current at the 1.2 Vpp operating point at tt (the settled 1.46 V knee lies under the pump's 1.487 V, which also takes PCE at tt to 56.5%, under the 60% stretch row), the coarse loop's overshoot on a load step, settling within 35 us at slow_cold at 1.2 Vpp (the coil tank's source resistance seen through the pump gives the output a time constant of about 9 us there, doc/notes/conv-settle-slow-cold.md) and within 5 mV at 40 us in limstart at slow_cold, and the kit's recommended chip MIM area. The model agrees with the transistors within 0.11% at tt, 2.13% at slow_cold and 2.14% at fast_hot (doc/notes/model-agreement.md).
+Limiter and monitor draw 1.202 uA at 1.2 V at tt (idle). limloop gives at least 60.2 deg over 10 uA to 2 mA and 0.5 to 5 kOhm, and the 1 ms ramp peaks at 1.487 V at worst. The open rows are the limiter current at the 1.2 Vpp operating point at tt (the settled 1.46 V knee lies under the pump's 1.487 V, which also takes PCE at tt to 56.5%, under the 60% stretch row), the coarse loop's overshoot on a load step, settling within 35 us at slow_cold at 1.2 Vpp (the coil tank's source resistance seen through the pump gives the output a time constant of about 9 us there, doc/notes/conv-settle-slow-cold.md) and within 5 mV at 40 us in limstart at slow_cold. The model agrees with the transistors within 0.11% at tt, 2.13% at slow_cold and 2.14% at fast_hot (doc/notes/model-agreement.md).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -115,7 +115,7 @@ The cascade alone (casc):
 |---|---|---|---|---|---|---|---|
 | Vout of the extracted cascade alone at 1.2 Vpp into 10 kOhm \|\| 1 nF | at least 1.2 | 1.3499 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.3499 | 1.493 | met |
 
-The drawn cascade passed LVS and extraction and covers 523110 um2 (hazir_cascade.area_um2). Its DRC has one open rule, MIM.gR, the kit's recommended total MIM area for a chip. `make rules` measured LU.b at 2.94 um at worst and found no wide-metal spacing violation.
+The drawn cascade passes DRC, MIM.gR included, LVS and extraction and covers 199568 um2 (hazir_cascade.area_um2). `make rules` measured LU.b at 2.94 um at worst and found no wide-metal spacing violation.
 
 ## Running it
 

@@ -2,7 +2,7 @@
 
 HAZIR is the wireless-power front end of an implanted blood-flow monitor in a vascular graft, built in IHP SG13G2. It takes the 13.56 MHz voltage of the receive coil's parallel tank and turns it into a DC supply for the low-dropout regulator that follows, with a 1 nF hold capacitor on its output. Nothing in it is trimmed.
 
-The rectifier, `hazir_cascade`, is a cascade of three gate cross-coupled CMOS stages. Each stage has two LV nMOS switches to its low side and two LV pMOS switches to its high side, and every gate is driven from the opposite coil terminal, so each switch sees the whole differential swing as gate drive whatever the stage's DC level. A dynamic body selector ties each pMOS well to the higher of its input and the stage output. The input-side selector device takes its gate from the opposite input, because at 1.2 Vpp the input swings less than a threshold about the stage centre. Stages 2 and 3 are coupled through 150 pF MIM capacitors whose bottom plates face the coil terminals, where the tank absorbs their parasitic capacitance.
+The rectifier, `hazir_cascade`, is a cascade of three gate cross-coupled CMOS stages. Each stage has two LV nMOS switches to its low side and two LV pMOS switches to its high side, and every gate is driven from the opposite coil terminal, so each switch sees the whole differential swing as gate drive whatever the stage's DC level. A dynamic body selector ties each pMOS well to the higher of its input and the stage output. The input-side selector device takes its gate from the opposite input, because at 1.2 Vpp the input swings less than a threshold about the stage centre. Stages 2 and 3 are coupled through MIM capacitors of about 60 pF whose bottom plates face the coil terminals, where the tank absorbs their parasitic capacitance.
 
 The shunt limiter, `hazir_limiter`, keeps vout below 1.5 V when the coil comes close. It drives one wide HV nMOS shunt from two paths, with a 1 pF Miller capacitor from vout that makes the shunt gate the dominant pole of both loops.
 
@@ -189,17 +189,17 @@ HAZIR ports the rectifier of "A 13.56 MHz CMOS Multi-Stage Rectifier for Wireles
 |---|---|---|
 | Process | 0.18 um CMOS, one poly, six metals | IHP SG13G2, LV devices in the rectifier and HV devices across vout |
 | Thresholds | Vtp 0.49 V, Vtn 0.42 V | LV nMOS 0.50 V at 0.13 um and 0.20 V at 10 um in the kit's models |
-| pMOS switch | 316 um / 0.18 um | 240 um / 0.13 um, 48 fingers |
+| pMOS switch | 316 um / 0.18 um | 240 um / 0.3 um, 48 fingers |
 | nMOS switch | 68 um / 0.18 um | 80 um / 0.3 um, 16 fingers |
-| Coupling capacitors | MIM at the inputs of stages 2 and 3 | 150 pF, 20 units of 70.62 um each |
-| Storage capacitors | not stated | 20 pF, 4 units of 57.47 um each |
+| Coupling capacitors | MIM at the inputs of stages 2 and 3 | about 60 pF, 8 units of 70.62 um each |
+| Storage capacitors | not stated | 7.49 pF, one unit of 70.62 um each |
 | Limiter | diode-connected low-threshold pMOS, meant to hold 1.5 V (1.55 V measured) | two-path shunt limiter, knee below 1.5 V |
 | Power-good monitor | none | hazir_pgood |
 | Hold capacitor | 10 uF | 1 nF |
 
-The switches were sized for slow_cold. There the SG13G2 LV pMOS carries about a tenth of the nMOS current at 0.5 V of gate drive, so the pMOS switches set the drop. The first sizes (120 um and 40 um) gave 0.977 V at slow_cold, and doubling both widths gave 1.337 V (doc/notes/cascade-slow-cold-drop.md). The nMOS switches stay at 0.3 um, because at the kit's shortest length the cascade reached only 0.956 V at slow_cold (doc/notes/conv-settle-slow-cold.md).
+The switches were sized for slow_cold. There the SG13G2 LV pMOS carries about a tenth of the nMOS current at 0.5 V of gate drive, so the pMOS switches set the drop. The first sizes (120 um and 40 um) gave 0.977 V at slow_cold, and doubling both widths gave 1.337 V (doc/notes/cascade-slow-cold-drop.md). The pMOS switches then went from 0.13 um to 0.3 um, where the LV pMOS carries about 1.9 times the current at ss, 0 C and 0.5 V of drive, and 0.73 times at tt. Their body selector devices are 3 um wide, so that the well follows the higher terminal against the larger switch's gate-to-body coupling. The nMOS switches stay at 0.3 um, because at the kit's shortest length the cascade reached only 0.956 V at slow_cold (doc/notes/conv-settle-slow-cold.md).
 
-The kit allows at most 5625 um2 for one MIM device (MIM.g), so each 150 pF coupling capacitor, about one 316 by 316 um plate, became an array of 20 equal units of 70.62 um, in the schematic as in the layout, and LVS merges like with like. The whole cascade still exceeds the kit's recommended MIM area for a chip (MIM.gR), which stays open (doc/notes/cascade-mim-area.md).
+The kit allows at most 5625 um2 for one MIM device (MIM.g), so each coupling capacitor is an array of equal units of 70.62 um, in the schematic as in the layout, and LVS merges like with like. The kit also recommends at most 174800 um2 of MIM for a whole chip (MIM.gR). Eight units a coupling capacitor and one a storage capacitor keep the cascade's 34 units at 169564 um2, and the pump is sized so that its surplus at tt and ff_cold stays out of the limiter (doc/notes/cascade-mim-area.md).
 
 We could not keep the bare diode string as the limiter. The kit has no low-threshold device, and a knee of two or more HV thresholds moves by 0.3 to 0.5 V between slow_cold and fast_hot (finding D1 of doc/design_review.rst), while it must sit above the 1.2 Vpp operating point at fast_hot and clamp below 1.5 V at slow_cold. A referenced clamp has the accuracy, but its sub-microampere reference needs time to start, and a 2.0 Vpp start-up takes vout past 1.5 V long before that (finding C1). The coarse path covers the start-up and the fine path sets the knee.
 
