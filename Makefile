@@ -1,7 +1,7 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
-NETLISTS := build/xschem/hazir_stage.spice build/xschem/hazir_bodysel.spice
+NETLISTS := build/xschem/hazir_stage.spice build/xschem/hazir_stage3.spice build/xschem/hazir_bodysel.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ss_hot ff_cold ss_capwcs ff_capbcs sf_cold sf_hot fs_cold fs_hot
@@ -12,13 +12,17 @@ all: netlists extracted
 
 netlists: $(NETLISTS)
 
-# xschem exits 1 with no netlist where HOME has no .xschem folder
+# xschem exits 1 with no netlist where HOME has no .xschem folder. Stage 3 drops its
+# copy of the selector cell, which hazir_stage.spice already carries.
 build/xschem/%.spice: cells/%.sch cells/*.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $@"; rm -f $@; exit 1; }
+	@if [ $* = hazir_stage3 ]; then \
+	  awk '/^\.subckt hazir_bodysel/ { skip = 1 } !skip { print } /^\.ends/ { skip = 0 }' $@ > $@.tmp && mv $@.tmp $@; \
+	fi
 
 # LAYOUT
 # Magic returns 0 even when the script stops half way, so the GDS is removed

@@ -6,11 +6,11 @@ S {}
 E {}
 T {input side, gated from the opposite input} -140 -140 0 0 0.3 0.3 {}
 T {output side, gated from its own input} 80 -140 0 0 0.3 0.3 {}
-T {3 um wide, one finger: wider than the minimum so that the well follows
-the higher terminal against the larger switch's gate-to-body coupling.} -140 120 0 0 0.25 0.25 {}
+T {Minimum-width devices: they only charge the well capacitance, and wider input-side
+devices shuttle that charge every cycle, which cost 17 mV of vout at slow_cold.} -140 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -40 -50 0 0 {name=M1
 l=0.13u
-w=3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -18,7 +18,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 -50 0 0 {name=M2
 l=0.13u
-w=3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -3,7 +3,7 @@
 * STAGES
 xs1 rfp rfn gnd v1 gnd hazir_stage
 xs2 a2p a2n v1 v2 gnd hazir_stage
-xs3 a3p a3n v2 vout gnd hazir_stage
+xs3 a3p a3n v2 vout gnd hazir_stage3
 
 * COUPLING CAPACITORS
 * 8 units of 70.62 um (7.49 pF each, about 60 pF) keep the core within the kit's

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1
-l=0.3u
+l=0.2u
 w=240u
 ng=48
 m=1
@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=hi}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=wp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP2
-l=0.3u
+l=0.2u
 w=240u
 ng=48
 m=1
@@ -67,7 +67,8 @@ C {iopin.sym} -200 -60 0 1 {name=p2 lab=inn}
 C {iopin.sym} -200 -20 0 1 {name=p3 lab=lo}
 C {iopin.sym} -200 20 0 1 {name=p4 lab=hi}
 C {iopin.sym} -200 60 0 1 {name=p5 lab=sub}
-T {pMOS switches: 48 fingers of 5 um at L = 0.3 um. At L = 0.3 um the LV pMOS carries about
-1.9 times the current of L = 0.13 um at ss, 0 C and 0.5 V of drive, and 0.73 times at tt.} -200 -220 0 0 0.25 0.25 {}
+T {pMOS switches: 48 fingers of 5 um at L = 0.2 um. At ss and 0 C the longer pMOS carries more
+current at 0.5 V of drive, and at 0.3 um its larger gate-to-body capacitance left the wells
+339 mV under their input in the first carrier cycle at 2.0 Vpp.} -200 -220 0 0 0.25 0.25 {}
 T {nMOS switches: L = 0.3 um has the lowest threshold of the lengths tried at 0.5 V of drive.
 Bodies stay at the substrate, which costs stage 3 about 0.05 V of threshold.} -200 320 0 0 0.25 0.25 {}

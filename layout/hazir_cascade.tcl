@@ -1,10 +1,11 @@
 # SIZES
-# Every coordinate of the stage follows these three, and cells/hazir_stage.sch
-# and cells/hazir_bodysel.sch must match them.
+# Every coordinate of a stage follows these, and cells/hazir_stage.sch,
+# hazir_stage3.sch and hazir_bodysel.sch must match them. Stage 3 draws its
+# three parallel 1 um selectors as one 3 um device, which LVS merges.
 
-set p_fingers 48                       ;# pMOS switch fingers of 5 um: 48 (240u) or 72 (360u)
-set p_length 0.3                       ;# pMOS switch length
-set sel_width 3                        ;# body selector device width, one finger
+set p_fingers 48                       ;# pMOS switch fingers of 5 um (240u)
+set p_length 0.2                       ;# pMOS switch length
+set sel_widths {1 1 3}                 ;# body selector width in stages 1 to 3, one finger
 
 cellname create hazir_cascade
 load hazir_cascade
@@ -116,10 +117,11 @@ proc gate_row {x half_m1 half_m2 y side out} {
 # inn-side ones at the bottom, so that the two crossing bars never meet.
 
 proc stage {k yp} {
-    global p_fingers p_length n_fingers n_length sel_width
+    global p_fingers p_length n_fingers n_length sel_widths
     global pitch_p first_p pitch_n first_n ring_p ring_n nwell_p
     global gate_m1_p gate_m2_p gate_m1_n gate_m2_n xd xs1 xs2 xg
     set yn [expr {$yp + 12}]
+    set sel_width [lindex $sel_widths [expr {$k - 1}]]
 
     # Switches
     device mp1_$k sg13_lv_pmos -$xd $yp w 5 l $p_length nf $p_fingers guard 1
