@@ -7,21 +7,28 @@ HAZIR limstart: limiter and monitor started by a source of the rectifier's stren
 
 * RECTIFIER STRENGTH
 * Open-circuit voltage and source resistance of the cascade at each corner, from hand runs of
-* benches/conv.sp with the limiter left out, at a fixed coil drive and two loads, each point read as the
-* mean vout over the last 20 carrier cycles of a 50 us run:
+* benches/conv.sp with the limiter left out, at a fixed coil drive and two loads, each point read as
+* the mean vout over the last 20 carrier cycles of a 50 us run (doc/notes/limstart-source.md):
 *
-*   strength  drive    loads              tt              slow_cold        fast_hot
-*   1.2 Vpp   1.73 mA  10 kOhm, 8 kOhm    2.442 V, 6.33k  4.29 V, 16.9k    1.812 V, 3.64k
-*   2.0 Vpp   8.0 mA   10 kOhm, 2.2 kOhm  2.661 V, 543    2.965 V, 632     2.405 V, 503
+*   strength   drive     loads              tt              slow_cold        fast_hot
+*   1.2 Vpp    1.602 mA  10 kOhm, 8 kOhm    2.650 V, 8.75k  5.109 V, 25.0k   1.918 V, 4.82k
+*   1.22 Vpp   1.73 mA   10 kOhm, 8 kOhm    2.442 V, 6.33k  4.29 V, 16.9k    1.812 V, 3.64k
+*   2.0 Vpp    5.629 mA  10 kOhm, 2.2 kOhm  2.553 V, 996    2.804 V, 1.25k   2.329 V, 865
 *
-* 1.73 mA is the drive that conv's search finds for 1.2 Vpp at tt, and it is kept at the other corners.
-* At 8 mA the terminal amplitude is 2.0 Vpp with 2.2 kOhm, about the load of a clamped output.
-* The open-circuit voltage rises as 1 - exp(-t/tau), with tau fitted so that vout passes 1.0 V when it
-* does in those runs (8.1 us at 1.2 Vpp and 0.9 us at 2.0 Vpp, tt). The corner is told by temper.
-.param tau12=3u tau20=0.85u
-.func vocf(t) {vin_pp > 1.6 ? (t < 20 ? 2.965 : (t > 50 ? 2.405 : 2.661)) : (t < 20 ? 4.29 : (t > 50 ? 1.812 : 2.442))}
-.func rsf(t) {vin_pp > 1.6 ? (t < 20 ? 632 : (t > 50 ? 503 : 543)) : (t < 20 ? 16.9k : (t > 50 ? 3.64k : 6.33k))}
-.func rise(x) {1 - exp(-x/(vin_pp > 1.6 ? tau20 : tau12))}
+* The 1.2 and 2.0 Vpp rows were run on the extracted cascade of 837e4b2. Each drive is the one that
+* conv's search finds at tt for that amplitude, and it is kept at the other corners. At 5.629 mA the
+* terminal amplitude is 2.04 Vpp with 2.2 kOhm, about the load of a clamped output.
+* The 1.22 Vpp row is the 1.2 Vpp strength that this bench has had since 703d873, measured on the
+* cascade of that commit (Cc of 150 pF). At the coarse knee it gives the current that this cascade
+* gives near 1.22 Vpp, and it keeps a coarse phase with about 30 uA in the shunt at tt, where the
+* 1.2 Vpp source leaves 8 uA, less than the 10% load step.
+* The open-circuit voltage rises as 1 - exp(-t/tau), with tau fitted so that vout passes 1.0 V
+* when it does in the 10 kOhm runs at tt (8.87 us at 1.2 Vpp, 8.1 us at 1.22 Vpp and 1.32 us at
+* 2.0 Vpp). The corner is told by temper.
+.param tau12=2.55u tau122=3u tau20=0.9u
+.func vocf(t) {vin_pp > 1.6 ? (t < 20 ? 2.804 : (t > 50 ? 2.329 : 2.553)) : (vin_pp > 1.21 ? (t < 20 ? 4.29 : (t > 50 ? 1.812 : 2.442)) : (t < 20 ? 5.109 : (t > 50 ? 1.918 : 2.650)))}
+.func rsf(t) {vin_pp > 1.6 ? (t < 20 ? 1.25k : (t > 50 ? 865 : 996)) : (vin_pp > 1.21 ? (t < 20 ? 16.9k : (t > 50 ? 3.64k : 6.33k)) : (t < 20 ? 25.0k : (t > 50 ? 4.82k : 8.75k)))}
+.func rise(x) {1 - exp(-x/(vin_pp > 1.6 ? tau20 : (vin_pp > 1.21 ? tau122 : tau12)))}
 
 * SOURCES
 * The start-up source carries a 13.56 MHz ripple of 30% of its current, standing in for the

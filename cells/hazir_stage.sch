@@ -52,12 +52,12 @@ C {lab_pin.sym} 220 170 0 1 {name=l13 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 180 200 0 0 {name=l14 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 220 230 0 1 {name=l15 sig_type=std_logic lab=lo}
 C {lab_pin.sym} 220 200 0 1 {name=l16 sig_type=std_logic lab=sub}
-C {hazir_bodysel.sym} 500 0 0 0 {name=XBP}
+C {hazir_bodysel.sym} 500 0 0 0 {name=XBP1}
 C {lab_pin.sym} 440 -20 0 0 {name=l17 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 440 20 0 0 {name=l18 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 560 -20 0 1 {name=l19 sig_type=std_logic lab=hi}
 C {lab_pin.sym} 560 20 0 1 {name=l20 sig_type=std_logic lab=wp}
-C {hazir_bodysel.sym} 500 200 0 0 {name=XBN}
+C {hazir_bodysel.sym} 500 200 0 0 {name=XBN1}
 C {lab_pin.sym} 440 180 0 0 {name=l21 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 440 220 0 0 {name=l22 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 560 180 0 1 {name=l23 sig_type=std_logic lab=hi}
@@ -70,5 +70,17 @@ C {iopin.sym} -200 60 0 1 {name=p5 lab=sub}
 T {pMOS switches: 48 fingers of 5 um at L = 0.2 um. At ss and 0 C the longer pMOS carries more
 current at 0.5 V of drive, and at 0.3 um its larger gate-to-body capacitance left the wells
 339 mV under their input in the first carrier cycle at 2.0 Vpp.} -200 -220 0 0 0.25 0.25 {}
+T {Two body selectors on each well: with one, the drawn cascade left the wells 299 mV under
+their input in the first carrier cycle at 2.0 Vpp and slow_cold (limit 300 mV).} 440 -220 0 0 0.25 0.25 {}
 T {nMOS switches: L = 0.3 um has the lowest threshold of the lengths tried at 0.5 V of drive.
 Bodies stay at the substrate, which costs stage 3 about 0.05 V of threshold.} -200 320 0 0 0.25 0.25 {}
+C {hazir_bodysel.sym} 700 0 0 0 {name=XBP2}
+C {lab_pin.sym} 640 -20 0 0 {name=lxbp2a sig_type=std_logic lab=inp}
+C {lab_pin.sym} 640 20 0 0 {name=lxbp2b sig_type=std_logic lab=inn}
+C {lab_pin.sym} 760 -20 0 1 {name=lxbp2c sig_type=std_logic lab=hi}
+C {lab_pin.sym} 760 20 0 1 {name=lxbp2d sig_type=std_logic lab=wp}
+C {hazir_bodysel.sym} 700 200 0 0 {name=XBN2}
+C {lab_pin.sym} 640 180 0 0 {name=lxbn2a sig_type=std_logic lab=inn}
+C {lab_pin.sym} 640 220 0 0 {name=lxbn2b sig_type=std_logic lab=inp}
+C {lab_pin.sym} 760 180 0 1 {name=lxbn2c sig_type=std_logic lab=hi}
+C {lab_pin.sym} 760 220 0 1 {name=lxbn2d sig_type=std_logic lab=wn}

@@ -70,9 +70,9 @@ C {iopin.sym} -200 60 0 1 {name=p5 lab=sub}
 T {pMOS switches: 48 fingers of 5 um at L = 0.2 um. At ss and 0 C the longer pMOS carries more
 current at 0.5 V of drive, and at 0.3 um its larger gate-to-body capacitance left the wells
 339 mV under their input in the first carrier cycle at 2.0 Vpp.} -200 -220 0 0 0.25 0.25 {}
-T {Three body selectors on each well. Stage 3 has the hold capacitor on hi, so its wells
-charge only through the input-side selector in the first cycles, where one selector
-left them 307 mV under the input at 2.0 Vpp and slow_cold.} 440 -220 0 0 0.25 0.25 {}
+T {Six body selectors on each well. Stage 3 has the hold capacitor on hi, and in the first
+carrier cycles at 2.0 Vpp the selectors' gate drive is still under threshold. With three
+selectors a well the drawn cascade left the wells 307 mV under the input at slow_cold.} 440 -220 0 0 0.25 0.25 {}
 T {nMOS switches: L = 0.3 um has the lowest threshold of the lengths tried at 0.5 V of drive.
 Bodies stay at the substrate, which costs stage 3 about 0.05 V of threshold.} -200 320 0 0 0.25 0.25 {}
 C {hazir_bodysel.sym} 700 0 0 0 {name=XBP2}
@@ -95,3 +95,33 @@ C {lab_pin.sym} 840 180 0 0 {name=lxbn3a sig_type=std_logic lab=inn}
 C {lab_pin.sym} 840 220 0 0 {name=lxbn3b sig_type=std_logic lab=inp}
 C {lab_pin.sym} 960 180 0 1 {name=lxbn3c sig_type=std_logic lab=hi}
 C {lab_pin.sym} 960 220 0 1 {name=lxbn3d sig_type=std_logic lab=wn}
+C {hazir_bodysel.sym} 1100 0 0 0 {name=XBP4}
+C {lab_pin.sym} 1040 -20 0 0 {name=lxbp4a sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1040 20 0 0 {name=lxbp4b sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1160 -20 0 1 {name=lxbp4c sig_type=std_logic lab=hi}
+C {lab_pin.sym} 1160 20 0 1 {name=lxbp4d sig_type=std_logic lab=wp}
+C {hazir_bodysel.sym} 1100 200 0 0 {name=XBN4}
+C {lab_pin.sym} 1040 180 0 0 {name=lxbn4a sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1040 220 0 0 {name=lxbn4b sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1160 180 0 1 {name=lxbn4c sig_type=std_logic lab=hi}
+C {lab_pin.sym} 1160 220 0 1 {name=lxbn4d sig_type=std_logic lab=wn}
+C {hazir_bodysel.sym} 1300 0 0 0 {name=XBP5}
+C {lab_pin.sym} 1240 -20 0 0 {name=lxbp5a sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1240 20 0 0 {name=lxbp5b sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1360 -20 0 1 {name=lxbp5c sig_type=std_logic lab=hi}
+C {lab_pin.sym} 1360 20 0 1 {name=lxbp5d sig_type=std_logic lab=wp}
+C {hazir_bodysel.sym} 1300 200 0 0 {name=XBN5}
+C {lab_pin.sym} 1240 180 0 0 {name=lxbn5a sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1240 220 0 0 {name=lxbn5b sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1360 180 0 1 {name=lxbn5c sig_type=std_logic lab=hi}
+C {lab_pin.sym} 1360 220 0 1 {name=lxbn5d sig_type=std_logic lab=wn}
+C {hazir_bodysel.sym} 1500 0 0 0 {name=XBP6}
+C {lab_pin.sym} 1440 -20 0 0 {name=lxbp6a sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1440 20 0 0 {name=lxbp6b sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1560 -20 0 1 {name=lxbp6c sig_type=std_logic lab=hi}
+C {lab_pin.sym} 1560 20 0 1 {name=lxbp6d sig_type=std_logic lab=wp}
+C {hazir_bodysel.sym} 1500 200 0 0 {name=XBN6}
+C {lab_pin.sym} 1440 180 0 0 {name=lxbn6a sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1440 220 0 0 {name=lxbn6b sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1560 180 0 1 {name=lxbn6c sig_type=std_logic lab=hi}
+C {lab_pin.sym} 1560 220 0 1 {name=lxbn6d sig_type=std_logic lab=wn}

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. A second reading of the plan added R1 and R2. The
-review of the first cut added C1 to C6, and the review of the revised plan E1
-to E5. Each finding below is kept with the test or run that covers it. Rows in
+review of the first cut added C1 to C6, the review of the revised plan E1
+to E5, and the review of the cascade on the kit's MIM limits G1 to G3. Each finding below is kept with the test or run that covers it. Rows in
 ``signoff/hazir.toml`` named in the last column are judged by ``signoff run`` in
 every CI run.
 
@@ -208,3 +208,36 @@ every CI run.
        in doc/notes/limiter-startup-slew.md.
      - limloop over 0.5 to 5 kOhm at every corner (``limiter_pm``), limstart
        coarse-phase load step (``limstart_coarse_overshoot``)
+   * - G1
+     - With Cc of 20 units (150 pF) the pump's surplus at the strong corners
+       went into the limiter: 49.2 uA at tt and 106.8 uA at ff_cold at 1.2 Vpp,
+       PCE 56.5% and 42.6%.
+     - blocks the specification
+     - The pump is sized to its job at slow_cold and no further: Cc of 8 units
+       and pMOS switches of 0.2 um. With the limiter removed its settled vout
+       stays at least 30 mV under the limiter's 12 uA point at tt, fast_hot
+       and ff_cold (doc/notes/pump-window.md).
+     - conv at every corner on the extracted cascade (``limiter_leak_1v2``,
+       ``pce``, ``pce_60``); ff_cold in ``make crossings``
+       (doc/notes/crossings.md); the hand runs with the limiter removed in
+       doc/notes/pump-window.md
+   * - G2
+     - The cascade drew 88 MIM units, 425,397 um2 against the kit's 174,800
+       um2 for a whole chip (MIM.gR).
+     - blocks the specification
+     - 34 units: Cc of 8 units for each coupling capacitor, Cs of 1 unit for
+       each storage capacitor, 169,564 um2, and 171,822 um2 with the limiter
+       (doc/notes/cascade-mim-area.md).
+     - ``signoff run signoff/cascade.toml`` (drc with MIM.gR, lvs, pex); the
+       MIM total printed by layout/hazir_cascade.tcl in ``make layout``
+   * - G3
+     - With Cc cut to 8 units and the pMOS switches left at 0.13 um,
+       slow_cold gave 1.2022 V and a 23.4 us start-up.
+     - blocks the specification
+     - pMOS switches at 0.2 um, where the LV pMOS is stronger at ss and 0 C
+       and weaker at tt, and three body selectors on each stage-3 well; the
+       nMOS and the isolated p-well were left as they were. Every trial is
+       recorded with its figures in doc/notes/pump-window.md.
+     - conv at slow_cold on the extracted cascade (``vout_min``,
+       ``startup``, ``well_forward``, ``well_forward_2v0``), and
+       ``stage3_amplitude`` at fast_hot

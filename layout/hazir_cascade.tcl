@@ -5,7 +5,7 @@
 
 set p_fingers 48                       ;# pMOS switch fingers of 5 um (240u)
 set p_length 0.2                       ;# pMOS switch length
-set sel_widths {1 1 3}                 ;# body selector width in stages 1 to 3, one finger
+set sel_widths {2 2 6}                 ;# body selector width in stages 1 to 3, one finger
 
 cellname create hazir_cascade
 load hazir_cascade
@@ -156,15 +156,21 @@ proc stage {k yp} {
 
     # Selector gates: bp1 up to the top bar, bn1 down to the bottom bar,
     # bp2 and bn2 down to the input bar of their own side. The unused gate
-    # pad of each is lengthened to the M2 minimum area.
+    # pad of each is lengthened to the M2 minimum area. The selector's source and
+    # drain run in M2 along its width, so a wide selector takes its gate via2
+    # below its lower pad, and a short M2 piece there is widened to the M2
+    # minimum area.
     rect metal2 [expr {-$xs1 - 0.1}] [expr {$ys1 + $pad}] [expr {-$xs1 + 0.1}] [expr {$yp + 4.9}]
     rect via2 [expr {-$xs1 - 0.1}] [expr {$yp + 3.6}] [expr {-$xs1 + 0.1}] [expr {$yp + 4.8}]
     rect metal2 [expr {-$xs1 - 0.1}] [expr {$ys1 - $pad - 1.125}] [expr {-$xs1 + 0.1}] [expr {$ys1 - $pad}]
-    rect metal2 [expr {$xs1 - 0.1}] [expr {$yp - 4.9}] [expr {$xs1 + 0.1}] [expr {$ys1 - $pad}]
-    rect via2 [expr {$xs1 - 0.1}] [expr {$yp - 4.8}] [expr {$xs1 + 0.1}] [expr {$yp - 3.6}]
+    set half [expr {$ys1 - $pad - ($yp - 4.9) < 0.72 ? 0.15 : 0.1}]
+    rect metal2 [expr {$xs1 - $half}] [expr {$yp - 4.9}] [expr {$xs1 + $half}] [expr {$ys1 - $pad}]
+    rect via2 [expr {$xs1 - 0.1}] [expr {$yp - 4.8}] [expr {$xs1 + 0.1}] [expr {min($yp - 3.6, $ys1 - $pad - 0.15)}]
     rect metal2 [expr {$xs1 - 0.1}] [expr {$ys1 + $pad}] [expr {$xs1 + 0.1}] [expr {$ys1 + $pad + 1.125}]
-    pair metal2 [expr {-$xs2 - 0.1}] [expr {$yp - 2.1}] [expr {-$xs2 + 0.1}] [expr {$ys2 - $pad}]
-    pair via2 [expr {-$xs2 - 0.1}] [expr {$yp - 1.9}] [expr {-$xs2 + 0.1}] [expr {$yp - 1.0}]
+    set via_top [expr {min($yp - 1.0, $ys2 - $pad - 0.15)}]
+    set via_bottom [expr {min($yp - 1.9, $via_top - 0.4)}]
+    pair metal2 [expr {-$xs2 - 0.1}] [expr {min($yp - 2.1, $via_bottom - 0.2)}] [expr {-$xs2 + 0.1}] [expr {$ys2 - $pad}]
+    pair via2 [expr {-$xs2 - 0.1}] $via_bottom [expr {-$xs2 + 0.1}] $via_top
     pair metal2 [expr {-$xs2 - 0.1}] [expr {$ys2 + $pad}] [expr {-$xs2 + 0.1}] [expr {$ys2 + $pad + 1.125}]
 
     # pMOS drains (hi) and sources (inputs)

@@ -189,7 +189,7 @@ HAZIR ports the rectifier of "A 13.56 MHz CMOS Multi-Stage Rectifier for Wireles
 |---|---|---|
 | Process | 0.18 um CMOS, one poly, six metals | IHP SG13G2, LV devices in the rectifier and HV devices across vout |
 | Thresholds | Vtp 0.49 V, Vtn 0.42 V | LV nMOS 0.50 V at 0.13 um and 0.20 V at 10 um in the kit's models |
-| pMOS switch | 316 um / 0.18 um | 240 um / 0.3 um, 48 fingers |
+| pMOS switch | 316 um / 0.18 um | 240 um / 0.2 um, 48 fingers |
 | nMOS switch | 68 um / 0.18 um | 80 um / 0.3 um, 16 fingers |
 | Coupling capacitors | MIM at the inputs of stages 2 and 3 | about 60 pF, 8 units of 70.62 um each |
 | Storage capacitors | not stated | 7.49 pF, one unit of 70.62 um each |
@@ -197,7 +197,7 @@ HAZIR ports the rectifier of "A 13.56 MHz CMOS Multi-Stage Rectifier for Wireles
 | Power-good monitor | none | hazir_pgood |
 | Hold capacitor | 10 uF | 1 nF |
 
-The switches were sized for slow_cold. There the SG13G2 LV pMOS carries about a tenth of the nMOS current at 0.5 V of gate drive, so the pMOS switches set the drop. The first sizes (120 um and 40 um) gave 0.977 V at slow_cold, and doubling both widths gave 1.337 V (doc/notes/cascade-slow-cold-drop.md). The pMOS switches then went from 0.13 um to 0.3 um, where the LV pMOS carries about 1.9 times the current at ss, 0 C and 0.5 V of drive, and 0.73 times at tt. Their body selector devices are 3 um wide, so that the well follows the higher terminal against the larger switch's gate-to-body coupling. The nMOS switches stay at 0.3 um, because at the kit's shortest length the cascade reached only 0.956 V at slow_cold (doc/notes/conv-settle-slow-cold.md).
+The switches were sized for slow_cold. There the SG13G2 LV pMOS carries about a tenth of the nMOS current at 0.5 V of gate drive, so the pMOS switches set the drop. The first sizes (120 um and 40 um) gave 0.977 V at slow_cold, and doubling both widths gave 1.337 V (doc/notes/cascade-slow-cold-drop.md). With the coupling capacitors cut to 8 units, the pMOS switches went from 0.13 um to 0.2 um, where the LV pMOS carries more current at ss, 0 C and 0.5 V of drive and less at tt, so that slow_cold gains and the strong corners stay under the limiter's knee; at 0.3 um the larger gate-to-body capacitance left the wells up to 339 mV under their input in the first cycle at 2.0 Vpp (doc/notes/pump-window.md). Each well of stages 1 and 2 has two body selectors of 1 um devices, drawn as one of 2 um; stage 3, whose output carries the hold capacitor, has six on each well, drawn as one of 6 um, so that the wells stay within 300 mV of their input in the first cycles at 2.0 Vpp (doc/notes/well-forward-2v0.md). The nMOS switches stay at 0.3 um, because at the kit's shortest length the cascade reached only 0.956 V at slow_cold (doc/notes/conv-settle-slow-cold.md).
 
 The kit allows at most 5625 um2 for one MIM device (MIM.g), so each coupling capacitor is an array of equal units of 70.62 um, in the schematic as in the layout, and LVS merges like with like. The kit also recommends at most 174800 um2 of MIM for a whole chip (MIM.gR). Eight units a coupling capacitor and one a storage capacitor keep the cascade's 34 units at 169564 um2, and the pump is sized so that its surplus at tt and ff_cold stays out of the limiter (doc/notes/cascade-mim-area.md).
 

@@ -18,4 +18,4 @@ Every capacitor is now built of units of 70.62 um (7.49 pF). Each coupling capac
 |---|---|
 | signoff drc, cascade, commit 2c190c9 | MIM.gR only, 425397 um2 against 174800 um2 |
 | signoff drc, stage 3 with Cc3 alone (hand trial) | MIM.gR only, 199487 um2 |
-| signoff drc, cascade of 34 units, 48 and 72 pMOS fingers | no violation, MIM.gR included; 169564 um2 |
+| signoff drc, cascade of 34 units, 48 pMOS fingers of 5 um at L 0.2 um (837e4b2) | no violation, MIM.gR included; 169564 um2 |

@@ -12,7 +12,7 @@ Stage 3 with its coupling arrays Cc3p and Cc3n was drawn first, from a copy of l
 | a3p, a3n | own coil terminal (parallel to Cc) | 190 fF | none |
 | rfp, rfn | gnd, half of a Metal5 sheet | 0.78 pF | 0.75 pF (half of 1.5 pF) |
 
-Most of the input load beyond the estimate is the interleaved source and drain columns of the 48-finger pMOS, which couple the input to the stage output. Against the Cc of that commit it was 0.15% of divider loss, so the stage sizes were left alone. In the cascade of 8-unit Cc arrays (about 60 pF) and pMOS switches of L = 0.3 um, a3p carries 208 fF besides its own coil terminal, 0.35% of divider loss.
+Most of the input load beyond the estimate is the interleaved source and drain columns of the 48-finger pMOS, which couple the input to the stage output. Against the Cc of that commit it was 0.15% of divider loss, so the stage sizes were left alone. In the cascade of 5cff232 (8-unit Cc arrays of about 60 pF, pMOS switches of L = 0.3 um), a3p carries 208 fF besides its own coil terminal, 0.35% of divider loss.
 
 ## Start-up at slow_cold
 

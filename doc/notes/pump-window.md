@@ -35,8 +35,28 @@ Each was one `signoff sim` of conv with the drive search, on the schematic casca
 | 240u, 0.2u, stage-3 selectors 3u | 1.2748 V | 18.2 us | 276 / 297 mV | not run | 0.9513 | not run |
 | 240u, 0.25u, stage-3 selectors 3u | 1.2768 V | 17.9 us | 291 / 312 mV | not run | 0.9543 | not run |
 | stages 1 and 2 300u, stage 3 240u, 0.2u | 1.2902 V | 17.5 us | 280 mV / not run | not run | 0.9506 | not run |
+| stages 1 and 2 300u, stage 3 240u, 0.2u, stage-3 selectors 4u | 1.2844 V | 17.8 us | 272 mV / not run | not run | 0.9495 | not run |
+| stages 1 and 2 300u, stage 3 200u, 0.2u, stage-3 selectors 4u | 1.2674 V | 18.9 us | not run | not run | 0.9534 | not run |
 | 300u, 0.2u, nMOS 60u | 1.2275 V | 20.0 us | 266 mV / not run | not run | 0.9569 | not run |
 
 - The pMOS at 0.3 um gives the start-up and vout that slow_cold needs with 60 pF of Cc, and it keeps every corner inside the window. At 2.0 Vpp its wells lag by 339 mV in the first cycle, and wider selectors cost slow_cold more than they gain on the well.
 - A well-to-input capacitor lets the well follow its input (195 mV), but it shuttles charge every cycle and costs 44 mV at slow_cold.
 - A narrower nMOS helps the stage-3 ratio at fast_hot but loses 69 mV at slow_cold, because the stage-2 and stage-3 nMOS carry their source 0.4 to 0.9 V above the substrate.
+
+## On the extracted cascade
+
+The chosen trial, "240u, 0.2u, stage-3 selectors 3u", was drawn in 837e4b2: cascade drc (MIM.gR included), lvs and pex passed, and the F3 patch was caught. conv on its extracted cascade then gave 307.4 mV of well excess at 2.0 Vpp and slow_cold, and the selectors went to two a well in stages 1 and 2 and six in stage 3 (doc/notes/well-forward-2v0.md). The figures below are hand runs of `signoff sim signoff/hazir.toml conv` with the drive search, 1.2 Vpp and 10 kOhm, on the extracted cascade with those selectors; ff_cold ran with the corners of crossings/hazir.toml. "Alone" is the same run with the limiter replaced by 1 TOhm, against the limiter's 12 uA point less 30 mV (limdc on the limiter of 7b8795f).
+
+| Corner | vout | PCE | Limiter | Start-up | Well, 1.2 Vpp | Stage-3 ratio | Alone | Alone limit |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.4057 V | 74.7% | 1.10 uA | 11.1 us | 224.9 mV | 0.9691 | 1.4118 V | 1.4296 V |
+| slow_cold | 1.2743 V | 73.5% | 0.62 uA | 18.2 us | 277.8 mV | 0.9597 | not run | at least 1.32 V at 1.2 Vpp |
+| fast_hot | 1.3848 V | 61.8% | 1.97 uA | 7.9 us | 178.5 mV | 0.9514 | 1.3861 V | 1.4419 V |
+| ff_cold | see doc/notes/crossings.md | | | | | | 1.4300 V | 1.4319 V |
+
+At 2.0 Vpp and slow_cold the well excess is 295.4 mV (limit 300 mV).
+
+- Every corner is inside the window at tt, fast_hot and ff_cold, with 47.8, 55.8 and 31.9 mV under the 12 uA point. ff_cold has the least margin.
+- The limiter takes 1.10 uA at tt against 49.2 uA with 150 pF, and PCE at tt rises from 56.5% to 74.7%.
+- At slow_cold, vout is 1.2743 V against the 1.26 V target and start-up takes 18.2 us against the 18 us target: 0.2 us over. The locked startup row (20 us) holds. The "stages 1 and 2 300u" trial started in 17.5 us on the schematic, but it strengthens tt and ff_cold, where ff_cold alone has 1.9 mV left over its limit; it was not drawn.
+- The architecture's slow_cold line of the window (at least 1.32 V at 1.2 Vpp) is not met: conv at slow_cold gives 1.2743 V with 0.62 uA in the limiter (the rectifier alone was not run there). The 1.32 V was the floor for a start-up of 18 to 19 us, and the start-up row it protects holds at 18.2 us; the specification's vout_min (1.2 V) holds with 74 mV.
