@@ -235,9 +235,12 @@ every CI run.
        slow_cold gave 1.2022 V and a 23.4 us start-up.
      - blocks the specification
      - pMOS switches at 0.2 um, where the LV pMOS is stronger at ss and 0 C
-       and weaker at tt, and three body selectors on each stage-3 well; the
-       nMOS and the isolated p-well were left as they were. Every trial is
-       recorded with its figures in doc/notes/pump-window.md.
+       and weaker at tt; the nMOS and the isolated p-well were left as they
+       were. Every trial is recorded with its figures in
+       doc/notes/pump-window.md. On the drawn cascade the wells then lagged
+       by 307 mV at 2.0 Vpp, and two body selectors a well in stages 1 and 2
+       and six in stage 3 bring that under 300 mV
+       (doc/notes/well-forward-2v0.md).
      - conv at slow_cold on the extracted cascade (``vout_min``,
        ``startup``, ``well_forward``, ``well_forward_2v0``), and
        ``stage3_amplitude`` at fast_hot

@@ -254,6 +254,34 @@ class Solution:
         return 100 * self.p_out / self.p_in
 
 
+def bracketed_root(f, a, b, fa, fb, xtol, runs=200):
+    """Root of f between a and b, where f(a) > 0 >= f(b) were found beforehand (Illinois method).
+
+    The stage solve starts from the last state found, so f can give a slightly different value
+    when it is asked again at the same point, and near a slipped stage its sign at a bracket end
+    can flip. The ends are therefore never asked again: each step keeps the side whose sign it
+    found, and halves the value kept at the other end when the same side moves twice."""
+    side = 0
+    for _ in range(runs):
+        if b - a < xtol:
+            return 0.5 * (a + b)
+        c = b - fb * (b - a) / (fb - fa) if fb != fa else 0.5 * (a + b)
+        if not a < c < b:
+            c = 0.5 * (a + b)
+        fc = f(c)
+        if fc > 0:
+            a, fa = c, fc
+            if side == 1:
+                fb *= 0.5
+            side = 1
+        else:
+            b, fb = c, fc
+            if side == -1:
+                fa *= 0.5
+            side = -1
+    raise MeasureError(f"no root between {a:.6g} and {b:.6g} after {runs} steps")
+
+
 def stage_amplitude(char, k, amplitude):
     """Peak that reaches the inputs of stage k through the coupling divider."""
     if k == 1:
@@ -293,12 +321,14 @@ def solve(char, vin_pp, rload) -> Solution:
                 memory[k] = state
                 return state.current - current
 
-            if excess(lo + GAP) <= 0:
+            at_bottom = excess(lo + GAP)
+            if at_bottom <= 0:
                 return None
             top = lo + 1.2 * peak + 0.05
-            if excess(top) > 0:
+            at_top = excess(top)
+            if at_top > 0:
                 raise MeasureError(f"stage {k} still passes {current:.4g} A {top - lo:.3g} V above its lo")
-            hi = brentq(excess, lo + GAP, top, xtol=1e-5)
+            hi = bracketed_root(excess, lo + GAP, top, at_bottom, at_top, xtol=1e-5)
             states.append(stage(char, k, peak, lo, hi, memory.get(k)))
             his.append(hi)
             lo = hi

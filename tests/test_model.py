@@ -5,7 +5,7 @@ import pytest
 from scipy.optimize import brentq
 
 from model.measure import MeasureError
-from model.rectifier import load, solve, stage
+from model.rectifier import bracketed_root, load, solve, stage
 
 FREQ = 13.56e6
 CC = 150e-12
@@ -159,3 +159,20 @@ def test_bad_conditions_fail(tmp_path):
         solve(char, 0.0, 10e3)
     with pytest.raises(MeasureError):
         solve(char, 1.2, -1.0)
+
+
+def test_bracketed_root_never_asks_its_ends_again():
+    asked = []
+
+    def f(x):
+        asked.append(x)
+        return 1.0 - x
+
+    root = bracketed_root(f, 0.0, 3.0, 1.0, -2.0, xtol=1e-9)
+    assert abs(root - 1.0) < 1e-8
+    assert 0.0 not in asked and 3.0 not in asked
+
+
+def test_bracketed_root_fails_after_its_step_count():
+    with pytest.raises(MeasureError, match="after 3 steps"):
+        bracketed_root(lambda x: 1.0 - x, 0.0, 3.0, 1.0, -2.0, xtol=1e-12, runs=3)

@@ -47,3 +47,7 @@ The model reads the slipped device line from the extracted netlist and character
 
 - Like the transistors, the model takes vout under 1.20 V only at slow_cold, which is enough for the fault to fail its row.
 - Under the slip the model reads high, by 3.3% at tt, 7.1% at fast_hot and 20.9% at slow_cold against the fixed-drive transistor run, because the half-wave stage 2 conducts once a cycle at an angle far from the clean operating point, where the 4% row holds. The slipped rectifier also loads the tank less, so at the fixed drive the terminals reach 1.25 to 1.34 Vpp instead of 1.2 Vpp.
+
+## On the cascade of 8-unit Cc
+
+With the cascade of a7bee8e the model under F1 stopped at tt and slow_cold before the chain was given its own bracketed root (doc/notes/model-solver.md). With it, model_vout under F1 reads 0.978 V at tt, 1.029 V at slow_cold and 1.171 V at fast_hot, so the fault now fails its row at every corner; clean, the row holds at 1.3798 V at tt (hand runs of `signoff sim signoff/hazir.toml modelonly`, the fault in a clone with the patch applied).
