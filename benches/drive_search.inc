@@ -7,7 +7,8 @@
 * scales. Before that it extrapolates from the last two runs with a slightly
 * lower exponent, because the clamp makes the load grow faster than the drive.
 * The first drive and exponent come from the tt searches, with the clamp
-* active above 1.2 Vpp (1.73 mA for 1.2 Vpp, about 8 mA for 2.0 Vpp).
+* active above 1.2 Vpp (1.60 mA for 1.2 Vpp and 5.63 mA for 2.0 Vpp on the cascade of 8-unit Cc,
+* doc/notes/limstart-source.md).
 * Steps are held to 1 ns, 74 points a carrier cycle (doc/notes/conv-drive-search.md).
 set freq = 13.56e6
 
@@ -32,9 +33,9 @@ let target_pp = target[0]
 let fixed = drivefixed[0]
 let t_run = trun[0]
 set tstop = $&t_run
-let drive = 1.73e-3 * (target_pp / 1.2) ^ 1.3
+let drive = 1.60e-3 * (target_pp / 1.2) ^ 1.3
 if target_pp > 1.2
-  let drive = 1.73e-3 * (target_pp / 1.2) ^ 3
+  let drive = 1.60e-3 * (target_pp / 1.2) ^ 2.46
   let exponent = 0.47
 end
 if fixed > 0

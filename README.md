@@ -13,7 +13,7 @@ HAZIR is the 13.56 MHz wireless-power front end of an implanted vascular-graft b
                                                                 monitor (vout, pg, gnd) --+-- pg
 ```
 
-Each stage has two LV nMOS switches to its low side and two LV pMOS switches to its high side, with every gate driven from the opposite input, so each switch sees the whole differential swing as gate drive. A dynamic body selector ties each pMOS well to the higher of its input and the stage output. The input-side selector device takes its gate from the opposite input, because the input swings less than a threshold about the stage centre at 1.2 Vpp. Stages 2 and 3 are coupled through MIM capacitors of about 60 pF whose bottom plates face the coil terminals.
+Each stage has two LV nMOS switches to its low side and two LV pMOS switches to its high side, with every gate driven from the opposite input, so each switch sees the whole differential swing as gate drive. Dynamic body selectors tie each pMOS well to the higher of its input and the stage output: two on each well in stages 1 and 2 and six in stage 3, so that the wells stay within 300 mV of their input in the first carrier cycles of a 2.0 Vpp start-up. The input-side selector device takes its gate from the opposite input, because the input swings less than a threshold about the stage centre at 1.2 Vpp. Stages 2 and 3 are coupled through MIM capacitors of about 60 pF whose bottom plates face the coil terminals.
 
 The limiter drives one wide HV nMOS shunt from two paths, with a 1 pF Miller capacitor from vout that makes the shunt gate the dominant pole of both loops. The coarse path needs no settled reference. It has its own small bias with a start-up path, trips at one HV gate-source voltage plus a PTAT drop set by a resistor ratio (about 1.38 V at 1 mA at tt), and holds the gate whenever the fine path is not valid, so the output is clamped from the first microseconds of a start-up and stays clamped if the fine reference is dead. The fine path sets the DC knee (about 1.46 V at tt). A divider of six like diode-connected HV pMOS gives 5/6 of vout, and a current-starved gain stage with 1:1 output mirrors compares that tap with a VBE plus PTAT reference made with the kit's pnpMPA. Its sink reaches the gate through a diode, so below the knee the gate waits one diode drop up instead of at 0 V. The reference approaches its final value from below, so an unsettled reference can only lower the knee, and a floor test on vref hands the gate from the coarse path to the fine one and back (node `valid` of the cell).
 
@@ -24,7 +24,8 @@ The monitor trips at one HV gate-source voltage plus a PTAT drop set by a resist
 | Cell | Source | Ports |
 |---|---|---|
 | hazir_bodysel | cells/hazir_bodysel.sch (xschem) | x xb hi well |
-| hazir_stage | cells/hazir_stage.sch (xschem) | inp inn lo hi sub |
+| hazir_stage | cells/hazir_stage.sch (xschem), stages 1 and 2 | inp inn lo hi sub |
+| hazir_stage3 | cells/hazir_stage3.sch (xschem), stage 3 | inp inn lo hi sub |
 | hazir_cascade | cells/hazir_cascade.spice, drawn by layout/hazir_cascade.tcl (Magic) | rfp rfn v1 v2 vout gnd |
 | hazir_limiter | cells/hazir_limiter.spice | vout gnd |
 | hazir_pgood | cells/hazir_pgood.spice | vout pg gnd |
@@ -34,7 +35,7 @@ v1 and v2 are ports of the cascade for per-stage characterisation only and conne
 
 ## Layout
 
-The cascade is drawn by one Magic Tcl script, layout/hazir_cascade.tcl, with the kit's device generators and plain paint and box commands. The three stages sit in a column between the coupling arrays, with the rfp and rfn halves mirrored and one storage unit above and one below the column. Every capacitor is built of equal units of 70.62 um (7.49 pF), because one MIM device may cover at most 5625 um2 (MIM.g): each coupling capacitor is an array of 4 by 2 units and each storage capacitor one unit. The 34 units cover 169564 um2, within the kit's 174800 um2 of MIM for a whole chip (MIM.gR), and the script prints that total. The pMOS finger count and length and the body selector width are variables at the top of the script, from which every coordinate of a stage follows. The bottom plates of the coupling units lie on Metal5 sheets tied to rfp and rfn, where the tank absorbs their parasitic capacitance. Substrate ties keep every N+ area within 20 um of a tie (LU.b). The conv, top and casc rows simulate the extracted netlist, in which `make extracted` merges the fingers of each switch into one device, with their junctions and every wiring capacitor kept.
+The cascade is drawn by one Magic Tcl script, layout/hazir_cascade.tcl, with the kit's device generators and plain paint and box commands. The three stages sit in a column between the coupling arrays, with the rfp and rfn halves mirrored and one storage unit above and one below the column. Every capacitor is built of equal units of 70.62 um (7.49 pF), because one MIM device may cover at most 5625 um2 (MIM.g): each coupling capacitor is an array of 4 by 2 units and each storage capacitor one unit. The 34 units cover 169564 um2, within the kit's 174800 um2 of MIM for a whole chip (MIM.gR), and the script prints that total. The pMOS finger count and length and the body selector width of each stage are variables at the top of the script, from which every coordinate of a stage follows. The bottom plates of the coupling units lie on Metal5 sheets tied to rfp and rfn, where the tank absorbs their parasitic capacitance. Substrate ties keep every N+ area within 20 um of a tie (LU.b). The conv, top and casc rows simulate the extracted netlist, in which `make extracted` merges the fingers of each switch into one device, with their junctions and every wiring capacitor kept.
 
 ![Cascade layout](doc/hazir_cascade_layout.png)
 
@@ -150,7 +151,7 @@ CI runs `.ci/run`, which installs what the project uses, calls `make test`, prin
 | limloop | limiter clamping on its fine path from 0.5 to 5 kOhm with 1 nF and 10 kOhm, loop gain at its vout pin | pm_deg |
 | limdc | limiter alone, vout stepped from 1.0 to 2.0 V | v_at_12ua, v_at_2ma, i_1v2_ua |
 | limramp | limiter under a current-limited ramp of 1 ms and 100 ms | vout_max |
-| limstart | limiter and monitor behind a source of the rectifier's strength at 1.2 and 2.0 Vpp for 1 ms, and a copy held in its coarse phase with a 10% load step | vout_peak, t_valid_us, settle_mv, coarse_overshoot_pct |
+| limstart | limiter and monitor behind a source of the rectifier's strength at 1.2 and 2.0 Vpp, and at 1.22 Vpp with the source that limstart had before the pump was resized, for 1 ms, and a copy held in its coarse phase with a 10% load step (doc/notes/limstart-source.md) | vout_peak, t_valid_us, settle_mv, coarse_overshoot_pct |
 | limfloor | limiter alone ramped to 1.45 V, settled vref less the vref at the handover | floor_margin_mv |
 | model | command `python3 -m model.bench`: characterises the stages, the limiter and the monitor, runs conv's circuit at a fixed drive and solves the model | vout_err_pct, model_vout, model_pce, model_ripple_mv, model_ilim_ua, model_vout_at_xtor, xtor_vin_pp, xtor_vout, xtor_pce |
 | modelonly | command `python3 -m model.bench --model-only`: the characterisation and the model at 1.2 Vpp into 10 kOhm | model_vout, model_pce, model_ripple_mv, model_ilim_ua |

@@ -2,7 +2,7 @@
 
 HAZIR is the wireless-power front end of an implanted blood-flow monitor in a vascular graft, built in IHP SG13G2. It takes the 13.56 MHz voltage of the receive coil's parallel tank and turns it into a DC supply for the low-dropout regulator that follows, with a 1 nF hold capacitor on its output. Nothing in it is trimmed.
 
-The rectifier, `hazir_cascade`, is a cascade of three gate cross-coupled CMOS stages. Each stage has two LV nMOS switches to its low side and two LV pMOS switches to its high side, and every gate is driven from the opposite coil terminal, so each switch sees the whole differential swing as gate drive whatever the stage's DC level. A dynamic body selector ties each pMOS well to the higher of its input and the stage output. The input-side selector device takes its gate from the opposite input, because at 1.2 Vpp the input swings less than a threshold about the stage centre. Stages 2 and 3 are coupled through MIM capacitors of about 60 pF whose bottom plates face the coil terminals, where the tank absorbs their parasitic capacitance.
+The rectifier, `hazir_cascade`, is a cascade of three gate cross-coupled CMOS stages. Each stage has two LV nMOS switches to its low side and two LV pMOS switches to its high side, and every gate is driven from the opposite coil terminal, so each switch sees the whole differential swing as gate drive whatever the stage's DC level. Dynamic body selectors tie each pMOS well to the higher of its input and the stage output, two on each well in stages 1 and 2 and six in stage 3. The input-side selector device takes its gate from the opposite input, because at 1.2 Vpp the input swings less than a threshold about the stage centre. Stages 2 and 3 are coupled through MIM capacitors of about 60 pF whose bottom plates face the coil terminals, where the tank absorbs their parasitic capacitance.
 
 The shunt limiter, `hazir_limiter`, keeps vout below 1.5 V when the coil comes close. It drives one wide HV nMOS shunt from two paths, with a 1 pF Miller capacitor from vout that makes the shunt gate the dominant pole of both loops.
 
@@ -28,7 +28,7 @@ The blocks are placed in `hazir` as below.
 
 | Cell | Ports | Made from |
 |---|---|---|
-| hazir_cascade | rfp rfn v1 v2 vout gnd | cells/hazir_cascade.spice with the xschem cells hazir_stage and hazir_bodysel, drawn by layout/hazir_cascade.tcl |
+| hazir_cascade | rfp rfn v1 v2 vout gnd | cells/hazir_cascade.spice with the xschem cells hazir_stage, hazir_stage3 and hazir_bodysel, drawn by layout/hazir_cascade.tcl |
 | hazir_limiter | vout gnd | cells/hazir_limiter.spice |
 | hazir_pgood | vout pg gnd | cells/hazir_pgood.spice |
 
