@@ -12,9 +12,9 @@ RLOAD = 10e3
 VIN_PP = 1.2
 T_RUN = 50e-6
 
-# Coil drive of conv's 1.2 Vpp search at each corner (signoff sim of conv on the extracted cascade with
-# two body selectors a well in stages 1 and 2 and six in stage 3), held fixed here so that one transistor
-# run a corner suffices. The model is evaluated at whatever amplitude that run measures.
+# Coil drive of conv's 1.2 Vpp search at each corner (hand runs of signoff sim of conv on the extracted
+# cascade of a7bee8e, with the search's first drive of that commit), held fixed here so that one
+# transistor run a corner suffices. The model is evaluated at whatever amplitude that run measures.
 DRIVE_A = {"tt": 1.60022e-3, "slow_cold": 1.44622e-3, "fast_hot": 1.8118e-3}
 
 

@@ -55,23 +55,23 @@ The datasheet is doc/datasheet.md.
 
 ## Results
 
-The tables below are spec/table.md from `signoff run signoff/hazir.toml` and `signoff run signoff/cascade.toml`, as run by `.ci/run` in a fresh clone with an empty HOME on commit 781201a (1482 s wall, 142.7 CPU-minutes on 8 cores). The verdict was SIGNOFF OPEN for both, with every miss listed in `signoff/pending`. The conv, top and casc figures come from the drawn and extracted cascade, with the limiter and monitor as schematics. signoff's status column reads "on the schematic" for every row that also simulates those two blocks. The limiter, monitor and their benches are schematic figures.
+The tables below are spec/table.md from `signoff run signoff/hazir.toml` and `signoff run signoff/cascade.toml`, as run by `.ci/run` in a fresh clone with an empty HOME on commit 262b297 (1616 s wall and 157.7 CPU-minutes on 8 cores, with `make steady` and `make sweeps` running at the lowest priority beside it; the same circuit on 747036b, alone on the machine, took 1590 s and 165.8 CPU-minutes). The CPU time is over the 150 CPU-minutes budget (doc/notes/ci-time.md). The verdict was SIGNOFF OPEN for hazir and SIGNOFF PASS for the drawn cascade, with every miss listed in `signoff/pending`. The conv, top and casc figures come from the drawn and extracted cascade, with the limiter and monitor as schematics. signoff's status column reads "on the schematic" for every row that also simulates those two blocks. The limiter, monitor and their benches are schematic figures.
 
 | Corner | vout, 1.2 Vpp | PCE | Start-up to 1.1 V | vout, 2.0 Vpp | Peak, 2.0 Vpp | Handover, 1.2 / 2.0 Vpp | Limiter at 1.2 Vpp |
 |---|---|---|---|---|---|---|---|
-| tt | 1.4599 V | 56.5% | 7.9 us | 1.4605 V | 1.4730 V | 17.7 / 9.0 us | 49.19 uA |
-| slow_cold | 1.3522 V | 75.6% | 17.3 us | 1.4467 V | 1.4565 V | 31.1 / 7.4 us | 0.62 uA |
-| fast_hot | 1.4664 V | 54.6% | 6.4 us | 1.4736 V | 1.4925 V | 12.8 / 7.4 us | 4.04 uA |
+| tt | 1.4114 V | 74.6% | 11.0 us | 1.4604 V | 1.4670 V | 20.3 / 11.4 us | 1.12 uA |
+| slow_cold | 1.2739 V | 73.5% | 18.3 us | 1.4461 V | 1.4513 V | 31.2 / 13.2 us | 0.62 uA |
+| fast_hot | 1.3853 V | 61.8% | 7.9 us | 1.4736 V | 1.4997 V | 13.6 / 8.6 us | 1.97 uA |
 
-Limiter and monitor draw 1.202 uA at 1.2 V at tt (idle). limloop gives at least 60.2 deg over 10 uA to 2 mA and 0.5 to 5 kOhm, and the 1 ms ramp peaks at 1.487 V at worst. The open rows are the limiter current at the 1.2 Vpp operating point at tt (the settled 1.46 V knee lies under the pump's 1.487 V, which also takes PCE at tt to 56.5%, under the 60% stretch row), the coarse loop's overshoot on a load step, settling within 35 us at slow_cold at 1.2 Vpp (the coil tank's source resistance seen through the pump gives the output a time constant of about 9 us there, doc/notes/conv-settle-slow-cold.md) and within 5 mV at 40 us in limstart at slow_cold. The model agrees with the transistors within 0.11% at tt, 2.13% at slow_cold and 2.14% at fast_hot (doc/notes/model-agreement.md).
+Limiter and monitor draw 1.202 uA at 1.2 V at tt (idle). limloop gives at least 60.2 deg over 10 uA to 2 mA and 0.5 to 5 kOhm, and the 1 ms ramp peaks at 1.487 V at worst. The pump sits under the limiter's knee at 1.2 Vpp at every corner, so the limiter takes at most 1.97 uA there and PCE at tt is 74.6% (doc/notes/pump-window.md). The open rows are the coarse loop's overshoot on a load step where the coarse shunt carries about 30 uA (the 1.22 Vpp source of limstart), settling within 35 us at slow_cold at 1.2 Vpp (the limiter does not act there, and the output approaches its final value with the pump's own time constant, doc/notes/conv-settle-slow-cold.md) and within 5 mV at 40 us in limstart at slow_cold (doc/notes/limstart-source.md). `make steady` in the clone of that run held each corner's drive for 400 us, and vout moved by 0.04 mV at tt, 4.2 mV at slow_cold and 0 mV at fast_hot, within the 5 mV tolerance (doc/notes/conv-steady-state.md). The model agrees with the transistors within 2.12% at tt, 2.42% at slow_cold and 1.83% at fast_hot (doc/notes/model-agreement.md).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, whole circuit, typical | at least 1.2 | 1.4599 | V | tt rload=10000.0 vin_pp=1.2 | 1.4599 | 1.4599 | met on the schematic |
-| Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, extracted cascade | at least 1.2 | 1.3522 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.3522 | 1.4664 | met on the schematic |
-| PCE at 1.2 Vpp into 10 kOhm, P_out,DC over P_in,AC over the last 20 cycles | at least 45 | 54.558 | % | fast_hot rload=10000.0 vin_pp=1.2 | 54.558 | 75.592 | met on the schematic |
-| Vout at 2.0 Vpp into 10 kOhm \|\| 1 nF, limiter active | at most 1.5 | 1.4736 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.4467 | 1.4736 | met on the schematic |
-| Start-up from 0 V to 1.1 V at 1.2 Vpp into 10 kOhm \|\| 1 nF | at most 20 | 17.349 | us | slow_cold rload=10000.0 vin_pp=1.2 | 6.3674 | 17.349 | met on the schematic |
+| Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, whole circuit, typical | at least 1.2 | 1.4114 | V | tt rload=10000.0 vin_pp=1.2 | 1.4114 | 1.4114 | met on the schematic |
+| Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, extracted cascade | at least 1.2 | 1.2739 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.2739 | 1.4114 | met on the schematic |
+| PCE at 1.2 Vpp into 10 kOhm, P_out,DC over P_in,AC over the last 20 cycles | at least 45 | 61.764 | % | fast_hot rload=10000.0 vin_pp=1.2 | 61.764 | 74.645 | met on the schematic |
+| Vout at 2.0 Vpp into 10 kOhm \|\| 1 nF, limiter active | at most 1.5 | 1.4736 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.4461 | 1.4736 | met on the schematic |
+| Start-up from 0 V to 1.1 V at 1.2 Vpp into 10 kOhm \|\| 1 nF | at most 20 | 18.27 | us | slow_cold rload=10000.0 vin_pp=1.2 | 7.9095 | 18.27 | met on the schematic |
 | Power-good rising threshold | at least 0.9, at most 1.15 | 1.0692 | V | slow_cold | 1.0174 | 1.0692 | met on the schematic |
 | Power-good rising threshold, mismatch | at least 0.9, at most 1.15 | 1.0444 | V | tt sample 25 | 1.0229 | 1.0444 | met on the schematic |
 | Power-good hysteresis | at least 50 | 89.894 | mV | fast_hot | 89.894 | 99.091 | met on the schematic |
@@ -79,44 +79,44 @@ Limiter and monitor draw 1.202 uA at 1.2 V at tt (idle). limloop gives at least 
 | Monitor self-bias start-up: PG level over Vout after a 1 ms ramp of the output from 0 V to vdd | at least 0.9 | 1 |  | fast_hot | 1 | 1 | met on the schematic |
 | Limiter clamp loop phase margin, clamping, with the 1 nF hold capacitor | at least 45 | 60.159 | deg | tt | 60.159 | 123.12 | met on the schematic |
 | Limiter and monitor supply current at a 1.2 V output, from a transient | at most 1.5 | 1.2016 | uA | tt | 1.2016 | 1.2016 | met on the schematic |
-| Model Vout against the transistors at 1.2 Vpp into 10 kOhm | at most 4 | 2.1448 | % | fast_hot | 0.11147 | 2.1448 | met |
-| Vout at 1.0 Vpp into 10 kOhm, extracted, typical | at least 1.2 | 1.1182 | V | tt rload=10000.0 vin_pp=1.0 | 1.1182 | 1.1182 | missed on the schematic (stretch) |
-| PCE at 1.2 Vpp into 10 kOhm, extracted, typical | at least 60 | 56.475 | % | tt rload=10000.0 vin_pp=1.2 | 56.475 | 56.475 | missed on the schematic (stretch) |
-| Highest pg while vout is below 0.85 V, real start-up at 1.2 Vpp | at most 0.1 | 0.0098055 | V | slow_cold rload=10000.0 vin_pp=1.2 | 0.0068196 | 0.0098055 | met on the schematic |
-| pg over vout at the end of a start-up at 1.2 Vpp | at least 0.9 | 0.99991 |  | slow_cold rload=10000.0 vin_pp=1.2 | 0.99991 | 0.99998 | met on the schematic |
-| Limiter current at the 1.2 Vpp operating point | at most 12 | 49.185 | uA | tt rload=10000.0 vin_pp=1.2 | 0.62382 | 49.185 | missed on the schematic |
-| Largest excess of a pMOS terminal over its well, 1.2 Vpp | at most 300 | 261.48 | mV | slow_cold rload=10000.0 vin_pp=1.2 | 148.92 | 261.48 | met on the schematic |
-| Stage-3 input amplitude over the terminal amplitude, 1.2 Vpp | at least 0.95 | 0.99063 |  | fast_hot rload=10000.0 vin_pp=1.2 | 0.99063 | 0.99988 | met on the schematic |
-| Peak vout during a 2.0 Vpp start-up | at most 1.55 | 1.4925 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.4565 | 1.4925 | met on the schematic |
-| Largest gate-source or gate-drain voltage of any LV device, 2.0 Vpp | at most 1.5 | 1.1698 | V | tt rload=10000.0 vin_pp=2.0 | 1.131 | 1.1698 | met on the schematic |
-| Largest excess of a pMOS terminal over its well, 2.0 Vpp | at most 300 | 286.64 | mV | slow_cold rload=10000.0 vin_pp=2.0 | 192.06 | 286.64 | met on the schematic |
+| Model Vout against the transistors at 1.2 Vpp into 10 kOhm | at most 4 | 2.4203 | % | slow_cold | 1.8279 | 2.4203 | met |
+| Vout at 1.0 Vpp into 10 kOhm, extracted, typical | at least 1.2 | 1.0495 | V | tt rload=10000.0 vin_pp=1.0 | 1.0495 | 1.0495 | missed on the schematic (stretch) |
+| PCE at 1.2 Vpp into 10 kOhm, extracted, typical | at least 60 | 74.645 | % | tt rload=10000.0 vin_pp=1.2 | 74.645 | 74.645 | met on the schematic (stretch) |
+| Highest pg while vout is below 0.85 V, real start-up at 1.2 Vpp | at most 0.1 | 0.0098255 | V | slow_cold rload=10000.0 vin_pp=1.2 | 0.0067243 | 0.0098255 | met on the schematic |
+| pg over vout at the end of a start-up at 1.2 Vpp | at least 0.9 | 0.99994 |  | slow_cold rload=10000.0 vin_pp=1.2 | 0.99994 | 0.99999 | met on the schematic |
+| Limiter current at the 1.2 Vpp operating point | at most 12 | 1.968 | uA | fast_hot rload=10000.0 vin_pp=1.2 | 0.62073 | 1.968 | met on the schematic |
+| Largest excess of a pMOS terminal over its well, 1.2 Vpp | at most 300 | 277.81 | mV | slow_cold rload=10000.0 vin_pp=1.2 | 178.52 | 277.81 | met on the schematic |
+| Stage-3 input amplitude over the terminal amplitude, 1.2 Vpp | at least 0.95 | 0.95136 |  | fast_hot rload=10000.0 vin_pp=1.2 | 0.95136 | 0.96873 | met on the schematic |
+| Peak vout during a 2.0 Vpp start-up | at most 1.55 | 1.4997 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.4513 | 1.4997 | met on the schematic |
+| Largest gate-source or gate-drain voltage of any LV device, 2.0 Vpp | at most 1.5 | 1.1582 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.0728 | 1.1582 | met on the schematic |
+| Largest excess of a pMOS terminal over its well, 2.0 Vpp | at most 300 | 295.57 | mV | slow_cold rload=10000.0 vin_pp=2.0 | 229.27 | 295.57 | met on the schematic |
 | Limiter output at 12 uA sink current | at least 1.4 | 1.4476 | V | slow_cold | 1.4476 | 1.4719 | met on the schematic |
 | Limiter output at 2 mA sink current | at most 1.48 | 1.4738 | V | fast_hot | 1.4481 | 1.4738 | met on the schematic |
 | Limiter output at 12 uA sink current, mismatch | at least 1.4 | 1.43 | V | tt sample 16 | 1.43 | 1.4843 | met on the schematic |
 | Limiter output at 2 mA sink current, mismatch | at most 1.5 | 1.4856 | V | tt sample 1 | 1.4309 | 1.4856 | met on the schematic |
 | Peak vout under a slow current-limited ramp (reference start-up) | at most 1.5 | 1.4874 | V | fast_hot t_ramp=0.001 | 1.448 | 1.4874 | met on the schematic |
-| Peak vout from 0 V, source of the rectifier's strength, limiter and monitor | at most 1.55 | 1.4975 | V | slow_cold vin_pp=2.0 | 1.3231 | 1.4975 | met on the schematic |
-| Time from 0 V until the fine path holds the shunt gate | at most 35 | 26.302 | us | slow_cold vin_pp=1.2 | 6.2149 | 26.302 | met on the schematic |
-| vout at 40 us less its mean over the last 100 us of 1 ms, magnitude | at most 5 | 7.5 | mV | slow_cold vin_pp=1.2 | 0.015 | 7.5 | missed on the schematic |
-| Shunt current overshoot on a 10% load step, coarse path with the fine reference held dead | at most 25 | 33.121 | % | slow_cold vin_pp=1.2 | 0 | 33.121 | missed on the schematic |
+| Peak vout from 0 V, source of the rectifier's strength, limiter and monitor | at most 1.55 | 1.48 | V | fast_hot vin_pp=2.0 | 1.2877 | 1.48 | met on the schematic |
+| Time from 0 V until the fine path holds the shunt gate | at most 35 | 28.831 | us | slow_cold vin_pp=1.2 | 8.872 | 28.831 | met on the schematic |
+| vout at 40 us less its mean over the last 100 us of 1 ms, magnitude | at most 5 | 19.286 | mV | slow_cold vin_pp=1.2 | 0.009 | 19.286 | missed on the schematic |
+| Shunt current overshoot on a 10% load step, coarse path with the fine reference held dead | at most 25 | 33.121 | % | slow_cold vin_pp=1.22 | 0 | 33.121 | missed on the schematic |
 | Settled vref less the vref at which valid rises, mismatch | at least 50 | 115.41 | mV | tt sample 29 | 115.41 | 205.68 | met on the schematic |
 | pg over vout after a 5 us ramp of the output from 0 V to vdd | at least 0.9 | 1 |  | fast_hot | 1 | 1 | met on the schematic |
 | Lowest pg over vout from the rising threshold up to a 1.6 V output | at least 0.9 | 0.99981 |  | slow_cold | 0.99981 | 0.99988 | met on the schematic |
-| Fine path valid, from the start of a 1.2 Vpp run | at most 35 | 31.111 | us | slow_cold rload=10000.0 vin_pp=1.2 | 12.774 | 31.111 | met on the schematic |
-| Fine path valid, from the start of a 2.0 Vpp run | at most 35 | 8.9927 | us | tt rload=10000.0 vin_pp=2.0 | 7.4037 | 8.9927 | met on the schematic |
-| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 1.2 Vpp run | at most 35 | 44.657 | us | slow_cold rload=10000.0 vin_pp=1.2 | 28.003 | 44.657 | missed on the schematic |
-| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 2.0 Vpp run | at most 35 | 24.365 | us | tt rload=10000.0 vin_pp=2.0 | 18.657 | 24.365 | met on the schematic |
-| Vout of the shipped top level at a fixed coil drive of 1.8 mA into 10 kOhm \|\| 1 nF | at least 1.2 | 1.3505 | V | fast_hot drive_fixed=0.0018 t_run=5e-05 | 1.3505 | 1.46 | met on the schematic |
-| pg over vout of the shipped top level at a fixed coil drive of 1.8 mA | at least 0.9 | 0.99994 |  | slow_cold drive_fixed=0.0018 t_run=5e-05 | 0.99994 | 0.99999 | met on the schematic |
-| Model Vout at 1.2 Vpp into 10 kOhm, from the per-stage characterisation | at least 1.2 | 1.3245 | V | slow_cold | 1.3245 | 1.4582 | met |
+| Fine path valid, from the start of a 1.2 Vpp run | at most 35 | 31.176 | us | slow_cold rload=10000.0 vin_pp=1.2 | 13.59 | 31.176 | met on the schematic |
+| Fine path valid, from the start of a 2.0 Vpp run | at most 35 | 13.235 | us | slow_cold rload=10000.0 vin_pp=2.0 | 8.6404 | 13.235 | met on the schematic |
+| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 1.2 Vpp run | at most 35 | 42.892 | us | slow_cold rload=10000.0 vin_pp=1.2 | 19.331 | 42.892 | missed on the schematic |
+| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 2.0 Vpp run | at most 35 | 33.732 | us | slow_cold rload=10000.0 vin_pp=2.0 | 19.99 | 33.732 | met on the schematic |
+| Vout of the shipped top level at a fixed coil drive of 1.8 mA into 10 kOhm \|\| 1 nF | at least 1.2 | 1.3798 | V | fast_hot drive_fixed=0.0018 t_run=5e-05 | 1.3798 | 1.4597 | met on the schematic |
+| pg over vout of the shipped top level at a fixed coil drive of 1.8 mA | at least 0.9 | 0.99996 |  | slow_cold drive_fixed=0.0018 t_run=5e-05 | 0.99996 | 0.99999 | met on the schematic |
+| Model Vout at 1.2 Vpp into 10 kOhm, from the per-stage characterisation | at least 1.2 | 1.2436 | V | slow_cold | 1.2436 | 1.3798 | met |
 
 The cascade alone (casc):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Vout of the extracted cascade alone at 1.2 Vpp into 10 kOhm \|\| 1 nF | at least 1.2 | 1.3499 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.3499 | 1.493 | met |
+| Vout of the extracted cascade alone at 1.2 Vpp into 10 kOhm \|\| 1 nF | at least 1.2 | 1.2748 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.2748 | 1.4109 | met |
 
-The drawn cascade passes DRC, MIM.gR included, LVS and extraction and covers 199568 um2 (hazir_cascade.area_um2). `make rules` measured LU.b at 2.94 um at worst and found no wide-metal spacing violation.
+The drawn cascade passes DRC, MIM.gR included, LVS and extraction and covers 196747 um2 (hazir_cascade.area_um2), of which the 34 MIM units take 169564 um2. `make rules` measured LU.b at 2.94 um at worst and found no wide-metal spacing violation.
 
 ## Running it
 

@@ -2,6 +2,19 @@
 
 `make steady` holds the coil drive that each corner's 1.2 Vpp search found in a CI run for 400 us (extracted cascade, `python3 -m model.steady` in that run's clone) and reads the same figures over the last 20 carrier cycles. The allowed differences are 5 mV of vout, 1 point of PCE and 2 uA of limiter current.
 
+## On the pump of 8-unit Cc
+
+Run in the clone of commit 262b297 whose CI run gave the README's figures (extracted cascade with Cc of 8 units, 0.2 um pMOS switches, two body selectors a well in stages 1 and 2 and six in stage 3).
+
+| Corner | Drive | vout, 50 us / 400 us | PCE, 50 us / 400 us | Limiter, 50 us / 400 us |
+|---|---|---|---|---|
+| tt | 1.6087 mA | 1.41141 / 1.41145 V | 74.645 / 74.650% | 1.124 / 1.123 uA |
+| slow_cold | 1.44593 mA | 1.27395 / 1.27815 V | 73.45 / 73.93% | 0.621 / 0.628 uA |
+| fast_hot | 1.813 mA | 1.38530 / 1.38530 V | 61.764 / 61.765% | 1.968 / 1.968 uA |
+
+- Every corner agrees within its tolerance; slow_cold by 4.2 mV against 5 mV, because the pump is still approaching its final value at 50 us, and the 50 us figure is the lower one. The same tail sets settle_1v2 at slow_cold (47.9 us in the 400 us run, 42.9 us in the 50 us run).
+- The first attempt, in the clone of 747036b at the lowest priority beside a CI run, gave no figures: `make sweeps`, started in the same clone, rebuilt build/layout while the tt and fast_hot runs started, and the slow_cold run reached signoff's 30-minute limit.
+
 ## On the cell of 0350be6
 
 Run in the clone of commit 0350be6 whose CI run gave the README's figures. The limiter cell is the final one of that pass.
