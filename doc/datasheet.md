@@ -147,7 +147,7 @@ The verdicts were SIGNOFF OPEN (hazir) and SIGNOFF PASS (cascade), and the drawn
 
 ## Curves
 
-`make plots` runs the benches behind the curves and then `python3 doc/plots.py`, which writes the PNGs into doc/. The model curves also need `build/sweeps/sweeps.csv` and `build/sweeps/xtor.csv` from `make sweeps`. The script fails if any input is missing or a run stopped early. The curves of start-up and of output against input and load below, and doc/model-sweeps.md, are still those of commit 781201a, drawn before the pump was resized to 8-unit Cc, and are not yet renewed (signoff/pending, datasheet_curves); the limiter and monitor curves belong to cells that have not changed since.
+`make plots` runs the benches behind the curves and then `python3 doc/plots.py`, which writes the PNGs into doc/. The model curves also need `build/sweeps/sweeps.csv` and `build/sweeps/xtor.csv` from `make sweeps`. The script fails if any input is missing or a run stopped early. The start-up, limiter and monitor curves below are from `make plots` on commit 7daf3f2 (the limiter and monitor curves came out unchanged). The curves of output against input and load, and doc/model-sweeps.md, are still those of commit 781201a, drawn before the pump was resized to 8-unit Cc: `make sweeps` on 7daf3f2 ran every transistor point and then stopped in the model's grid, where the fixed-rail stage chain found no output level at one point and raised a TypeError instead of a message (doc/notes/model-solver.md). They stay open in signoff/pending (datasheet_curves).
 
 ### Output against input and load
 
