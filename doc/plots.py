@@ -103,8 +103,16 @@ def select(rows, corner, fixed, value, swept):
 
 # PLOTS
 
+def sweep_commit():
+    path = BUILD / "sweeps" / "commit.txt"
+    if not path.is_file():
+        raise PlotError(f"{path} is missing (make sweeps writes it)")
+    return path.read_text().strip()
+
+
 def plot_sweep(plt, name, fixed, value, swept, xlabel, title, scale=1.0):
     model = read_sweep(SWEEPS)
+    title = f"{title}; make sweeps on {sweep_commit()}"
     xtor = read_sweep(XTOR)
     curves = {corner: select(model, corner, fixed, value, swept) for corner in CORNERS}
     points = {corner: select(xtor, corner, fixed, value, swept) for corner in CORNERS}

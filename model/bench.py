@@ -12,10 +12,10 @@ RLOAD = 10e3
 VIN_PP = 1.2
 T_RUN = 50e-6
 
-# Coil drive of conv's 1.2 Vpp search at each corner (hand runs of signoff sim of conv on the extracted
-# cascade of a7bee8e, with the search's first drive of that commit), held fixed here so that one
-# transistor run a corner suffices. The model is evaluated at whatever amplitude that run measures.
-DRIVE_A = {"tt": 1.60022e-3, "slow_cold": 1.44622e-3, "fast_hot": 1.8118e-3}
+# Coil drive that conv's 1.2 Vpp search landed on at each corner in the CI run of 7daf3f2 (extracted
+# cascade of 8-unit Cc), held fixed here so that one transistor run a corner suffices. The model is
+# evaluated at whatever amplitude that run measures.
+DRIVE_A = {"tt": 1.6087e-3, "slow_cold": 1.44592e-3, "fast_hot": 1.813e-3}
 
 
 def environment(name):
@@ -65,6 +65,7 @@ def nominal(folder, header, netlist):
         "model_pce": result.pce_pct,
         "model_ripple_mv": 1e3 * result.ripple_v,
         "model_ilim_ua": 1e6 * result.limiter_a,
+        "model_third_mv": 1e3 * result.third_v,
     }
 
 
@@ -87,7 +88,9 @@ def run(folder, header, netlist, corner):
         "xtor_vout": measured["vout"],
         "xtor_pce": measured["pce_pct"],
         "model_vout_at_xtor": at_measured.vout,
+        "model_pce_at_xtor": at_measured.pce_pct,
         "vout_err_pct": 100 * abs(at_measured.vout - measured["vout"]) / measured["vout"],
+        "model_pce_err": abs(at_measured.pce_pct - measured["pce_pct"]),
     })
     return results
 

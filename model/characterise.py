@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from model.measure import MeasureError
-from model.netlist import (STAGE_NETS, bottom_plate, coupling_units, read_cascade, stage_switches)
+from model.netlist import (STAGE_NETS, bottom_plate, coupling_units, number, rail_units, read_cascade,
+                           stage_switches)
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
@@ -20,6 +21,8 @@ LO_LEVELS = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25)
 HI_LEVEL = 1.0
 OUTPUT = (0.0, 2.0, 0.002)
 FREQ = 13.56e6
+TANK = ROOT / "benches" / "tank.inc"
+TANK_PARAMS = {"l": "lcoil", "c": "ctank", "r": "rpar"}
 
 
 def grid(start, stop, step):
@@ -112,8 +115,8 @@ def characterise_switch(folder, header, switch, lo_level):
 
 # CAPACITORS
 
-def unit_capacitance(folder, header, units):
-    work = folder / "mim"
+def unit_capacitance(folder, header, units, name="mim"):
+    work = folder / name
     work.mkdir(exist_ok=True)
     write_spiceinit(work)
     lines = [f"xc{i} top 0 cap_cmim w={w:.6g} l={l:.6g}" for i, (w, l) in enumerate(units)]
@@ -122,6 +125,20 @@ def unit_capacitance(folder, header, units):
         ".control", f"ac lin 1 {FREQ} {FREQ}", "let c = -imag(i(vac)) / (2 * pi * frequency)",
         "wrdata c.txt c", ".endc", ".end", ""]))
     return float(read_columns(work / "c.txt", 1)[0, 0])
+
+
+def coil_tank(path=TANK):
+    """The coil tank of the benches: inductor, tuning capacitor and loss resistor, from its .param line."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if line.lower().startswith(".param"):
+            for word in line.split()[1:]:
+                name, _, value = word.partition("=")
+                values[name.lower()] = value
+    try:
+        return {key: number(values[name]) for key, name in TANK_PARAMS.items()}
+    except KeyError as missing:
+        raise MeasureError(f"{path}: no .param {missing}") from None
 
 
 # LIMITER AND MONITOR
@@ -165,13 +182,20 @@ def characterise(folder, header, netlist):
 
     stage_caps = {}
     for k, entry in coupling.items():
-        per_side = unit_capacitance(folder, header, entry["units"]) / 2
+        per_side = unit_capacitance(folder, header, entry["units"], f"mim{k}") / 2
         stage_caps[str(k)] = {"cc_f": per_side + entry["parallel_f"] / 2, "input_load_f": entry["input_load_f"]}
+
+    rails = {}
+    for k, entry in rail_units(devices, capacitors).items():
+        if not entry["units"]:
+            raise MeasureError(f"no MIM unit from v{k} to gnd in the cascade netlist")
+        rails[str(k)] = unit_capacitance(folder, header, entry["units"], f"rail{k}") + entry["plain_f"]
 
     level, limiter, monitor = block_currents(folder, header)
     return {
         "drive": grid(*DRIVE).tolist(), "drop": grid(*DROP).tolist(), "lo_levels": list(LO_LEVELS),
         "switches": tables, "coupling": stage_caps, "bottom_plate_f": bottom_plate(capacitors),
+        "rail_f": rails, "tank": coil_tank(),
         "output_level": level.tolist(), "limiter_a": limiter.tolist(), "monitor_a": monitor.tolist(),
         "freq": FREQ,
     }

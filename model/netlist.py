@@ -175,3 +175,14 @@ def bottom_plate(capacitors) -> float:
     """Capacitance of the coil terminals to gnd, one terminal."""
     total = sum(c for x, y, c in capacitors if {x, y} in ({"rfp", "gnd"}, {"rfn", "gnd"}))
     return total / 2
+
+
+def rail_units(devices, capacitors) -> dict[int, dict[str, object]]:
+    """MIM units and plain capacitance of v1 and v2, each taken to a steady level."""
+    result = {}
+    for k, net in ((1, "v1"), (2, "v2")):
+        units = [(d.value("w"), d.value("l")) for d in devices
+                 if d.model == "cap_cmim" and net in d.nodes[:2] and "gnd" in d.nodes[:2]]
+        plain = sum(c for x, y, c in capacitors if net in (x, y) and x != y)
+        result[k] = {"units": units, "plain_f": plain}
+    return result

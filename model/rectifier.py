@@ -1,3 +1,32 @@
+"""HAZIR rectifier model: the three-stage cascade on its coil tank, over one carrier cycle.
+
+Equations, each with its source:
+
+E1  PCE = P_out / P_in, with P_out = mean(vout)^2 / R_L, the load's DC power. Lin et al., "A Compact
+    Size, Wide-Range Efficiency, and Self-biasing CMOS-IPD Rectenna Using 2.5D Wafer-level Packing for
+    a Biomedical Wireless Power Transfer System", Section I, equation (1).
+E2  P_in = mean(v(rfp) i(rfp) + v(rfn) i(rfn)) over whole cycles: the real part only. The HAZIR
+    specification's PCE definition. Capacitors store and return their charge, so the same power is
+    the mean of v i where the drive enters each switch (cycle_power).
+E3  One ideal stage lifts its lo by the input peak less its drop, V_out = V_in - V_drop, so three give
+    3 (A - V_d). Cha, "A 13.56 MHz CMOS Multi-Stage Rectifier for Wireless Power Transfer in
+    Biomedical Applications" (in Korean, English title), Section III, equation (2); Lin et al., Section II,
+    equation (3). The model keeps this only as its known answer (tests/test_model.py).
+E4  Switch current I(u, x[, lo]) of each of the twelve switches from its own DC table, drive u (gate
+    less source side), drop x, and for stage 2 and 3 nMOS their lo level (body at the substrate).
+    Measured on the netlist that signoff simulates (model/characterise.py); the pMOS wells follow the
+    higher of the switch's ends, as the body selectors hold them.
+E5  Charge balance of every node n over each phase step: sum_m K_nm dv_m + D_n dv_d + dt I_n = 0,
+    backward in time, with zero mean current over the cycle. Kirchhoff's current law on the cascade's
+    capacitors (coupling, rails v1 and v2, bottom plates, hold capacitor), derived here; the common
+    level of the terminals floats.
+E6  Terminal waveform v_d = V_1 sin + sum_h V_h, with V_h = -Z(h f) I_h for h >= 2 and
+    Z = 1 / (1/R + j w C + 1/(j w L)), the coil tank of benches/tank.inc; V_1 is set so that the
+    waveform's peak to peak is vin_pp, as conv measures it. Parallel resonant tank, derived here.
+E7  Ripple: the peak to peak of vout over the cycle, as conv measures it.
+E8  The model holds where a 1% change of input moves vout by no more than 4% or 20 mV (model/sweeps.py,
+    bound); derived here from the tolerance of the off-grid comparison.
+"""
 import json
 from dataclasses import dataclass
 from pathlib import Path
@@ -22,7 +51,8 @@ class Switch:
 
     The table is held as the switch's conductance I / x, bilinear on the characterisation grid in
     asinh(g / 1 nS), so that a channel that is linear in its drop interpolates exactly and the
-    subthreshold decades interpolate evenly. Points off the grid take the edge value."""
+    subthreshold decades interpolate evenly; linear between lo levels. Points off the grid take the
+    edge value."""
 
     def __init__(self, drive, drop, tables, levels=None):
         self.drive, self.drop = drive, drop
@@ -42,22 +72,34 @@ class Switch:
         index = position.astype(int)
         return index, position - index
 
-    def _plane(self, table, i, fi, j, fj):
+    @staticmethod
+    def _plane(table, i, fi, j, fj, stacked=False):
+        """Bilinear value in one table, or with stacked, in table[n] for the n-th point."""
+        if stacked:
+            n = np.arange(np.size(i))
+            return ((1 - fi) * (1 - fj) * table[n, i, j] + fi * (1 - fj) * table[n, i + 1, j]
+                    + (1 - fi) * fj * table[n, i, j + 1] + fi * fj * table[n, i + 1, j + 1])
         return ((1 - fi) * (1 - fj) * table[i, j] + fi * (1 - fj) * table[i + 1, j]
                 + (1 - fi) * fj * table[i, j + 1] + fi * fj * table[i + 1, j + 1])
 
     def __call__(self, drive, drop, level=0.0):
-        i, fi = self._index(self.drive, np.asarray(drive, float))
-        j, fj = self._index(self.drop, np.asarray(drop, float))
+        drive, drop = np.broadcast_arrays(np.asarray(drive, float), np.asarray(drop, float))
+        i, fi = self._index(self.drive, drive)
+        j, fj = self._index(self.drop, drop)
         if self.levels is None:
             value = self._plane(self.tables[0], i, fi, j, fj)
         else:
-            position = float(np.clip(np.interp(level, self.levels, np.arange(self.levels.size)),
-                                     0, self.levels.size - 1 - 1e-9))
-            m = int(position)
+            position = np.clip(np.interp(level, self.levels, np.arange(self.levels.size)),
+                               0, self.levels.size - 1 - 1e-9)
+            m = np.asarray(position).astype(int)
             fm = position - m
-            value = ((1 - fm) * self._plane(self.tables[m], i, fi, j, fj)
-                     + fm * self._plane(self.tables[m + 1], i, fi, j, fj))
+            stacked = m.ndim > 0
+            if stacked:
+                m = np.broadcast_to(m, drive.shape)
+                fm = np.broadcast_to(fm, drive.shape)
+                i, fi, j, fj = (np.broadcast_to(a, drive.shape) for a in (i, fi, j, fj))
+            value = ((1 - fm) * self._plane(self.tables[m], i, fi, j, fj, stacked)
+                     + fm * self._plane(self.tables[m + 1], i, fi, j, fj, stacked))
         return CONDUCTANCE_SCALE * np.sinh(value) * np.clip(drop, self.drop[0], self.drop[-1])
 
 
@@ -67,6 +109,8 @@ class Characterisation:
     coupling_f: dict[int, float]
     input_load_f: dict[int, float]
     bottom_plate_f: float
+    rail_f: dict[int, float]
+    tank: dict[str, float]
     output_level: np.ndarray
     limiter_a: np.ndarray
     monitor_a: np.ndarray
@@ -107,13 +151,19 @@ def load(path) -> Characterisation:
                     raise MeasureError(f"{path}: switch s{k}_{key} has {tables.shape[0]} lo levels")
         coupling = {int(k): float(v["cc_f"]) for k, v in data["coupling"].items()}
         loads = {int(k): float(v["input_load_f"]) for k, v in data["coupling"].items()}
-        result = Characterisation(switches, coupling, loads, float(data["bottom_plate_f"]),
+        rails = {int(k): float(v) for k, v in data["rail_f"].items()}
+        tank = {key: float(data["tank"][key]) for key in ("l", "c", "r")}
+        result = Characterisation(switches, coupling, loads, float(data["bottom_plate_f"]), rails, tank,
                                   np.asarray(data["output_level"], float), np.asarray(data["limiter_a"], float),
                                   np.asarray(data["monitor_a"], float), float(data["freq"]))
     except (KeyError, TypeError, ValueError) as error:
         raise MeasureError(f"{path}: garbled characterisation ({error!r})") from None
     if set(coupling) != {2, 3} or min(coupling.values()) <= 0:
         raise MeasureError(f"{path}: coupling capacitors of stages 2 and 3 missing or not positive")
+    if set(rails) != {1, 2} or min(rails.values()) <= 0:
+        raise MeasureError(f"{path}: capacitors of v1 and v2 missing or not positive")
+    if min(tank.values()) <= 0:
+        raise MeasureError(f"{path}: coil tank values not positive")
     if not (result.output_level.size == result.limiter_a.size == result.monitor_a.size >= 2):
         raise MeasureError(f"{path}: limiter and monitor sweeps do not match their levels")
     return result
@@ -130,14 +180,8 @@ class StageState:
 
 
 def node_currents(char, k, v_p, v_n, lo, hi):
-    """Current leaving each input node into the stage over one carrier cycle."""
-    s = char.switches
-    level = lo if k > 1 else 0.0
-    i_pp = s[f"s{k}_pp"](v_p - v_n, v_p - hi)
-    i_pn = s[f"s{k}_pn"](v_n - v_p, v_n - hi)
-    i_np = s[f"s{k}_np"](v_n - v_p, lo - v_p, level)
-    i_nn = s[f"s{k}_nn"](v_p - v_n, lo - v_n, level)
-    return i_pp - i_np, i_pn - i_nn, i_pp + i_pn
+    """Current leaving each input node into the stage over one carrier cycle, and into hi."""
+    return switch_currents(char, k, v_p, v_n, lo, hi)[:3]
 
 
 def stage(char, k, amplitude, lo, hi, start=None) -> StageState:
@@ -240,14 +284,15 @@ class Solution:
     vin_pp: float
     rload: float
     vout: float
-    levels: tuple
+    levels: tuple          # mean v1 and v2
     load_a: float
     limiter_a: float
     monitor_a: float
     p_out: float
     p_in: float
-    p_bottom: float
-    ripple_v: float
+    ripple_v: float        # peak to peak of vout over the cycle
+    fundamental_v: float   # peak of the drive's fundamental at the terminals
+    third_v: float         # peak of its third harmonic
 
     @property
     def pce_pct(self):
@@ -290,16 +335,12 @@ def stage_amplitude(char, k, amplitude):
     return amplitude * cc / (cc + char.input_load_f[k])
 
 
-def solve(char, vin_pp, rload) -> Solution:
-    """Output levels at which every stage passes the same current, which the load, the limiter and
-    the monitor take at the output.
+def fixed_rails(char, amplitude, rload):
+    """First guess of the whole-cycle solve: v1, v2 and vout held as plain DC levels and a sine drive.
 
     For a trial current each stage in turn is given the hi level at which it passes exactly that
     current from the lo level below it, and the trial current is then set so that the output
-    level draws it."""
-    if vin_pp <= 0 or rload <= 0:
-        raise MeasureError(f"vin_pp {vin_pp} V and rload {rload} Ohm must be positive")
-    amplitude = vin_pp / 2   # differential peak
+    level draws it. Returns the guess of every node over the cycle, in the order of NODES."""
     ceiling = 3 * amplitude + 0.2
     memory = {}
 
@@ -343,11 +384,251 @@ def solve(char, vin_pp, rload) -> Solution:
     high = load_current(ceiling)
     low = 1e-12
     if mismatch(low) >= 0:
-        raise MeasureError(f"no output at {vin_pp} Vpp: the pump passes no current")
+        raise MeasureError("the pump passes no current")
     current = brentq(mismatch, low, high, xtol=1e-12, rtol=1e-7)
-    vout, states, his = chain(current)
-    p_bottom = 2 * char.bottom_plate_f * amplitude ** 2 * char.freq
-    p_load = vout ** 2 / rload
-    return Solution(vin_pp, rload, vout, tuple(his[:2]), vout / rload, float(char.limiter(vout)),
-                    float(char.monitor(vout)), p_load, sum(state.power for state in states) + p_bottom,
-                    p_bottom, load_current(vout) / (2 * char.freq * HOLD_F))
+    result = chain(current)
+    if result is None:
+        raise MeasureError(f"no stage levels at the balance current {current:.4g} A")
+    vout, states, his = result
+    swing = 0.5 * amplitude * np.sin(2 * np.pi * np.arange(PHASES) / PHASES)
+    guess = np.zeros((len(NODES), PHASES))
+    guess[0] = states[0].centre[0]
+    for k, row in ((2, 1), (3, 3)):
+        share = stage_amplitude(char, k, amplitude) / amplitude
+        guess[row] = states[k - 1].offset[0] + share * swing
+        guess[row + 1] = states[k - 1].offset[1] - share * swing
+    guess[5], guess[6], guess[7] = his[0], his[1], vout
+    return guess
+
+
+# WHOLE CASCADE OVER ONE CYCLE
+
+NODES = ("cm", "a2p", "a2n", "a3p", "a3n", "v1", "v2", "vout")
+
+
+def switch_currents(char, k, v_p, v_n, lo, hi):
+    """Currents of stage k's four switches with every level a waveform: leaving each input, into hi,
+    out of lo, and the power that the switches take."""
+    s = char.switches
+    level = lo if k > 1 else 0.0
+    i_pp = s[f"s{k}_pp"](v_p - v_n, v_p - hi)
+    i_pn = s[f"s{k}_pn"](v_n - v_p, v_n - hi)
+    i_np = s[f"s{k}_np"](v_n - v_p, lo - v_p, level)
+    i_nn = s[f"s{k}_nn"](v_p - v_n, lo - v_n, level)
+    heat = i_pp * (v_p - hi) + i_pn * (v_n - hi) + i_np * (lo - v_p) + i_nn * (lo - v_n)
+    return i_pp - i_np, i_pn - i_nn, i_pp + i_pn, i_np + i_nn, heat
+
+
+def cascade_currents(char, wave, x, rload):
+    """Current leaving each node of NODES over the cycle into the switches and the output load.
+
+    For cm this is the current of stage 1 out of both terminals; the coupling capacitors' currents
+    are the charge terms of the balance, not counted here."""
+    cm, a2p, a2n, a3p, a3n, v1, v2, vout = x
+    rfp, rfn = cm + 0.5 * wave, cm - 0.5 * wave
+    p1, n1, hi1, lo1, _ = switch_currents(char, 1, rfp, rfn, 0.0, v1)
+    p2, n2, hi2, lo2, _ = switch_currents(char, 2, a2p, a2n, v1, v2)
+    p3, n3, hi3, lo3, _ = switch_currents(char, 3, a3p, a3n, v2, vout)
+    load = vout / rload + char.limiter(vout) + char.monitor(vout)
+    return np.array([p1 + n1, p2, n2, p3, n3, lo2 - hi1, lo3 - hi2, load - hi3])
+
+
+def capacitance(char):
+    """Charge matrix K of the node balance: the charge leaving node n through its capacitors for a
+    step of each node, and D, the charge for a step of the differential drive."""
+    c2, c3 = char.coupling_f[2], char.coupling_f[3]
+    l2, l3 = char.input_load_f[2], char.input_load_f[3]
+    k = np.zeros((len(NODES), len(NODES)))
+    d = np.zeros(len(NODES))
+    k[0, 0] = 2 * char.bottom_plate_f + 2 * c2 + 2 * c3
+    k[0, 1:5] = (-c2, -c2, -c3, -c3)
+    for row, (c, load, sign) in enumerate(((c2, l2, 1), (c2, l2, -1), (c3, l3, 1), (c3, l3, -1)), start=1):
+        k[row, row] = c + load
+        k[row, 0] = -c
+        d[row] = -0.5 * sign * c
+    k[5, 5], k[6, 6], k[7, 7] = char.rail_f[1], char.rail_f[2], HOLD_F
+    return k, d
+
+
+def periodic(char, wave, rload, guess, runs=60, tolerance=1e-4):
+    """Every node of the cascade over one periodic cycle at once, for the given differential drive.
+
+    Each node holds the charge balance of its capacitors (K) over each phase step against the current
+    that leaves it, backward in time (implicit), with zero mean current over the cycle; the common
+    level of the terminals floats, held only by the bottom plates. Newton from the guess, until each
+    row balances within the tolerance: 0.1 mV times a coupled input's 60 pF is 6 fC a cycle, under
+    0.1 uA of mean current."""
+    n = wave.size
+    dt = 1 / (char.freq * n)
+    k, d = capacitance(char)
+    scale = 1 / np.diag(k)                       # rows in volts
+    below = np.tril(np.ones((n, n)), 0)
+    below[:, 0] = 0
+    below[0, :] = 1                              # row 0: the mean current
+    tie = np.eye(n)
+    tie[:, 0] -= 1
+    tie[0] = 0
+    x = np.array(guess, float)
+    count = len(NODES)
+
+    def residual(trial):
+        current = cascade_currents(char, wave, trial, rload)
+        held = k @ (trial - trial[:, :1]) + d[:, None] * (wave - wave[0])
+        rows = held + dt * (below @ current.T).T
+        rows[:, 0] = dt * current.sum(axis=1)
+        return (scale[:, None] * rows).ravel(), current
+
+    error, current = residual(x)
+    delta = 1e-6
+    damping = 1e-3
+    for _ in range(runs):
+        jacobian = np.zeros((count * n, count * n))
+        for m in range(count):
+            shifted = x.copy()
+            shifted[m] += delta
+            slope = (cascade_currents(char, wave, shifted, rload) - current) / delta   # [node, phase]
+            for row in range(count):
+                block = dt * below * slope[row][None, :] + k[row, m] * tie
+                jacobian[row * n:(row + 1) * n, m * n:(m + 1) * n] = scale[row] * block
+        jacobian[np.abs(jacobian) < 1e-30] = 0.0
+        try:
+            move = -np.linalg.solve(jacobian, error).reshape(count, n)
+        except np.linalg.LinAlgError:
+            raise MeasureError("singular charge balance of the cascade") from None
+        size = np.max(np.abs(error))
+        step = min(1.0, 0.2 / max(np.max(np.abs(move)), 1e-12))
+        for _ in range(4):
+            trial = x + step * move
+            trial_error, trial_current = residual(trial)
+            if np.max(np.abs(trial_error)) < 0.99 * size:
+                break
+            step *= 0.5
+        else:
+            # The common level of the terminals and coupled inputs is held only by small capacitors,
+            # so a Newton step can run far along it and be cut to nothing. A damped least-squares
+            # step (Levenberg-Marquardt) shortens that direction alone.
+            normal = jacobian.T @ jacobian
+            gradient = jacobian.T @ error
+            norm = np.linalg.norm(error)
+            for _ in range(16):
+                move = -np.linalg.solve(normal + damping * np.diag(np.diag(normal)), gradient).reshape(count, n)
+                trial = x + move
+                trial_error, trial_current = residual(trial)
+                if np.linalg.norm(trial_error) < norm:
+                    damping = max(damping / 10, 1e-12)
+                    break
+                damping *= 10
+        x, error, current = trial, trial_error, trial_current
+        if np.max(np.abs(error)) < tolerance:
+            break
+    else:
+        raise MeasureError(f"cascade cycle not settled (balance off by {np.max(np.abs(error)):.3g} V)")
+
+    return x
+
+
+def cycle_power(char, wave, x):
+    """Real input power: the mean of v i at each node where the drive's power enters a switch, the
+    terminals for stage 1 and the coupled inputs for stages 2 and 3. The coupling capacitors and the
+    bottom plates store and return their charge each cycle and take no mean power, so this equals
+    the mean of v i at the terminals over the whole cycle. Also returns the switches' own loss."""
+    cm, a2p, a2n, a3p, a3n, v1, v2, vout = x
+    rfp, rfn = cm + 0.5 * wave, cm - 0.5 * wave
+    p1, n1, _, _, heat1 = switch_currents(char, 1, rfp, rfn, 0.0, v1)
+    p2, n2, _, _, heat2 = switch_currents(char, 2, a2p, a2n, v1, v2)
+    p3, n3, _, _, heat3 = switch_currents(char, 3, a3p, a3n, v2, vout)
+    p_in = float(np.mean(rfp * p1 + rfn * n1 + a2p * p2 + a2n * n2 + a3p * p3 + a3n * n3))
+    return p_in, float(np.mean(heat1 + heat2 + heat3))
+
+
+def differential_current(char, wave, x):
+    """Current that the tank drives into rfp and takes back from rfn, over the cycle: stage 1, the
+    coupling capacitors and the bottom plates, each capacitor's current taken over the same backward
+    phase step as the charge balance."""
+    cm = x[0]
+    dt = 1 / (char.freq * wave.size)
+    rfp, rfn = cm + 0.5 * wave, cm - 0.5 * wave
+    p1, n1, _, _, _ = switch_currents(char, 1, rfp, rfn, 0.0, x[5])
+
+    def rate(v):
+        return (v - np.roll(v, 1)) / dt
+
+    c2, c3, bottom = char.coupling_f[2], char.coupling_f[3], char.bottom_plate_f
+    into_p = p1 + c2 * rate(rfp - x[1]) + c3 * rate(rfp - x[3]) + bottom * rate(rfp)
+    into_n = n1 + c2 * rate(rfn - x[2]) + c3 * rate(rfn - x[4]) + bottom * rate(rfn)
+    return 0.5 * (into_p - into_n)
+
+
+def tank_impedance(char, harmonic):
+    """Impedance of the coil tank (inductor, tuning capacitor and loss resistor in parallel) at each
+    harmonic of the carrier."""
+    omega = 2 * np.pi * char.freq * np.maximum(harmonic, 1)
+    tank = char.tank
+    return 1 / (1 / tank["r"] + 1j * omega * tank["c"] + 1 / (1j * omega * tank["l"]))
+
+
+def first_cycle(char, wave, rload):
+    """The cycle at a sine drive, from the fixed-rail chain; where the chain finds no levels or its
+    guess does not settle, from every rail at 0 V, the pump not yet started."""
+    amplitude = 0.5 * np.ptp(wave)
+    try:
+        return periodic(char, wave, rload, fixed_rails(char, amplitude, rload))
+    except MeasureError as first:
+        share = {k: stage_amplitude(char, k, amplitude) / amplitude for k in (2, 3)}
+        guess = np.zeros((len(NODES), wave.size))
+        guess[1:5] = (0.5 * share[2] * wave, -0.5 * share[2] * wave, 0.5 * share[3] * wave, -0.5 * share[3] * wave)
+        try:
+            return periodic(char, wave, rload, guess)
+        except MeasureError as second:
+            raise MeasureError(f"{first}; from 0 V: {second}") from None
+
+
+def solve(char, vin_pp, rload, runs=40, tolerance=1e-4) -> Solution:
+    """The cascade on its coil tank at this peak-to-peak terminal amplitude, into this load.
+
+    The terminal voltage is the carrier's fundamental plus the harmonics that the rectifier's own
+    current makes across the tank, V_h = -Z(h f) I_h for h >= 2; the fundamental is scaled so that
+    the waveform's peak-to-peak is vin_pp. The whole cycle is solved again for each new waveform
+    until the waveform moves by less than the tolerance (V)."""
+    if vin_pp <= 0 or rload <= 0:
+        raise MeasureError(f"vin_pp {vin_pp} V and rload {rload} Ohm must be positive")
+    case = f"{vin_pp:.4g} Vpp into {rload:.4g} Ohm"
+    phase = 2 * np.pi * np.arange(PHASES) / PHASES
+    carrier = np.sin(phase)
+    harmonic = np.arange(PHASES // 2 + 1)
+    impedance = tank_impedance(char, harmonic)
+    fundamental = vin_pp / 2
+    wave = fundamental * carrier
+    try:
+        x = first_cycle(char, wave, rload)
+        for _ in range(runs):
+            spectrum = np.fft.rfft(differential_current(char, wave, x))
+            spectrum[:2] = 0
+            distortion = np.fft.irfft(-impedance * spectrum, n=PHASES)
+            for _ in range(20):
+                fundamental *= vin_pp / np.ptp(fundamental * carrier + distortion)
+            new = fundamental * carrier + distortion
+            moved = float(np.max(np.abs(new - wave)))
+            # A pass whose cycle does not settle from the last one is tried again with half the move
+            for _ in range(4):
+                try:
+                    x = periodic(char, new, rload, x)
+                    break
+                except MeasureError:
+                    new = 0.5 * (wave + new)
+            else:
+                x = periodic(char, new, rload, x)
+            wave = new
+            if moved < tolerance:
+                break
+        else:
+            raise MeasureError(f"terminal waveform still moves by {moved:.3g} V after {runs} passes")
+    except MeasureError as error:
+        raise MeasureError(f"model not solved at {case}: {error}") from None
+    vout = float(np.mean(x[7]))
+    p_in, _ = cycle_power(char, wave, x)
+    load_a = vout / rload
+    third = 2 * abs(np.fft.rfft(wave)[3]) / PHASES
+    return Solution(vin_pp, rload, vout, (float(np.mean(x[5])), float(np.mean(x[6]))), load_a,
+                    float(char.limiter(vout)), float(char.monitor(vout)), vout * load_a, p_in,
+                    float(np.ptp(x[7])), fundamental, float(third))

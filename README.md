@@ -44,12 +44,12 @@ The cascade is drawn by one Magic Tcl script, layout/hazir_cascade.tcl, with the
 A Python model (model/rectifier.py, numpy and scipy) gives vout, PCE and ripple against input amplitude and load, with the limiter and monitor included. It is built from per-stage simulations at the same corner on the netlist that signoff simulates, which is the extracted cascade (model/characterise.py):
 
 - each of the twelve switches alone, from its own device line in the netlist, with its drive (the differential between the stage inputs) and its drop swept from conduction through reverse leakage, and each nMOS at six source levels for its body effect
-- the coupling capacitors from their MIM units at the corner, the stage inputs' wiring load and the coil terminals' bottom-plate capacitance from the netlist's capacitors
+- the coupling capacitors and the rail capacitors of v1 and v2 from their MIM units at the corner, the stage inputs' wiring load and the coil terminals' bottom-plate capacitance from the netlist's capacitors, and the coil tank from benches/tank.inc
 - the limiter's and the monitor's DC currents against vout
 
-Each stage is solved over one carrier cycle from those tables. Stage 1 sits on the coil, whose inductor ties its two inputs together at DC. Each input of stages 2 and 3 finds its own level and waveform at zero mean current through its coupling capacitor, which moves the input by the charge it passes (the droop). The stages are chained so that each passes the current that the load, the limiter and the monitor take at the output, and PCE counts the stages' input power and a bottom-plate loss of C_bp V^2 f at each coil terminal. Ripple is the load current over 2 f times the 1 nF hold capacitor. Nothing is fitted to a conv result. Failures met while the solver was built are in doc/notes/model-solver.md.
+The whole cascade is solved over one carrier cycle at once: the common level of the coil terminals (held only by the bottom plates), the four coupled inputs of stages 2 and 3, v1, v2 and vout each keep the charge balance of their capacitors against the switch, load, limiter and monitor currents, phase step by phase step, at zero mean current. The terminal waveform carries the harmonics that the rectifier's own current makes across the coil tank, scaled so that its peak to peak is the input amplitude. PCE is the load's DC power over the real input power; the capacitors' charge returns each cycle and counts nothing. Ripple is vout's peak to peak over the cycle. Nothing is fitted to a conv result. Each equation and its source is listed at the head of model/rectifier.py. Why the earlier model, which held the rails as DC levels, read 2% low is in doc/notes/model-whole-cycle.md, and the failures met while the solver was built are in doc/notes/model-solver.md.
 
-The model bench characterises, runs the transistors once in conv's tank at a fixed coil drive (conv's 1.2 Vpp search result of each corner), and evaluates the model at the terminal amplitude that the transistor run measured (vout_err_pct, the locked model_agreement row). The modelonly bench characterises and solves the model alone at exactly 1.2 Vpp into 10 kOhm for the project row model_vout, so that a fault rerun of that row needs no transistor run. Fault F1 (tests/faults/stage2_pmos_gate.patch) gates one stage-2 pMOS switch from its own input, in the layout and in the schematic, and must fail model_vout.
+The model bench characterises, runs the transistors once in conv's tank at a fixed coil drive (conv's 1.2 Vpp search result of each corner), and evaluates the model at the terminal amplitude that the transistor run measured (vout_err_pct, the locked model_agreement row; model_pce_err, the model's PCE against the transistors', the project row of at most 3 points). A solve that does not settle stops the bench with a message that names its input and load. The modelonly bench characterises and solves the model alone at exactly 1.2 Vpp into 10 kOhm for the project row model_vout, so that a fault rerun of that row needs no transistor run. Fault F1 (tests/faults/stage2_pmos_gate.patch) gates one stage-2 pMOS switch from its own input, in the layout and in the schematic, and must fail model_vout.
 
 The datasheet is doc/datasheet.md.
 
