@@ -96,7 +96,7 @@ plots: netlists extracted
 	python3 doc/plots.py
 
 # MODEL SWEEPS
-# The model bench at each corner, conv at four points off the CI grid, then the model's grid and
+# The model bench at each corner, conv at six points off the CI grid, then the model's grid, the input it holds from and
 # its comparison with those points (build/sweeps/sweeps.md, copied to doc/model-sweeps.md). Outside CI.
 sweeps: netlists extracted
 	python3 -m model.sweeps build/sweeps $$(git rev-parse --short HEAD)

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. A second reading of the plan added R1 and R2. The
 review of the first cut added C1 to C6, the review of the revised plan E1
-to E5, and the review of the cascade on the kit's MIM limits G1 to G3. Each finding below is kept with the test or run that covers it. Rows in
+to E5, the review of the cascade on the kit's MIM limits G1 to G3, and with it the review of the model G4 and G5. Each finding below is kept with the test or run that covers it. Rows in
 ``signoff/hazir.toml`` named in the last column are judged by ``signoff run`` in
 every CI run.
 
@@ -244,3 +244,36 @@ every CI run.
      - conv at slow_cold on the extracted cascade (``vout_min``,
        ``startup``, ``well_forward``, ``well_forward_2v0``), and
        ``stage3_amplitude`` at fast_hot
+   * - G4
+     - The model charged 2 C_bp A^2 f of bottom-plate charge as loss, though
+       that current returns to the tank each cycle, and read PCE 3.8 to 4.4
+       points and vout 1.8 to 2.4% under the transistors at 1.2 Vpp (CI run
+       of 262b297).
+     - loses margin
+     - Input power is the real part only (equation E2 of model/rectifier.py).
+       Hand runs found the larger cause: the model held v1 and v2 as DC
+       levels (they ripple by 132 and 70 mV), tied the terminals to one DC
+       level (it floats) and drove a pure sine (the tank's third harmonic is
+       29 mV). The model now solves the whole cascade over one cycle on the
+       coil tank (doc/notes/model-whole-cycle.md). A solve that does not
+       settle stops with a message naming its input and load. Model bench of
+       bf711fc's code: vout 0.55 / 1.37 / 0.68% and PCE 0.81 / 1.04 / 1.47
+       points from the transistors at tt / slow_cold / fast_hot.
+     - the model bench at every corner (``model_agreement``, and the project
+       row ``model_pce_err``, at most 3 points); tests/test_model.py
+       (bottom plates take no power, input power equals switch loss and
+       output, unsettled solve names its case)
+   * - G5
+     - Off the characterisation grid the model missed the low-input cliff:
+       nine times the transistors' 13.5 mV at 0.6 Vpp, slow_cold, and 0.034 V
+       at 0.8 Vpp into 20 kOhm.
+     - loses margin
+     - The switch tables already span the drives of 0.6 Vpp; the whole-cycle
+       solve holds there. The model prints, for each corner and load, the
+       input from which it holds: above it a 1% change of input moves vout
+       by less than 4% or 20 mV (equation E8). The off-grid comparison at 0.6
+       and 0.8 Vpp into 10 and 20 kOhm is in doc/model-sweeps.md, and its
+       misses are rows of signoff/pending.
+     - ``make sweeps`` (outside CI, doc/model-sweeps.md): eight more conv
+       searches in CI, at about 2.4 CPU-minutes each (doc/notes/ci-time.md),
+       would take it from 126 to about 146 of its 150 CPU-minutes

@@ -55,7 +55,7 @@ The datasheet is doc/datasheet.md.
 
 ## Results
 
-The tables below are spec/table.md from `signoff run signoff/hazir.toml` and `signoff run signoff/cascade.toml`, as run by `.ci/run` in a fresh clone with an empty HOME on commit 262b297 (1616 s wall and 157.7 CPU-minutes on 8 cores, with `make steady` and `make sweeps` running at the lowest priority beside it). The next commit, 45e79b7, changed only documents and a comment; its `.ci/run`, alone on the machine, took 1370 s wall and 137.6 CPU-minutes, within the 150 CPU-minutes budget (doc/notes/ci-time.md). The verdict was SIGNOFF OPEN for hazir and SIGNOFF PASS for the drawn cascade, with every miss listed in `signoff/pending`. The conv, top and casc figures come from the drawn and extracted cascade, with the limiter and monitor as schematics. signoff's status column reads "on the schematic" for every row that also simulates those two blocks. The limiter, monitor and their benches are schematic figures.
+The tables below are spec/table.md from `signoff run signoff/hazir.toml` and `signoff run signoff/cascade.toml`, as run by `.ci/run` in a fresh clone with an empty HOME on commit bf711fc (2043 s wall and 175.4 CPU-minutes on 8 cores, with the model's grid of `make sweeps` running in three processes beside it for most of the run, so neither time is the run's own; doc/notes/ci-time.md). The verdict was SIGNOFF OPEN for hazir and SIGNOFF PASS for the drawn cascade, with every miss listed in `signoff/pending`. The conv, top and casc figures come from the drawn and extracted cascade, with the limiter and monitor as schematics. signoff's status column reads "on the schematic" for every row that also simulates those two blocks. The limiter, monitor and their benches are schematic figures.
 
 | Corner | vout, 1.2 Vpp | PCE | Start-up to 1.1 V | vout, 2.0 Vpp | Peak, 2.0 Vpp | Handover, 1.2 / 2.0 Vpp | Limiter at 1.2 Vpp |
 |---|---|---|---|---|---|---|---|
@@ -63,13 +63,13 @@ The tables below are spec/table.md from `signoff run signoff/hazir.toml` and `si
 | slow_cold | 1.2739 V | 73.5% | 18.3 us | 1.4461 V | 1.4513 V | 31.2 / 13.2 us | 0.62 uA |
 | fast_hot | 1.3853 V | 61.8% | 7.9 us | 1.4736 V | 1.4997 V | 13.6 / 8.6 us | 1.97 uA |
 
-Limiter and monitor draw 1.202 uA at 1.2 V at tt (idle). limloop gives at least 60.2 deg over 10 uA to 2 mA and 0.5 to 5 kOhm, and the 1 ms ramp peaks at 1.487 V at worst. The pump sits under the limiter's knee at 1.2 Vpp at every corner, so the limiter takes at most 1.97 uA there and PCE at tt is 74.6% (doc/notes/pump-window.md). The open rows are the coarse loop's overshoot on a load step where the coarse shunt carries about 30 uA (the 1.22 Vpp source of limstart), settling within 35 us at slow_cold at 1.2 Vpp (the limiter does not act there, and the output approaches its final value with the pump's own time constant, doc/notes/conv-settle-slow-cold.md) and within 5 mV at 40 us in limstart at slow_cold (doc/notes/limstart-source.md). `make steady` in the clone of that run held each corner's drive for 400 us, and vout moved by 0.04 mV at tt, 4.2 mV at slow_cold and 0 mV at fast_hot, within the 5 mV tolerance (doc/notes/conv-steady-state.md). The model agrees with the transistors within 2.12% at tt, 2.42% at slow_cold and 1.83% at fast_hot (doc/notes/model-agreement.md).
+Limiter and monitor draw 1.202 uA at 1.2 V at tt (idle). limloop gives at least 60.2 deg over 10 uA to 2 mA and 0.5 to 5 kOhm, and the 1 ms ramp peaks at 1.487 V at worst. The pump sits under the limiter's knee at 1.2 Vpp at every corner, so the limiter takes at most 1.97 uA there and PCE at tt is 74.6% (doc/notes/pump-window.md). The open rows are the coarse loop's overshoot on a load step where the coarse shunt carries about 30 uA (the 1.22 Vpp source of limstart), settling within 35 us at slow_cold at 1.2 Vpp (the limiter does not act there, and the output approaches its final value with the pump's own time constant, doc/notes/conv-settle-slow-cold.md) and within 5 mV at 40 us in limstart at slow_cold (doc/notes/limstart-source.md). `make steady` in the clone of that run held each corner's drive for 400 us, and vout moved by 0.04 mV at tt, 4.2 mV at slow_cold and 0 mV at fast_hot, within the 5 mV tolerance (doc/notes/conv-steady-state.md). The model agrees with the transistors within 0.55% at tt, 1.37% at slow_cold and 0.68% at fast_hot in vout and within 0.81, 1.05 and 1.47 points in PCE, in the CI run of bf711fc (doc/notes/model-agreement.md); under fault F1 its model_vout falls to 0.832, 0.476 and 1.036 V.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, whole circuit, typical | at least 1.2 | 1.4114 | V | tt rload=10000.0 vin_pp=1.2 | 1.4114 | 1.4114 | met on the schematic |
 | Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, extracted cascade | at least 1.2 | 1.2739 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.2739 | 1.4114 | met on the schematic |
-| PCE at 1.2 Vpp into 10 kOhm, P_out,DC over P_in,AC over the last 20 cycles | at least 45 | 61.764 | % | fast_hot rload=10000.0 vin_pp=1.2 | 61.764 | 74.645 | met on the schematic |
+| PCE at 1.2 Vpp into 10 kOhm, P_out,DC over P_in,AC over the last 20 cycles | at least 45 | 61.764 | % | fast_hot rload=10000.0 vin_pp=1.2 | 61.764 | 74.646 | met on the schematic |
 | Vout at 2.0 Vpp into 10 kOhm \|\| 1 nF, limiter active | at most 1.5 | 1.4736 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.4461 | 1.4736 | met on the schematic |
 | Start-up from 0 V to 1.1 V at 1.2 Vpp into 10 kOhm \|\| 1 nF | at most 20 | 18.27 | us | slow_cold rload=10000.0 vin_pp=1.2 | 7.9095 | 18.27 | met on the schematic |
 | Power-good rising threshold | at least 0.9, at most 1.15 | 1.0692 | V | slow_cold | 1.0174 | 1.0692 | met on the schematic |
@@ -79,14 +79,14 @@ Limiter and monitor draw 1.202 uA at 1.2 V at tt (idle). limloop gives at least 
 | Monitor self-bias start-up: PG level over Vout after a 1 ms ramp of the output from 0 V to vdd | at least 0.9 | 1 |  | fast_hot | 1 | 1 | met on the schematic |
 | Limiter clamp loop phase margin, clamping, with the 1 nF hold capacitor | at least 45 | 60.159 | deg | tt | 60.159 | 123.12 | met on the schematic |
 | Limiter and monitor supply current at a 1.2 V output, from a transient | at most 1.5 | 1.2016 | uA | tt | 1.2016 | 1.2016 | met on the schematic |
-| Model Vout against the transistors at 1.2 Vpp into 10 kOhm | at most 4 | 2.4203 | % | slow_cold | 1.8279 | 2.4203 | met |
+| Model Vout against the transistors at 1.2 Vpp into 10 kOhm | at most 4 | 1.3682 | % | slow_cold | 0.54983 | 1.3682 | met |
 | Vout at 1.0 Vpp into 10 kOhm, extracted, typical | at least 1.2 | 1.0495 | V | tt rload=10000.0 vin_pp=1.0 | 1.0495 | 1.0495 | missed on the schematic (stretch) |
-| PCE at 1.2 Vpp into 10 kOhm, extracted, typical | at least 60 | 74.645 | % | tt rload=10000.0 vin_pp=1.2 | 74.645 | 74.645 | met on the schematic (stretch) |
+| PCE at 1.2 Vpp into 10 kOhm, extracted, typical | at least 60 | 74.646 | % | tt rload=10000.0 vin_pp=1.2 | 74.646 | 74.646 | met on the schematic (stretch) |
 | Highest pg while vout is below 0.85 V, real start-up at 1.2 Vpp | at most 0.1 | 0.0098255 | V | slow_cold rload=10000.0 vin_pp=1.2 | 0.0067243 | 0.0098255 | met on the schematic |
 | pg over vout at the end of a start-up at 1.2 Vpp | at least 0.9 | 0.99994 |  | slow_cold rload=10000.0 vin_pp=1.2 | 0.99994 | 0.99999 | met on the schematic |
-| Limiter current at the 1.2 Vpp operating point | at most 12 | 1.968 | uA | fast_hot rload=10000.0 vin_pp=1.2 | 0.62073 | 1.968 | met on the schematic |
+| Limiter current at the 1.2 Vpp operating point | at most 12 | 1.968 | uA | fast_hot rload=10000.0 vin_pp=1.2 | 0.62074 | 1.968 | met on the schematic |
 | Largest excess of a pMOS terminal over its well, 1.2 Vpp | at most 300 | 277.81 | mV | slow_cold rload=10000.0 vin_pp=1.2 | 178.52 | 277.81 | met on the schematic |
-| Stage-3 input amplitude over the terminal amplitude, 1.2 Vpp | at least 0.95 | 0.95136 |  | fast_hot rload=10000.0 vin_pp=1.2 | 0.95136 | 0.96873 | met on the schematic |
+| Stage-3 input amplitude over the terminal amplitude, 1.2 Vpp | at least 0.95 | 0.95133 |  | fast_hot rload=10000.0 vin_pp=1.2 | 0.95133 | 0.96873 | met on the schematic |
 | Peak vout during a 2.0 Vpp start-up | at most 1.55 | 1.4997 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.4513 | 1.4997 | met on the schematic |
 | Largest gate-source or gate-drain voltage of any LV device, 2.0 Vpp | at most 1.5 | 1.1582 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.0728 | 1.1582 | met on the schematic |
 | Largest excess of a pMOS terminal over its well, 2.0 Vpp | at most 300 | 295.57 | mV | slow_cold rload=10000.0 vin_pp=2.0 | 229.27 | 295.57 | met on the schematic |
@@ -104,11 +104,12 @@ Limiter and monitor draw 1.202 uA at 1.2 V at tt (idle). limloop gives at least 
 | Lowest pg over vout from the rising threshold up to a 1.6 V output | at least 0.9 | 0.99981 |  | slow_cold | 0.99981 | 0.99988 | met on the schematic |
 | Fine path valid, from the start of a 1.2 Vpp run | at most 35 | 31.176 | us | slow_cold rload=10000.0 vin_pp=1.2 | 13.59 | 31.176 | met on the schematic |
 | Fine path valid, from the start of a 2.0 Vpp run | at most 35 | 13.235 | us | slow_cold rload=10000.0 vin_pp=2.0 | 8.6404 | 13.235 | met on the schematic |
-| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 1.2 Vpp run | at most 35 | 42.892 | us | slow_cold rload=10000.0 vin_pp=1.2 | 19.331 | 42.892 | missed on the schematic |
-| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 2.0 Vpp run | at most 35 | 33.732 | us | slow_cold rload=10000.0 vin_pp=2.0 | 19.99 | 33.732 | met on the schematic |
+| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 1.2 Vpp run | at most 35 | 42.89 | us | slow_cold rload=10000.0 vin_pp=1.2 | 19.33 | 42.89 | missed on the schematic |
+| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 2.0 Vpp run | at most 35 | 33.731 | us | slow_cold rload=10000.0 vin_pp=2.0 | 19.99 | 33.731 | met on the schematic |
 | Vout of the shipped top level at a fixed coil drive of 1.8 mA into 10 kOhm \|\| 1 nF | at least 1.2 | 1.3798 | V | fast_hot drive_fixed=0.0018 t_run=5e-05 | 1.3798 | 1.4597 | met on the schematic |
 | pg over vout of the shipped top level at a fixed coil drive of 1.8 mA | at least 0.9 | 0.99996 |  | slow_cold drive_fixed=0.0018 t_run=5e-05 | 0.99996 | 0.99999 | met on the schematic |
-| Model Vout at 1.2 Vpp into 10 kOhm, from the per-stage characterisation | at least 1.2 | 1.2436 | V | slow_cold | 1.2436 | 1.3798 | met |
+| Model Vout at 1.2 Vpp into 10 kOhm, from the per-stage characterisation | at least 1.2 | 1.2919 | V | slow_cold | 1.2919 | 1.4174 | met |
+| Model PCE against the transistors' at 1.2 Vpp into 10 kOhm, both at the amplitude the transistor run measured | at most 3 | 1.469 | points | fast_hot | 0.8148 | 1.469 | met |
 
 The cascade alone (casc):
 
@@ -133,7 +134,7 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Magic
 | `make crossings` | runs the whole circuit's benches at the crossings listed in crossings/runs with crossings/hazir.toml, lists every failed case and then exits non-zero (outside CI) |
 | `make crossings-monitor` | runs pgth and pgstart at the eight crossings of crossings/hazir.toml (outside CI) |
 | `make layout-png` | draws doc/hazir_cascade_layout.png from the GDS |
-| `make sweeps` | runs the model bench at every corner, conv at four points off the CI grid, the model over 0.6 to 2.0 Vpp and 5 to 50 kOhm, and writes build/sweeps/sweeps.csv, xtor.csv and sweeps.md (outside CI) |
+| `make sweeps` | runs the model bench at every corner, conv at six points off the CI grid, the model over 0.6 to 2.0 Vpp and 5 to 50 kOhm with the input from which it holds at each corner and load, and writes build/sweeps/sweeps.csv, xtor.csv and sweeps.md (outside CI) |
 | `make plots` | runs the datasheet's transistor curves and draws the doc/*.png curves with doc/plots.py, the sweep curves from `make sweeps` (outside CI) |
 
 CI runs `.ci/run`, which installs what the project uses, calls `make test`, prints the open items and records the wall and CPU time of the run.
@@ -153,8 +154,8 @@ CI runs `.ci/run`, which installs what the project uses, calls `make test`, prin
 | limramp | limiter under a current-limited ramp of 1 ms and 100 ms | vout_max |
 | limstart | limiter and monitor behind a source of the rectifier's strength at 1.2 and 2.0 Vpp, and at 1.22 Vpp with the source that limstart had before the pump was resized, for 1 ms, and a copy held in its coarse phase with a 10% load step (doc/notes/limstart-source.md) | vout_peak, t_valid_us, settle_mv, coarse_overshoot_pct |
 | limfloor | limiter alone ramped to 1.45 V, settled vref less the vref at the handover | floor_margin_mv |
-| model | command `python3 -m model.bench`: characterises the stages, the limiter and the monitor, runs conv's circuit at a fixed drive and solves the model | vout_err_pct, model_vout, model_pce, model_ripple_mv, model_ilim_ua, model_vout_at_xtor, xtor_vin_pp, xtor_vout, xtor_pce |
-| modelonly | command `python3 -m model.bench --model-only`: the characterisation and the model at 1.2 Vpp into 10 kOhm | model_vout, model_pce, model_ripple_mv, model_ilim_ua |
+| model | command `python3 -m model.bench`: characterises the stages, the limiter and the monitor, runs conv's circuit at a fixed drive and solves the model | vout_err_pct, model_pce_err, model_vout, model_pce, model_ripple_mv, model_ilim_ua, model_third_mv, model_vout_at_xtor, model_pce_at_xtor, xtor_vin_pp, xtor_vout, xtor_pce |
+| modelonly | command `python3 -m model.bench --model-only`: the characterisation and the model at 1.2 Vpp into 10 kOhm | model_vout, model_pce, model_ripple_mv, model_ilim_ua, model_third_mv |
 
 PCE is P_out,DC = mean(vout) mean(i_load) over P_in = mean(v(rfp) i(rfp) + v(rfn) i(rfn)), both over the last 20 carrier cycles, with currents into the rectifier. The corners are tt (37 C), slow_cold (ss, 0 C, res wcs, cap bcs, hbt wcs) and fast_hot (ff, 70 C, res bcs, cap wcs, hbt bcs). The MIM corners run against the kit's speed naming, because less capacitance weakens the pump.
 

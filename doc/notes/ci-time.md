@@ -10,6 +10,8 @@
 | 747036b | 1590 s | 165.8 CPU-minutes | nothing |
 | 262b297 | 1616 s | 157.7 CPU-minutes | `make steady` and `make sweeps` at nice 19 |
 | 45e79b7 | 1370 s | 137.6 CPU-minutes | nothing |
+| 7daf3f2 | 1274 s | 126.4 CPU-minutes | nothing |
+| bf711fc | 2043 s | 175.4 CPU-minutes | the model's grid of `make sweeps`, three processes at normal priority, for most of the run |
 
 The budget is about 150 CPU-minutes, so that a 2-core machine stays inside CI's 120-minute cut.
 
@@ -32,3 +34,7 @@ Per-bench time, read from the run folders of the two later runs (last file writt
 ## Result
 
 45e79b7 has the circuit, benches and drive search of 262b297 and changed only documents and a comment. Alone on the machine its run took 137.6 CPU-minutes, within the budget; the 157.7 of 262b297 includes the slowdown of the two runs at nice 19 beside it, which shared the cores. limstart's quiet part is still the largest single saving left: a maximum step after 100 us, with its figures compared against these before it is kept.
+
+## The whole-cycle model
+
+bf711fc solves the model over the whole cycle on the coil tank. Its CI run shared the machine with three processes of `make sweeps` for about 25 of its 34 minutes, so its 175.4 CPU-minutes are not its own; the run alone on the machine is recorded in the README once made. The model bench's and modelonly's solves take 3 to 7 s a corner, against about 3 s for the fixed-rail chain, and tests/test_model.py takes 2.7 minutes.
