@@ -60,7 +60,10 @@ vdead xlimcoarse.vref 0 0
 .control
 set num_threads=1
 save v(outa) v(outb) v(xlimstart.valid) v(xlimstart.vref) i(vsensea) i(vsenseb) v(pg)
-tran 5n 1m
+* Without a maximum step ngspice holds the 5 ns print step for the whole millisecond (200,023 points).
+* 10 ns lets the quiet part after the ripple take longer steps; against 5 ns it moved settle_mv by at
+* most 0.35 mV and the other figures by under 0.1% (doc/notes/ci-time.md).
+tran 5n 1m 0 10n
 
 * FIGURES
 meas tran vout_peak max v(outa)

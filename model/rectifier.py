@@ -456,8 +456,9 @@ def periodic(char, wave, rload, guess, runs=60, tolerance=1e-4):
     Each node holds the charge balance of its capacitors (K) over each phase step against the current
     that leaves it, backward in time (implicit), with zero mean current over the cycle; the common
     level of the terminals floats, held only by the bottom plates. Newton from the guess, until each
-    row balances within the tolerance: 0.1 mV times a coupled input's 60 pF is 6 fC a cycle, under
-    0.1 uA of mean current."""
+    row balances within the tolerance in volts of the node's own capacitance: 0.1 mV is 6 fC a cycle
+    at a coupled input of 60 pF, and 0.1 pC at vout's 1 nF, 1.4 uA of mean current. Solving again to
+    1e-9 V moved vout by at most 3 uV at tt, 1.2 Vpp and at slow_cold, 0.8 Vpp."""
     n = wave.size
     dt = 1 / (char.freq * n)
     k, d = capacitance(char)

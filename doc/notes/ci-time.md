@@ -12,6 +12,7 @@
 | 45e79b7 | 1370 s | 137.6 CPU-minutes | nothing |
 | 7daf3f2 | 1274 s | 126.4 CPU-minutes | nothing |
 | bf711fc | 2043 s | 175.4 CPU-minutes | the model's grid of `make sweeps`, three processes at normal priority, for most of the run |
+| 0429b0b | 1865 s | 174.4 CPU-minutes | nothing |
 
 The budget is about 150 CPU-minutes, so that a 2-core machine stays inside CI's 120-minute cut.
 
@@ -35,6 +36,16 @@ Per-bench time, read from the run folders of the two later runs (last file writt
 
 45e79b7 has the circuit, benches and drive search of 262b297 and changed only documents and a comment. Alone on the machine its run took 137.6 CPU-minutes, within the budget; the 157.7 of 262b297 includes the slowdown of the two runs at nice 19 beside it, which shared the cores. limstart's quiet part is still the largest single saving left: a maximum step after 100 us, with its figures compared against these before it is kept.
 
-## The whole-cycle model
+## The whole-cycle model and limstart's step
 
-bf711fc solves the model over the whole cycle on the coil tank. Its CI run shared the machine with three processes of `make sweeps` for about 25 of its 34 minutes, so its 175.4 CPU-minutes are not its own; the run alone on the machine is recorded in the README once made. The model bench's and modelonly's solves take 3 to 7 s a corner, against about 3 s for the fixed-rail chain, and tests/test_model.py takes 2.7 minutes.
+bf711fc solves the model over the whole cycle on the coil tank. Its CI run shared the machine with three processes of `make sweeps` for about 25 of its 34 minutes. 0429b0b, which changed only documents and generated plots, ran alone: 174.4 CPU-minutes, over the budget. The model is not the cause: modelonly at tt takes 38 CPU-seconds, and the model bench about 3 minutes a corner with its transistor run. The same ngspice deck (the model bench's transistor run at tt) took 1 min 47 s of CPU at 07:40 with other runs beside it and 2 min 7 s at 11:00 alone, so the machine itself ran about 19% slower than for the run of 7daf3f2 (126.4 CPU-minutes).
+
+limstart's `tran 5n 1m` now names a 10 ns maximum step. `signoff sim` of limstart at the three corners and three strengths, against the run folders of the CI run of 0429b0b:
+
+| Maximum step | CPU for the nine runs | Largest change of a figure |
+|---|---|---|
+| 5 ns (the print step, before) | about 54 minutes (run folders) | |
+| 20 ns | 18.8 minutes | settle_mv by 0.5 mV, vout_peak by 1.5 mV at tt, 2.0 Vpp |
+| 10 ns (kept) | 29.9 minutes | settle_mv by at most 0.35 mV (slow_cold, 2.0 Vpp: 3.23 to 3.58 mV, limit 5); t_valid_us by 0.015 us; the coarse overshoot by 0.007 points; vout_peak under 0.1% |
+
+At 10 ns the one-cycle mean at 40 us still sees about seven points a carrier cycle, which is where settle_mv moves.

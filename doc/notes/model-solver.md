@@ -9,6 +9,7 @@ The model (model/rectifier.py) solves each stage over one carrier cycle from tab
 - **Subnormal Jacobian entries.** Off-state conductances near 1e-300 S made the same solve about a hundred times slower; entries under 1e-30 are set to zero.
 - **Probes far from the operating point.** A stage tried at hi = lo with a 1.0 V peak is far from any operating point, and its Newton passes may not settle. There the sign of the answer is plain (the stage passes any load current), so the chain takes it without a solution; near lo + peak it takes the opposite sign.
 - **A bracket end asked twice.** In the CI run of a7bee8e (the cascade of 8-unit Cc), modelonly under fault F1 stopped at tt and slow_cold with scipy's "f(a) and f(b) must have different signs", so the fault was not caught there. The stage solve starts from the last state found, and with stage 2 slipped to half-wave the stage at lo + 1 mV passed more than the trial current when first asked and less when brentq asked again after the top end. The chain now finds each stage's hi with its own bracketed root (Illinois method, model/rectifier.py bracketed_root), which keeps the signs found at the two ends and never asks them again, and stops with a message after 200 steps. Under F1, model_vout then reads 0.978 V at tt, 1.029 V at slow_cold and 1.171 V at fast_hot (hand runs of `signoff sim signoff/hazir.toml modelonly` in a clone with the patch applied); clean, tt gives 1.3798 V, as with brentq.
-- **A chain that found no output level.** `make sweeps` on 7daf3f2 ran the model bench and every transistor point off the grid, then stopped in the model's grid with "TypeError: cannot unpack non-iterable NoneType object": at one grid point the outer brentq on the trial current ended on a current at which the stage chain returns no levels (a stage passing less than the trial current at lo + 1 mV), and solve() unpacked that empty answer. A solve that does not converge must stop with a message that names its case, never with a Python error; the fix comes with the whole-cycle solve of the next commit.
+- **A chain that found no output level.** `make sweeps` on 7daf3f2 ran the model bench and every transistor point off the grid, then stopped in the model's grid with "TypeError: cannot unpack non-iterable NoneType object": at one grid point the outer brentq on the trial current ended on a current at which the stage chain returns no levels (a stage passing less than the trial current at lo + 1 mV), and solve() unpacked that empty answer. A solve that does not converge must stop with a message that names its case, never with a Python error. In bf711fc the chain (now fixed_rails, the whole-cycle solve's first guess) raises a message there, and the whole-cycle solve then starts from every rail at 0 V instead; at slow_cold, 1.0 Vpp into 5 kOhm it settles at 0.249 V.
+- **A tank pass that did not settle.** The first `make sweeps` with the whole-cycle model stopped at tt, 1.4 Vpp into 5 kOhm: the cycle settled with a sine drive, but not from the last cycle after one pass of the tank's harmonics ("balance off by 0.00175 V"). A pass whose cycle does not settle is now tried again with half its waveform move, up to four times; that point then gives 1.4569 V. The whole-cycle solve's own failures are in doc/notes/model-whole-cycle.md.
 
 The model's figures against the transistors are in doc/notes/model-agreement.md.
