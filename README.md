@@ -55,7 +55,7 @@ The datasheet is doc/datasheet.md.
 
 ## Results
 
-The tables below are spec/table.md from `signoff run signoff/hazir.toml` and `signoff run signoff/cascade.toml`, as run by `.ci/run` in a fresh clone with an empty HOME on commit bf711fc (2043 s wall and 175.4 CPU-minutes on 8 cores, with the model's grid of `make sweeps` running in three processes beside it for most of the run). The next commit, 0429b0b, changed only documents and plots; alone on the machine its run took 1865 s wall and 174.4 CPU-minutes, over the 150 CPU-minutes budget, on a machine that ran the same ngspice deck about 19% slower than for the 126.4 CPU-minutes of 7daf3f2. limstart now names a 10 ns maximum step, which saves about 24 CPU-minutes and moves its figures by at most 0.35 mV (doc/notes/ci-time.md). The verdict was SIGNOFF OPEN for hazir and SIGNOFF PASS for the drawn cascade, with every miss listed in `signoff/pending`. The conv, top and casc figures come from the drawn and extracted cascade, with the limiter and monitor as schematics. signoff's status column reads "on the schematic" for every row that also simulates those two blocks. The limiter, monitor and their benches are schematic figures.
+The tables below are spec/table.md from `signoff run signoff/hazir.toml` and `signoff run signoff/cascade.toml`, as run by `.ci/run` in a fresh clone with an empty HOME on commit bf711fc (2043 s wall and 175.4 CPU-minutes on 8 cores, with the model's grid of `make sweeps` running in three processes beside it for most of the run). The next commit, 0429b0b, changed only documents and plots; alone on the machine its run took 1865 s wall and 174.4 CPU-minutes, over the 150 CPU-minutes budget, on a machine that ran the same ngspice deck about 19% slower than for the 126.4 CPU-minutes of 7daf3f2. limstart now names a 10 ns maximum step, which moves its figures by at most 0.35 mV; `.ci/run` of d0538e6, alone on the machine in a fresh clone with an empty HOME, then took 1519 s wall and 144.2 CPU-minutes, within the budget, with the verdicts above (doc/notes/ci-time.md). The verdict was SIGNOFF OPEN for hazir and SIGNOFF PASS for the drawn cascade, with every miss listed in `signoff/pending`. The conv, top and casc figures come from the drawn and extracted cascade, with the limiter and monitor as schematics. signoff's status column reads "on the schematic" for every row that also simulates those two blocks. The limiter, monitor and their benches are schematic figures.
 
 | Corner | vout, 1.2 Vpp | PCE | Start-up to 1.1 V | vout, 2.0 Vpp | Peak, 2.0 Vpp | Handover, 1.2 / 2.0 Vpp | Limiter at 1.2 Vpp |
 |---|---|---|---|---|---|---|---|

@@ -13,6 +13,7 @@
 | 7daf3f2 | 1274 s | 126.4 CPU-minutes | nothing |
 | bf711fc | 2043 s | 175.4 CPU-minutes | the model's grid of `make sweeps`, three processes at normal priority, for most of the run |
 | 0429b0b | 1865 s | 174.4 CPU-minutes | nothing |
+| d0538e6 | 1519 s | 144.2 CPU-minutes | nothing |
 
 The budget is about 150 CPU-minutes, so that a 2-core machine stays inside CI's 120-minute cut.
 
@@ -49,3 +50,5 @@ limstart's `tran 5n 1m` now names a 10 ns maximum step. `signoff sim` of limstar
 | 10 ns (kept) | 29.9 minutes | settle_mv by at most 0.35 mV (slow_cold, 2.0 Vpp: 3.23 to 3.58 mV, limit 5); t_valid_us by 0.015 us; the coarse overshoot by 0.007 points; vout_peak under 0.1% |
 
 At 10 ns the one-cycle mean at 40 us still sees about seven points a carrier cycle, which is where settle_mv moves.
+
+d0538e6, with the 10 ns step, took 144.2 CPU-minutes alone on the machine, within the budget; its limstart figures at slow_cold, 1.2 Vpp are settle_mv 19.449 mV and, at 1.22 Vpp, 7.524 mV and a coarse overshoot of 33.12%.
