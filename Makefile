@@ -25,22 +25,32 @@ build/xschem/%.spice: cells/%.sch cells/*.sym
 	fi
 
 # LAYOUT
-# Magic returns 0 even when the script stops half way, so the GDS is removed
-# first and must exist afterwards. The script's MIM total is shown from its log.
+# Magic returns 0 even when a script stops half way, so each GDS is removed
+# first and must exist afterwards. Magic writes rhigh without its EXTBlock and
+# nSD layers, which layout/resistor_layers.py adds. The MIM of every block is
+# summed against the kit's chip-level 174,800 um2 (MIM.gR).
+LAYOUTS := hazir_cascade hazir_limiter hazir_pgood
+PORTS_hazir_cascade := rfp rfn v1 v2 vout gnd
+PORTS_hazir_limiter := vout gnd
+PORTS_hazir_pgood := vout pg gnd
+
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/hazir_cascade.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hazir_cascade.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s build/layout/hazir_cascade.gds || { tail -20 build/layout/magic.log; echo "no GDS from layout/hazir_cascade.tcl"; exit 1; }
-	@grep '^MIM total' build/layout/magic.log
+	@$(foreach cell,$(LAYOUTS),rm -f build/layout/$(cell).gds && \
+	  { magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(cell).tcl < /dev/null > build/layout/$(cell).log 2>&1; \
+	    test -s build/layout/$(cell).gds || { tail -20 build/layout/$(cell).log; echo "no GDS from layout/$(cell).tcl"; exit 1; }; } &&) true
+	$(KLAYOUT_PYTHON) layout/resistor_layers.py build/layout/hazir_limiter.gds build/layout/hazir_pgood.gds
+	@cat $(LAYOUTS:%=build/layout/%.log) | awk '/^MIM total/ { print; sum += $$5 } \
+	  END { printf "MIM of the core: %.0f um2 (MIM.gR: 174800 um2 a chip)\n", sum; if (sum > 174800) exit 1 }'
 
-# Magic's own extraction of the GDS, with the fingers of each switch merged
+# Magic's own extraction of each GDS, with the fingers of each device merged
 # into one instance as in the schematic. Finger by finger the extracted
 # cascade has 400 MOS and casc outran signoff's 30 minutes at tt.
 extracted: layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl < /dev/null > extract.log 2>&1
-	python3 layout/merge_fingers.py build/layout/hazir_cascade.magic.spice build/layout/hazir_cascade.merged.spice \
-	  hazir_cascade "rfp rfn v1 v2 vout gnd"
+	$(foreach cell,$(LAYOUTS),(cd build/layout && CELL=$(cell) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/extract.tcl < /dev/null > $(cell).extract.log 2>&1) && \
+	  python3 layout/merge_fingers.py build/layout/$(cell).magic.spice build/layout/$(cell).merged.spice \
+	    $(cell) "$(PORTS_$(cell))" &&) true
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/hazir_cascade.gds doc/hazir_cascade_layout.png

@@ -1,10 +1,11 @@
 crashbackups stop
 drc off
-gds read hazir_cascade.gds
-load hazir_cascade
+set cell $env(CELL)
+gds read $cell.gds
+load $cell
 select top cell
-flatten hazir_cascade_flat
-load hazir_cascade_flat
+flatten ${cell}_flat
+load ${cell}_flat
 
 # Capacitance only, since Magic extracts no inductance
 extract do local
@@ -15,5 +16,5 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice -o hazir_cascade.magic.spice
+ext2spice -o $cell.magic.spice
 quit -noprompt
