@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+)\s+(.*)$")
-SUFFIX = {"p": 1e-12, "u": 1e-6}
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def value(text):
