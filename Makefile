@@ -44,16 +44,17 @@ layout:
 	  END { printf "MIM of the core: %.0f um2 (MIM.gR: 174800 um2 a chip)\n", sum; if (sum > 174800) exit 1 }'
 
 # Magic's own extraction of each GDS, with the fingers of each device merged
-# into one instance as in the schematic. Finger by finger the extracted
-# cascade has 400 MOS and casc outran signoff's 30 minutes at tt.
+# into one instance as in the schematic and each resistor body's capacitance
+# moved onto its terminals. Finger by finger the extracted cascade has 400 MOS
+# and casc outran signoff's 30 minutes at tt.
 extracted: layout
-	$(foreach cell,$(LAYOUTS),(cd build/layout && CELL=$(cell) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	$(foreach cell,$(LAYOUTS),rm -f build/layout/$(cell).merged.spice && (cd build/layout && CELL=$(cell) magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(CURDIR)/layout/extract.tcl < /dev/null > $(cell).extract.log 2>&1) && \
 	  python3 layout/merge_fingers.py build/layout/$(cell).magic.spice build/layout/$(cell).merged.spice \
 	    $(cell) "$(PORTS_$(cell))" &&) true
 
 layout-png: layout
-	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/hazir_cascade.gds doc/hazir_cascade_layout.png
+	$(foreach cell,$(LAYOUTS),$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/$(cell).gds doc/$(cell)_layout.png &&) true
 
 typical: netlists
 	signoff sim signoff/hazir.toml conv --corner tt --at vin_pp=1.2 --at rload=10e3
@@ -71,7 +72,7 @@ steady: netlists
 	python3 -m model.steady
 
 rules: layout
-	python3 layout/rules.py build/layout/hazir_cascade.gds hazir_cascade
+	$(foreach cell,$(LAYOUTS),python3 layout/rules.py build/layout/$(cell).gds $(cell) &&) true
 
 # Runs outside CI. Every crossing is run even after a failed one, and the target fails at the end.
 crossings-monitor: netlists

@@ -3,12 +3,42 @@ import sys
 from pathlib import Path
 
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+)\s+(.*)$")
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def value(text):
     scale = SUFFIX.get(text[-1])
     return float(text[:-1]) * scale if scale else float(text)
+
+
+def resistor_bodies(ext):
+    """Body node of each resistor in Magic's .ext, with the resistor's two terminals."""
+    bodies = {}
+    for line in ext.splitlines():
+        if line.startswith("device rsubckt"):
+            nets = re.findall(r'"([^"]+)"', line)
+            bodies[nets[1]] = nets[2:4]
+    return bodies
+
+
+def fold_bodies(lines, bodies):
+    """Moves the capacitance of each resistor body, which no device joins, half onto each terminal."""
+    caps = {}
+    kept = []
+    for line in lines:
+        parts = line.split()
+        if line[:1] != "C" or not (parts[1] in bodies or parts[2] in bodies):
+            kept.append(line)
+            continue
+        ends = [bodies.get(net, [net, net]) for net in parts[1:3]]
+        for a in ends[0]:
+            for b in ends[1]:
+                if a != b:
+                    key = tuple(sorted((a, b)))
+                    caps[key] = caps.get(key, 0.0) + value(parts[3]) / 4
+    tail = kept.index(next(line for line in kept if line.lower().startswith(".ends")))
+    folded = [f"Cbody{index} {a} {b} {farads:.6g}" for index, ((a, b), farads) in enumerate(caps.items())]
+    return kept[:tail] + folded + kept[tail:]
 
 
 def merge(lines, cell, ports):
@@ -59,6 +89,10 @@ def merge(lines, cell, ports):
 
 def main(source, target, cell, ports):
     lines = Path(source).read_text().splitlines()
+    # Magic gives every resistor body a node of its own, joined to the rest only by capacitance,
+    # which leaves ngspice a singular matrix at the operating point.
+    ext = Path(source).with_name(f"{cell}_flat.ext")
+    lines = fold_bodies(lines, resistor_bodies(ext.read_text()))
     try:
         merged = merge(lines, cell, ports.split())
     except (ValueError, KeyError, StopIteration) as error:
