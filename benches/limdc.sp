@@ -25,7 +25,8 @@ xlim vlim 0 hazir_limiter
 
 .control
 save v(vlim) i(vsense) v(src)
-tran 1u 21.7m 0 0.5u
+* The step bound is the rise of one step, so that no edge of the stair is passed over
+tran 1u 21.7m 0 2u
 linearize v(vlim) i(vsense)
 
 * READINGS

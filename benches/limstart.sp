@@ -74,8 +74,10 @@ meas tran vout_end avg v(outa) from=900u to=1m
 let settle = abs(vout_40u - vout_end)*1000
 echo "settle_mv = $&settle"
 echo "vout_final = $&vout_end"
+* The handover is the last rise of valid through half of vout, as in conv. At the first microseconds
+* valid can couple up to half of a vout that is still below every threshold.
 let validlevel = 0.5*v(outa)
-meas tran t_handover when v(xlimstart.valid)=validlevel rise=1
+meas tran t_handover when v(xlimstart.valid)=validlevel rise=last
 if t_handover > 0
   let thand = t_handover*1e6
   echo "t_valid_us = $&thand"
@@ -83,7 +85,7 @@ else
   echo "t_valid_us = failed"
 end
 meas tran vref_end avg v(xlimstart.vref) from=900u to=1m
-meas tran vref_handover find v(xlimstart.vref) when v(xlimstart.valid)=validlevel rise=1
+meas tran vref_handover find v(xlimstart.vref) when v(xlimstart.valid)=validlevel rise=last
 let floor_margin = (vref_end - vref_handover)*1000
 echo "floor_margin_mv = $&floor_margin"
 meas tran ilim_end avg i(vsensea) from=900u to=1m

@@ -47,6 +47,9 @@ xccs gnd cs gnd gnd sg13_hv_nmos w=4u l=4u            ; holds cs low while vout 
 xcpg1 ng cp vout vout sg13_hv_pmos w=2u l=2u
 xcpg2 ng cp vout vout sg13_hv_pmos w=2u l=2u
 xrg ng gnd gnd rhigh w=0.5u l=84u b=23
+* About 25 fF, which slows the PTAT drop on ng at a 2.0 Vpp start-up, so that the coarse path acts on the
+* peak sooner. More lengthens the dip that xmc makes at a slow start-up before ng has its drop.
+xcng ng gnd cap_cmim w=4u l=4u
 * enable: with the bias dead, cp sits at vout and xcen cuts xmc off
 xcen ce cp vout vout sg13_hv_pmos w=8u l=0.5u
 xmc cd ng ce vout sg13_hv_pmos w=10u l=2u             ; weak inversion, so its VSG falls with temperature

@@ -12,17 +12,19 @@ def value(text):
 
 
 def resistor_bodies(ext):
-    """Body node of each resistor in Magic's .ext, with the resistor's two terminals."""
+    """Body node of each resistor in Magic's .ext, with its two terminals and its substrate net."""
     bodies = {}
     for line in ext.splitlines():
         if line.startswith("device rsubckt"):
             nets = re.findall(r'"([^"]+)"', line)
-            bodies[nets[1]] = nets[2:4]
+            bodies[nets[1]] = (nets[2:4], nets[0])
     return bodies
 
 
+# The kit's rhigh model carries the body's own capacitance to the substrate,
+# so Magic's copy of it is dropped. What couples a body to other nets is moved
+# half onto each of the resistor's terminals.
 def fold_bodies(lines, bodies):
-    """Moves the capacitance of each resistor body, which no device joins, half onto each terminal."""
     caps = {}
     kept = []
     for line in lines:
@@ -30,7 +32,10 @@ def fold_bodies(lines, bodies):
         if line[:1] != "C" or not (parts[1] in bodies or parts[2] in bodies):
             kept.append(line)
             continue
-        ends = [bodies.get(net, [net, net]) for net in parts[1:3]]
+        body, other = (parts[1], parts[2]) if parts[1] in bodies else (parts[2], parts[1])
+        if other == bodies[body][1]:
+            continue
+        ends = [bodies[net][0] if net in bodies else [net, net] for net in (body, other)]
         for a in ends[0]:
             for b in ends[1]:
                 if a != b:

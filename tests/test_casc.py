@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from layout.merge_fingers import merge
+from layout.merge_fingers import fold_bodies, merge, resistor_bodies, value
 from model import casc_post
 from model.measure import Record
 from test_measure import conv_run, write_table
@@ -65,3 +65,26 @@ def test_merge_refuses_a_port_without_net():
 def test_merge_refuses_a_multiplied_line():
     with pytest.raises(ValueError, match="one finger"):
         merge(NETLIST[:1] + ["X9 a b c d sg13_lv_nmos ad=0 pd=0 as=0 ps=0 w=1u l=1u m=2"] + NETLIST[-1:], "cell", [])
+
+
+# RESISTOR BODIES
+
+EXT = """device rsubckt rhigh 10 20 11 21 w=100 l=38000 "gnd" "a_10_20#" 0 0 "r1" 100 8600,372 "n1" 100 8600,372
+device rsubckt rhigh 10 40 11 41 w=100 l=38000 "gnd" "a_10_40#" 0 0 "n1" 100 8600,372 "r2" 100 8600,372
+"""
+
+
+def test_body_capacitance_moves_half_onto_each_terminal():
+    bodies = resistor_bodies(EXT)
+    lines = fold_bodies([".subckt cell r1 r2 gnd", "C0 a_10_20# gnd 4f", "C1 a_10_20# a_10_40# 8f",
+                         "C2 a_10_40# n1 2f", "C3 r1 gnd 1f", "C4 a_10_40# vout 4f", ".ends"], bodies)
+    caps = {tuple(sorted(line.split()[1:3])): value(line.split()[3]) for line in lines if line.startswith("C")}
+
+    assert bodies == {"a_10_20#": (["r1", "n1"], "gnd"), "a_10_40#": (["n1", "r2"], "gnd")}
+    assert lines[-1] == ".ends"
+    assert not any("a_10_" in line for line in lines)
+    assert caps[("gnd", "r1")] == pytest.approx(1e-15)   # C3 as it was, and C0 dropped: the model carries it
+    assert ("gnd", "n1") not in caps
+    assert caps[("n1", "r2")] == pytest.approx(2e-15 + 1e-15)   # C2 on the other terminal, a quarter of C1
+    assert caps[("r1", "r2")] == pytest.approx(2e-15)
+    assert caps[("n1", "vout")] == pytest.approx(2e-15) and caps[("r2", "vout")] == pytest.approx(2e-15)

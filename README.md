@@ -27,17 +27,29 @@ The monitor trips at one HV gate-source voltage plus a PTAT drop set by a resist
 | hazir_stage | cells/hazir_stage.sch (xschem), stages 1 and 2 | inp inn lo hi sub |
 | hazir_stage3 | cells/hazir_stage3.sch (xschem), stage 3 | inp inn lo hi sub |
 | hazir_cascade | cells/hazir_cascade.spice, drawn by layout/hazir_cascade.tcl (Magic) | rfp rfn v1 v2 vout gnd |
-| hazir_limiter | cells/hazir_limiter.spice | vout gnd |
-| hazir_pgood | cells/hazir_pgood.spice | vout pg gnd |
-| hazir | cells/hazir.spice (top level) | rfp rfn vout pg gnd |
+| hazir_limiter | cells/hazir_limiter.spice, drawn by layout/hazir_limiter.tcl (Magic) | vout gnd |
+| hazir_pgood | cells/hazir_pgood.spice, drawn by layout/hazir_pgood.tcl (Magic) | vout pg gnd |
+| hazir | cells/hazir.spice (top level), symbol cells/hazir.sym (xschem) | rfp rfn vout pg gnd |
 
 v1 and v2 are ports of the cascade for per-stage characterisation only and connect to nothing else in `hazir`. The conv testbench places the three blocks as `hazir` does, with an ammeter in the limiter branch.
 
 ## Layout
 
-The cascade is drawn by one Magic Tcl script, layout/hazir_cascade.tcl, with the kit's device generators and plain paint and box commands. The three stages sit in a column between the coupling arrays, with the rfp and rfn halves mirrored and one storage unit above and one below the column. Every capacitor is built of equal units of 70.62 um (7.49 pF), because one MIM device may cover at most 5625 um2 (MIM.g): each coupling capacitor is an array of 4 by 2 units and each storage capacitor one unit. The 34 units cover 169564 um2, within the kit's 174800 um2 of MIM for a whole chip (MIM.gR), and the script prints that total. The pMOS finger count and length and the body selector width of each stage are variables at the top of the script, from which every coordinate of a stage follows. The bottom plates of the coupling units lie on Metal5 sheets tied to rfp and rfn, where the tank absorbs their parasitic capacitance. Substrate ties keep every N+ area within 20 um of a tie (LU.b). The conv, top and casc rows simulate the extracted netlist, in which `make extracted` merges the fingers of each switch into one device, with their junctions and every wiring capacitor kept.
+The whole core is drawn, each block by one Magic Tcl script with the kit's device generators and plain paint and box commands. Every block passes the kit's DRC, MIM.gR included, and signoff's LVS, and every row simulates its extracted netlist.
+
+The cascade (layout/hazir_cascade.tcl) stacks its three stages in a column between the coupling arrays, with the rfp and rfn halves mirrored and one storage unit above and one below the column. Every capacitor is built of equal units of 70.62 um (7.49 pF), because one MIM device may cover at most 5625 um2 (MIM.g): each coupling capacitor is an array of 4 by 2 units and each storage capacitor one unit. The pMOS finger count and length and the body selector width of each stage are variables at the top of the script, from which every coordinate of a stage follows. The bottom plates of the coupling units lie on Metal5 sheets tied to rfp and rfn, where the tank absorbs their parasitic capacitance.
+
+The limiter (layout/hazir_limiter.tcl) and the monitor (layout/hazir_pgood.tcl) stand in rows of like devices. Every terminal rises into the routing channel above or below its row and lands on its net's track there, and the device lines name their nets as the schematic does. Matched devices are placed as follows:
+
+- the limiter's six divider diodes in one row with a dummy at each end, the PTAT pnpMPA pair in common centroid (xq1 in the centre of a 3 by 3 array with the eight units of xq2), R1 in the middle of the eleven R2 units and the 45 units of Rb and its ratioed resistors interleaved in one bank
+- the monitor's PTAT pair and its replica in two rows around xmn1, with both centroids in its column, and its 23 resistor units interleaved in one row with a dummy at each end
+- the current mirrors of both blocks side by side in one orientation
+
+Magic writes an rhigh without its EXTBlock and nSD layers, which layout/resistor_layers.py adds to the flattened GDS of the limiter and the monitor. The core's MIM is 171838 um2, the cascade's 34 units (169564 um2) and the limiter's seven capacitors (2274 um2), within the kit's 174800 um2 for a whole chip (MIM.gR). `make layout` prints each block's total and the sum, and fails above that limit. Substrate ties keep every N+ area within 20 um of a tie (LU.b). `make extracted` merges the fingers of each device into one instance, keeps their junctions and every wiring capacitor, and moves the capacitance of each resistor body half onto each of its terminals. The failures met while drawing are in doc/notes/limiter-layout.md and doc/notes/pgood-layout.md.
 
 ![Cascade layout](doc/hazir_cascade_layout.png)
+
+![Limiter layout](doc/hazir_limiter_layout.png) ![Monitor layout](doc/hazir_pgood_layout.png)
 
 ## Model
 
@@ -126,14 +138,14 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Magic
 | Command | What it does |
 |---|---|
 | `make typical` | builds the netlists and runs the whole circuit at the typical corner (conv at 1.2 Vpp into 10 kOhm) |
-| `make layout` | draws the cascade with layout/hazir_cascade.tcl into build/layout/hazir_cascade.gds |
-| `make extracted` | extracts the drawn cascade with Magic and merges the fingers of each switch (layout/merge_fingers.py) into the netlist that the conv rows simulate |
-| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn cascade with layout/rules.py |
+| `make layout` | draws the cascade, the limiter and the monitor with layout/*.tcl into build/layout/*.gds, adds the resistor layers and sums the core's MIM |
+| `make extracted` | extracts each drawn block with Magic and merges the fingers of each device (layout/merge_fingers.py) into the netlists that every row simulates |
+| `make rules` | measures LU.b and the wide-metal spacing rules on every drawn block with layout/rules.py |
 | `make test` | runs the measurement tests (pytest), `make rules`, and `signoff run` on each configuration in `signoff/` |
 | `make steady` | holds the drive of the last `make signoff` at each corner for 400 us and compares vout, PCE and limiter current with the signed-off run (outside CI) |
 | `make crossings` | runs the whole circuit's benches at the crossings listed in crossings/runs with crossings/hazir.toml, lists every failed case and then exits non-zero (outside CI) |
 | `make crossings-monitor` | runs pgth and pgstart at the eight crossings of crossings/hazir.toml (outside CI) |
-| `make layout-png` | draws doc/hazir_cascade_layout.png from the GDS |
+| `make layout-png` | draws doc/hazir_cascade_layout.png, hazir_limiter_layout.png and hazir_pgood_layout.png from the GDS |
 | `make sweeps` | runs the model bench at every corner, conv at six points off the CI grid, the model over 0.6 to 2.0 Vpp and 5 to 50 kOhm with the input from which it holds at each corner and load, and writes build/sweeps/sweeps.csv, xtor.csv and sweeps.md (outside CI) |
 | `make plots` | runs the datasheet's transistor curves and draws the doc/*.png curves with doc/plots.py, the sweep curves from `make sweeps` (outside CI) |
 
@@ -146,11 +158,11 @@ CI runs `.ci/run`, which installs what the project uses, calls `make test`, prin
 | conv | drives the coil tank (benches/tank.inc), searches the drive in at most six runs, bracketing once two runs straddle the target, until the terminal amplitude is within 0.25% of vin_pp (benches/drive_search.inc), and measures the last run from 0 V with `model/conv_post.py` | vin_pp_meas, vout, pce_pct, t_start_us, ripple_mv, vout_peak, vout_drift_mv, pg_low_max_v, pg_ratio, i_lim_ua, well_fwd_mv, stage3_amp_ratio, lv_gate_max_v, t_valid_us, t_settle_us |
 | top | the shipped top level `hazir` in the same tank at a fixed coil drive, measured by `model/top_post.py` | the supply figures of conv |
 | casc | the drawn cascade alone in conv's tank with 10 kOhm and 1 nF, the same drive search (signoff/cascade.toml) | vout and the cascade's conv figures |
-| pgth | monitor alone, vout ramped 0 to 1.6 to 0 V over 2 ms through 1 kOhm | rise_v, fall_v, hyst_mv, pg_ratio_high |
+| pgth | monitor alone, vout ramped 0 to 1.6 to 0 V over 2 ms through 1 kOhm (also the drawn monitor's own row in signoff/pgood.toml) | rise_v, fall_v, hyst_mv, pg_ratio_high |
 | pgstart | monitor alone, vout ramped to vdd in 1 ms and in 5 us, and collapsed from 1.2 V to 0 V in 20 us | pg_ratio, pg_ratio_fast, pg_fall_collapse_v |
 | idle | limiter and monitor at vdd through 1 kOhm, mean current of the last 50 us of 200 us | i_ua |
 | limloop | limiter clamping on its fine path from 0.5 to 5 kOhm with 1 nF and 10 kOhm, loop gain at its vout pin | pm_deg |
-| limdc | limiter alone, vout stepped from 1.0 to 2.0 V | v_at_12ua, v_at_2ma, i_1v2_ua |
+| limdc | limiter alone, vout stepped from 1.0 to 2.0 V (also the drawn limiter's own row in signoff/limiter.toml) | v_at_12ua, v_at_2ma, i_1v2_ua |
 | limramp | limiter under a current-limited ramp of 1 ms and 100 ms | vout_max |
 | limstart | limiter and monitor behind a source of the rectifier's strength at 1.2 and 2.0 Vpp, and at 1.22 Vpp with the source that limstart had before the pump was resized, for 1 ms, and a copy held in its coarse phase with a 10% load step (doc/notes/limstart-source.md) | vout_peak, t_valid_us, settle_mv, coarse_overshoot_pct |
 | limfloor | limiter alone ramped to 1.45 V, settled vref less the vref at the handover | floor_margin_mv |
