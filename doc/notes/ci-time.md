@@ -52,3 +52,7 @@ limstart's `tran 5n 1m` now names a 10 ns maximum step. `signoff sim` of limstar
 At 10 ns the one-cycle mean at 40 us still sees about seven points a carrier cycle, which is where settle_mv moves.
 
 d0538e6, with the 10 ns step, took 144.2 CPU-minutes alone on the machine, within the budget; its limstart figures at slow_cold, 1.2 Vpp are settle_mv 19.449 mV and, at 1.22 Vpp, 7.524 mV and a coarse overshoot of 33.12%.
+
+## The whole core drawn
+
+With the limiter and the monitor extracted, the first run (366e856) took 172.4 CPU-minutes up to the end of signoff/hazir.toml, over the budget: every limiter bench ran 12 to 34% longer on the extracted limiter (1072 capacitors, 57 resistor units against 21). limdc now names its stair's 2 us rise as the maximum step instead of 0.5 us; its 33 runs fell from about 1342 s to about 390 s, and all 66 knee figures stayed within 0.12 mV. Dropping the resistor bodies' substrate capacitance left 1520 fF and fewer capacitors in the limiter. The run of a84ead4 took 146.1 CPU-minutes and 1969 s wall up to the end of signoff/hazir.toml, and signoff/limiter.toml and signoff/pgood.toml about 3 CPU-minutes more.

@@ -15,4 +15,4 @@ The monitor is drawn by layout/hazir_pgood.tcl. Every device terminal is brought
 - EXTB.b at the generator's 0.98 um resistor pitch, from the EXTBlock grown around each head. The units are generated one by one at 1.62 um with their rings overlapping, and layout/resistor_layers.py also closes gaps under 0.31 um.
 - No resistor in the project's extraction. The EXTBlock and nSD were added in the top cell only, and Magic recognises an rhigh only where its layers lie in one cell. signoff's LVS flattens first and passed regardless. layout/resistor_layers.py now flattens the GDS before it adds the layers.
 - gnd shorted to ntop once the rows grew taller and the resistor array's tracks met the rows' tracks in the bus. The array is centred on the rows' tracks, and the script stops with an error if they would overlap.
-- The first cut moved the rising threshold up by 22 mV and the hysteresis by 38 mV against the schematic. The wiring capacitance of det, pgb and pg slows the threshold detector on the ramp. Moving those devices next to the bus and splitting the matched pair into two rows brought it to about +11 mV and +19 mV (pgth at tt).
+- The first cut moved the rising threshold up by 22 mV and the hysteresis by 38 mV against the schematic. The wiring capacitance of det, pgb and pg slows the threshold detector on the ramp. Moving those devices next to the bus and splitting the matched pair into two rows brought it to +11 mV and +19 mV (pgth at tt in the CI run of a84ead4: a rising threshold of 1.046 V and 110.9 mV of hysteresis, against 1.0345 V and 91.8 mV on the schematic).
