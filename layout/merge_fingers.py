@@ -46,6 +46,20 @@ def fold_bodies(lines, bodies):
     return kept[:tail] + folded + kept[tail:]
 
 
+# Magic writes the parasitic capacitors in an order that changes from run to run. ngspice's
+# time steps follow the order of the matrix, so the same layout took different steps in two
+# extractions and a mismatch sample of limdc failed in one. Sorted and renamed, the lines (and
+# the sums of the folded bodies) come out the same on every run.
+def sort_caps(lines):
+    caps = sorted((line.split() for line in lines if line[:1] == "C"),
+                  key=lambda parts: (min(parts[1:3]), max(parts[1:3]), parts[3]))
+    first = next(index for index, line in enumerate(lines) if line[:1] == "C")
+    rest = [line for line in lines if line[:1] != "C"]
+    named = [f"C{index} {min(parts[1:3])} {max(parts[1:3])} {' '.join(parts[3:])}"
+             for index, parts in enumerate(caps)]
+    return rest[:first] + named + rest[first:]
+
+
 def merge(lines, cell, ports):
     groups = {}
     order = []
@@ -97,7 +111,7 @@ def main(source, target, cell, ports):
     # Magic gives every resistor body a node of its own, joined to the rest only by capacitance,
     # which leaves ngspice a singular matrix at the operating point.
     ext = Path(source).with_name(f"{cell}_flat.ext")
-    lines = fold_bodies(lines, resistor_bodies(ext.read_text()))
+    lines = fold_bodies(sort_caps(lines), resistor_bodies(ext.read_text()))
     try:
         merged = merge(lines, cell, ports.split())
     except (ValueError, KeyError, StopIteration) as error:

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from layout.merge_fingers import fold_bodies, merge, resistor_bodies, value
+from layout.merge_fingers import fold_bodies, merge, resistor_bodies, sort_caps, value
 from model import casc_post
 from model.measure import Record
 from test_measure import conv_run, write_table
@@ -88,3 +88,14 @@ def test_body_capacitance_moves_half_onto_each_terminal():
     assert caps[("n1", "r2")] == pytest.approx(2e-15 + 1e-15)   # C2 on the other terminal, a quarter of C1
     assert caps[("r1", "r2")] == pytest.approx(2e-15)
     assert caps[("n1", "vout")] == pytest.approx(2e-15) and caps[("r2", "vout")] == pytest.approx(2e-15)
+
+
+def test_capacitor_order_of_the_extraction_does_not_reach_the_netlist():
+    bodies = resistor_bodies(EXT)
+    body = ["C0 a_10_20# a_10_40# 0.1f", "C1 a_10_40# vout 0.2f", "C2 r1 gnd 1f", "C3 vout a_10_20# 0.3f",
+            "C4 n1 vout 0.7f"]
+    first = fold_bodies(sort_caps(["X1 r1 n1 gnd rhigh l=84u w=0.5u"] + body + [".ends"]), bodies)
+    second = fold_bodies(sort_caps(["X1 r1 n1 gnd rhigh l=84u w=0.5u"] + body[::-1] + [".ends"]), bodies)
+
+    assert first == second
+    assert first[1] == "C3 gnd r1 1f"   # after the three body lines in the order of their two nets
