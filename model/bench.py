@@ -27,10 +27,10 @@ def environment(name):
 
 def transistor_deck(header, netlist, drive):
     """conv's circuit at a fixed coil drive, recording what conv's cascade figures read."""
-    cells = [netlist, ROOT / "cells" / "hazir_limiter.spice", ROOT / "cells" / "hazir_pgood.spice"]
+    # netlist holds the three cells as signoff hands them over: extracted, or schematics under --schematic
     return "\n".join([
         "HAZIR model: the transistors in conv's tank at a fixed drive",
-        f".include {header}", *(f".include {cell}" for cell in cells),
+        f".include {header}", f".include {netlist}",
         f".param vin_pp={VIN_PP} drive_fixed={drive:.6g} t_run={T_RUN:.6g}",
         f".include {ROOT / 'benches' / 'tank.inc'}",
         f".param iamp={drive:.6g}",
