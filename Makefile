@@ -44,9 +44,11 @@ layout:
 	  END { printf "MIM of the core: %.0f um2 (MIM.gR: 174800 um2 a chip)\n", sum; if (sum > 174800) exit 1 }'
 
 # Magic's own extraction of each GDS, with the fingers of each device merged
-# into one instance as in the schematic and each resistor body's capacitance
-# moved onto its terminals. Finger by finger the extracted cascade has 400 MOS
-# and casc outran signoff's 30 minutes at tt.
+# into one instance as in the schematic, the capacitors sorted by their nets,
+# each resistor body's capacitance to the substrate dropped (the kit's model
+# carries it) and its coupling to other nets moved onto its terminals. Finger
+# by finger the extracted cascade has 400 MOS and casc outran signoff's 30
+# minutes at tt.
 extracted: layout
 	$(foreach cell,$(LAYOUTS),rm -f build/layout/$(cell).merged.spice && (cd build/layout && CELL=$(cell) magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(CURDIR)/layout/extract.tcl < /dev/null > $(cell).extract.log 2>&1) && \

@@ -13,6 +13,11 @@ xlim vout 0 hazir_limiter
 xpg vout pg 0 hazir_pgood
 cpg pg 0 50f
 
+* First-order Gear. With the default second order, Newton stopped converging at every step size near
+* the handover edge in about a third of netlist orders, schematic or extracted (the kit's rhigh model in
+* the R2 chain, doc/notes/extraction-order.md); first order ran 0 of 32 orders into it.
+.option maxord=1
+
 .save v(vout) i(vsup)
 .tran 0.1u 200u 0 0.5u
 

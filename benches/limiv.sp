@@ -16,6 +16,11 @@ chold vout 0 1n
 vsense vout vlim 0
 xlim vlim 0 hazir_limiter
 
+* First-order Gear. With the default second order, Newton stopped converging at every step size near
+* the handover edge in about a third of netlist orders, schematic or extracted (the kit's rhigh model in
+* the R2 chain, doc/notes/extraction-order.md); first order ran 0 of 32 orders into it.
+.option maxord=1
+
 .control
 save v(vlim) i(vsense)
 tran 1u 18.7m 0 0.5u

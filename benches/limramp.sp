@@ -12,9 +12,16 @@ chold vout 0 1n
 rload vout 0 10k
 xlim vout 0 hazir_limiter
 
-* With a bound of t_ramp/4000 the 100 ms case stopped with 'timestep too small' at xq1 at tt, on the
-* edge where the floor test raises valid near 0.87 V, and t_ramp/20000 still stopped at fast_hot.
 .save v(vout)
+
+* First-order Gear. With the default second order, Newton stopped converging at every step size near
+* the handover edge in about a third of netlist orders, schematic or extracted (the kit's rhigh model in
+* the R2 chain, doc/notes/extraction-order.md); first order ran 0 of 32 orders into it.
+.option maxord=1
+
+* With a bound of t_ramp/4000 and second-order Gear the 100 ms case stopped with 'timestep too small'
+* at xq1 at tt, on the edge where the floor test raises valid near 0.87 V, and t_ramp/20000 still stopped
+* at fast_hot.
 .tran {t_ramp/4000} {1.2*t_ramp} 0 {t_ramp/40000}
 .meas tran vout_max max v(vout)
 

@@ -19,10 +19,12 @@ xd3 d3 d3 d2 d3 sg13_hv_pmos w=40u l=0.5u
 xd4 d4 d4 d3 d4 sg13_hv_pmos w=40u l=0.5u
 xd5 d5 d5 d4 d5 sg13_hv_pmos w=40u l=0.5u
 xd6 gnd gnd d5 gnd sg13_hv_pmos w=40u l=0.5u
-* About 1 pF, five times the load of tap with the gain stage gate, so a fast step of vout lands on the
-* tap at 5/6 before the diodes take over. At slow_cold the diodes need about 0.1 ms, so this ratio
-* sets the knee in the first tens of microseconds after the handover.
-xctap vout tap cap_cmim w=26u l=26u
+* About 1.2 pF, five times the load of tap (the gain stage gate and about 64 fF of the drawn tap's wiring to
+* nets other than vout), so a fast step of vout lands on the tap at 5/6 before the diodes take over. At
+* slow_cold the diodes need about 0.1 ms, so this ratio sets the knee in the first tens of microseconds
+* after the handover. At 26 um, the size that matched the schematic's tap, the drawn tap sat about 1.5%
+* low after a 2.0 Vpp start-up at slow_cold, and vout came down 16 mV over 40 us (doc/notes/limiter-layout.md).
+xctap vout tap cap_cmim w=28.5u l=28.5u
 
 * COARSE BIAS
 * nMOS beta multiplier, I = n VT ln(8) / Rb, about 55 nA at 37 C. Small devices, so the bias is up

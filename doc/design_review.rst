@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. A second reading of the plan added R1 and R2. The
 review of the first cut added C1 to C6, the review of the revised plan E1
-to E5, the review of the cascade on the kit's MIM limits G1 to G3, and with it the review of the model G4 and G5. Each finding below is kept with the test or run that covers it. Rows in
+to E5, the review of the cascade on the kit's MIM limits G1 to G3, and with it the review of the model G4 and G5. Drawing the limiter and monitor added L1 and L2, found in CI runs of the extracted core. Each finding below is kept with the test or run that covers it. Rows in
 ``signoff/hazir.toml`` named in the last column are judged by ``signoff run`` in
 every CI run.
 
@@ -226,8 +226,8 @@ every CI run.
        um2 for a whole chip (MIM.gR).
      - blocks the specification
      - 34 units: Cc of 8 units for each coupling capacitor, Cs of 1 unit for
-       each storage capacitor, 169,564 um2, and 171,822 um2 with the limiter
-       (doc/notes/cascade-mim-area.md).
+       each storage capacitor, 169,564 um2, and 171,838 um2 with the drawn
+       limiter and monitor (doc/notes/cascade-mim-area.md; ``make layout``).
      - ``signoff run signoff/cascade.toml`` (drc with MIM.gR, lvs, pex); the
        MIM total printed by layout/hazir_cascade.tcl in ``make layout``
    * - G3
@@ -277,3 +277,29 @@ every CI run.
      - ``make sweeps`` (outside CI, doc/model-sweeps.md): eight more conv
        searches in CI, at about 2.4 CPU-minutes each (doc/notes/ci-time.md),
        would take it from 126 to about 146 of its 150 CPU-minutes
+   * - L1
+     - On the drawn limiter Rg is 24 units, and ng lost the lumped end
+       capacitance of the schematic's one long rhigh. ng took its PTAT drop
+       within the first microsecond of a 2.0 Vpp start-up, and the peak rose
+       to 1.555 V at fast_hot (limit 1.55 V). The same enable lets xmc act
+       before ng is up at a slow start-up, which dips vout and costs start-up
+       time at slow_cold.
+     - loses margin
+     - xcng, a 4 by 4 um MIM from ng to gnd, keeps the locked start-up row
+       (19.67 us at slow_cold) and leaves the peak 2 mV over, in
+       signoff/pending. Five sizes are recorded in
+       doc/notes/limiter-layout.md. A start-up path that holds xmc off until
+       ng has risen was not tried.
+     - conv (``startup``, ``vout_peak_clamped``), limstart
+   * - L2
+     - Magic writes the extracted capacitors in an order that changes from
+       run to run, so CI and a local run of one commit took different time
+       steps, and one mismatch sample of limdc stopped with a time step too
+       small in CI only. 2 of 32 shuffled orders of that sample's deck
+       stopped the same way.
+     - blocks CI
+     - layout/merge_fingers.py sorts and renames the capacitors before it
+       folds the resistor bodies, so every extraction gives the same netlist
+       (doc/notes/extraction-order.md).
+     - tests/test_casc.py (two orders give one netlist); limdc's 30 samples
+       (``limiter_knee_low_mc``, ``limiter_knee_high_mc``)

@@ -660,7 +660,7 @@ proc floorplan {} {
     set bank [interleave [list [chain xcrb 4 cr gnd] [chain xrg 24 ng gnd] [chain xrf 12 fs fh] \
         [chain xrh 4 fh gnd] [chain xcsr 1 sr ck]]]
     set y [row $y [list {cap xcvb 6 vout vb} {cap xcfh 5 fh gnd} {cap xcng 4 ng gnd} [list res_bank 84 $bank] \
-        {cap xcc 26 vout gate} {cap xcpb 26 vout pb} {cap xctap 26 vout tap} {cap xcref 13 vref gnd}]]
+        {cap xcc 26 vout gate} {cap xcpb 26 vout pb} {cap xctap 28.5 vout tap} {cap xcref 13 vref gnd}]]
 }
 
 # A survey run of the floorplan finds the nets that need a trunk and their
