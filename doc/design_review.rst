@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. A second reading of the plan added R1 and R2. The
 review of the first cut added C1 to C6, the review of the revised plan E1
-to E5, the review of the cascade on the kit's MIM limits G1 to G3, and with it the review of the model G4 and G5. Drawing the limiter and monitor added L1 and L2, found in CI runs of the extracted core. Each finding below is kept with the test or run that covers it. Rows in
+to E5, the review of the cascade on the kit's MIM limits G1 to G3, and with it the review of the model G4 and G5. Drawing the limiter and monitor added L1 to L4, found in CI runs of the extracted core. Each finding below is kept with the test or run that covers it. Rows in
 ``signoff/hazir.toml`` named in the last column are judged by ``signoff run`` in
 every CI run.
 
@@ -295,11 +295,30 @@ every CI run.
      - Magic writes the extracted capacitors in an order that changes from
        run to run, so CI and a local run of one commit took different time
        steps, and one mismatch sample of limdc stopped with a time step too
-       small in CI only. 2 of 32 shuffled orders of that sample's deck
-       stopped the same way.
+       small in CI only.
      - blocks CI
      - layout/merge_fingers.py sorts and renames the capacitors before it
        folds the resistor bodies, so every extraction gives the same netlist
        (doc/notes/extraction-order.md).
-     - tests/test_casc.py (two orders give one netlist); limdc's 30 samples
-       (``limiter_knee_low_mc``, ``limiter_knee_high_mc``)
+     - tests/test_casc.py (two orders give one netlist)
+   * - L3
+     - With the order fixed, idle and limramp stopped instead. Rerun with
+       the limiter's lines in 32 orders, idle stopped in 13 to 14 and limramp
+       in 7 to 10, schematic or extracted, each time on the edge where the
+       floor test raises valid. With the R2 chain's rhigh units as plain
+       resistors idle stopped in none.
+     - blocks CI
+     - First-order Gear in idle, limdc, limiv and limramp, which ran 0 of 32
+       orders into it; conv runs about five times slower at first order and
+       keeps the second (doc/notes/extraction-order.md).
+     - idle (``idle_current``), limdc's 30 samples (``limiter_knee_low_mc``,
+       ``limiter_knee_high_mc``), limramp (``limiter_slow_ramp``)
+   * - L4
+     - The drawn tap carries about 64 fF more to nets other than vout, so
+       after a fast rise it sat 1.5% under the divider's ratio, and vout
+       came down 16 mV over 40 us at slow_cold, 2.0 Vpp: settle_2v0 36.4 us
+       against 35.
+     - loses margin
+     - xctap 28.5 by 28.5 um, five times the added load more
+       (doc/notes/limiter-layout.md).
+     - conv at slow_cold, 2.0 Vpp (``settle_2v0``)

@@ -53,6 +53,8 @@ def fold_bodies(lines, bodies):
 def sort_caps(lines):
     caps = sorted((line.split() for line in lines if line[:1] == "C"),
                   key=lambda parts: (min(parts[1:3]), max(parts[1:3]), parts[3]))
+    if not caps:
+        return lines
     first = next(index for index, line in enumerate(lines) if line[:1] == "C")
     rest = [line for line in lines if line[:1] != "C"]
     named = [f"C{index} {min(parts[1:3])} {max(parts[1:3])} {' '.join(parts[3:])}"

@@ -45,7 +45,7 @@ The limiter (layout/hazir_limiter.tcl) and the monitor (layout/hazir_pgood.tcl) 
 - the monitor's PTAT pair and its replica in two rows around xmn1, with both centroids in its column, and its 23 resistor units interleaved in one row with a dummy at each end
 - the current mirrors of both blocks side by side in one orientation
 
-Magic writes an rhigh without its EXTBlock and nSD layers, which layout/resistor_layers.py adds to the flattened GDS of the limiter and the monitor. The core's MIM is 171838 um2, the cascade's 34 units (169564 um2) and the limiter's seven capacitors (2274 um2), within the kit's 174800 um2 for a whole chip (MIM.gR). `make layout` prints each block's total and the sum, and fails above that limit. Substrate ties keep every N+ area within 20 um of a tie (LU.b). `make extracted` merges the fingers of each device into one instance, keeps their junctions and every wiring capacitor, and moves the capacitance of each resistor body half onto each of its terminals. The failures met while drawing are in doc/notes/limiter-layout.md and doc/notes/pgood-layout.md.
+Magic writes an rhigh without its EXTBlock and nSD layers, which layout/resistor_layers.py adds to the flattened GDS of the limiter and the monitor. The core's MIM is 171974 um2, the cascade's 34 units (169564 um2) and the limiter's seven capacitors (2410 um2), within the kit's 174800 um2 for a whole chip (MIM.gR). `make layout` prints each block's total and the sum, and fails above that limit. Substrate ties keep every N+ area within 20 um of a tie (LU.b). `make extracted` merges the fingers of each device into one instance, keeps their junctions and every wiring capacitor, sorts the capacitors by their nets so that every extraction gives the same netlist (doc/notes/extraction-order.md), drops each resistor body's capacitance to the substrate, which the kit's model carries, and moves what couples a body to other nets onto the resistor's terminals. The failures met while drawing are in doc/notes/limiter-layout.md and doc/notes/pgood-layout.md.
 
 ![Cascade layout](doc/hazir_cascade_layout.png)
 
@@ -67,86 +67,87 @@ The datasheet is doc/datasheet.md.
 
 ## Results
 
-The tables below are spec/table.md from `signoff run` on each configuration, as run by `.ci/run` in a fresh clone with an empty HOME on commit a84ead4, alone on the machine (1969 s wall, 146.1 CPU-minutes). That run stopped after signoff/hazir.toml with SIGNOFF FAIL, because settle_2v0 missed at slow_cold (36.4 us against 35 us) and was not yet in signoff/pending; the next commit lists it. signoff/limiter.toml and signoff/pgood.toml were then run with `signoff run` in the same clone, and both gave SIGNOFF PASS. The drawn cascade gave SIGNOFF PASS. Those two runs took about 3 CPU-minutes more, which puts the whole of CI near 149 CPU-minutes. Every bench simulates the extracted blocks, except the model bench (below).
+The tables below are spec/table.md from `signoff run` on each configuration, as run by `.ci/run` in a fresh clone with an empty HOME on commit d51ccba. That run stopped after signoff/hazir.toml with SIGNOFF FAIL: its one failure outside signoff/pending was the pending row of settle_2v0, which the run met (19.62 us at slow_cold against 35 us) and which has since been removed. signoff/limiter.toml and signoff/pgood.toml were then run with `signoff run` in the same clone, and both gave SIGNOFF PASS. The drawn cascade gave SIGNOFF PASS. Every bench simulates the extracted blocks, the model bench's transistor run included. The wall and CPU times of the CI runs are in doc/notes/ci-time.md.
 
 | Corner | vout, 1.2 Vpp | PCE | Start-up to 1.1 V | vout, 2.0 Vpp | Peak, 2.0 Vpp | Handover, 1.2 / 2.0 Vpp | Limiter at 1.2 Vpp |
 |---|---|---|---|---|---|---|---|
-| tt | 1.4056 V | 74.8% | 11.9 us | 1.4605 V | 1.4876 V | 20.9 / 11.0 us | 1.09 uA |
-| slow_cold | 1.2708 V | 73.3% | 19.7 us | 1.4559 V | 1.4775 V | 32.9 / 12.3 us | 0.62 uA |
-| fast_hot | 1.3853 V | 61.8% | 8.3 us | 1.4736 V | 1.5519 V | 14.0 / 8.5 us | 1.98 uA |
+| tt | 1.4056 V | 74.8% | 11.9 us | 1.4604 V | 1.4877 V | 20.9 / 11.0 us | 1.09 uA |
+| slow_cold | 1.2708 V | 73.3% | 19.7 us | 1.4504 V | 1.4580 V | 32.6 / 12.3 us | 0.62 uA |
+| fast_hot | 1.3853 V | 61.8% | 8.3 us | 1.4736 V | 1.5520 V | 14.0 / 8.6 us | 1.98 uA |
 
-Limiter and monitor draw 0 at 1.2 V at tt (idle). The open rows are listed in `signoff/pending` with their reasons: the coarse loop's overshoot on a load step where the coarse shunt carries about 30 uA, settling within 35 us at slow_cold at 1.2 and 2.0 Vpp, settling within 5 mV at 40 us in limstart at slow_cold, and the 2.0 Vpp start-up peak at fast_hot, which on the drawn limiter trades against the start-up row at slow_cold (doc/notes/limiter-layout.md). The model agrees with the transistors within 0.55, 1.37 and 0.68% in vout and 0.82, 1.05 and 1.47 points in PCE (tt, slow_cold, fast_hot). The model bench names only the cascade in its cell list, so its own transistor run and its limiter and monitor currents still come from their schematics.
+The limiter and the monitor draw 1.20 uA at 1.2 V at tt (idle). The open rows are listed in `signoff/pending` with their reasons: the coarse loop's overshoot on a load step where the coarse shunt carries about 30 uA, settling within 35 us at slow_cold at 1.2 Vpp, settling within 5 mV at 40 us in limstart at the 1.22 Vpp strength (6.28 mV at tt, 5.94 mV at slow_cold), and the 2.0 Vpp start-up peak at fast_hot, which on the drawn limiter trades against the start-up row at slow_cold (doc/notes/limiter-layout.md). The model agrees with the transistors within 0.55, 1.40 and 0.68% in vout and 0.80, 1.13 and 1.47 points in PCE (tt, slow_cold, fast_hot), with the extracted limiter and monitor in its transistor run.
 
 ### Against the schematic limiter and monitor
 
 Drawing the limiter and the monitor moved these figures by more than 5 mV or 1 point against the CI run of d0538e6 (schematic limiter and monitor, same cascade):
 
 - Start-up to 1.1 V, 0.4 to 1.4 us later (slow_cold 18.27 to 19.67 us). At slow_cold the coarse path's xmc pulls the shunt gate up near 1.0 V before ng has its drop, and the drawn Rg takes longer to charge ng (doc/notes/limiter-layout.md).
-- Peak vout at a 2.0 Vpp start-up, 21 to 52 mV higher (fast_hot 1.4997 to 1.552 V), and limstart's peaks up to 42 mV higher, from the same node ng: drawn as 24 units Rg lost the lumped end capacitance that the model of one long resistor puts on ng, and xcng gives back only part of it, because more costs start-up time.
-- vout at 1.2 Vpp at tt, 1.4114 to 1.4056 V, vout at 2.0 Vpp at slow_cold, 1.446 to 1.456 V, and the top level's vout at slow_cold, 1.444 to 1.460 V. Not traced.
-- The fine path's handover up to 1.8 us later at 1.2 Vpp and up to 0.9 us earlier at 2.0 Vpp, and the settling rows from 6.5 us earlier to 2.7 us later, from the wiring on vb and the coarse path's start-up. The settling at slow_cold and 2.0 Vpp is now open.
-- limstart_settle and limstart_coarse_overshoot at slow_cold and 1.22 Vpp, 26.7 mV and 36.0% (7.5 mV and 33.1% before); at 1.2 Vpp settling fell from 19.4 to 3.0 mV.
+- Peak vout at a 2.0 Vpp start-up, 7 to 52 mV higher (fast_hot 1.4997 to 1.552 V), and limstart's peaks up to 43 mV higher, from the same node ng: drawn as 24 units Rg lost the lumped end capacitance that the model of one long resistor puts on ng, and xcng gives back only part of it, because more costs start-up time.
+- Settling at 2.0 Vpp, 4.4 to 14.1 us sooner (slow_cold 33.7 to 19.6 us). The drawn tap carries about 64 fF more to other nets, and xctap was made 28.5 um instead of 26 um to keep the tap's capacitive ratio at the divider's; the schematic's slower tail was vref's own approach (doc/notes/limiter-layout.md). With xctap at 26 um the drawn limiter had settled in 36.4 us.
+- vout at 1.2 Vpp at tt, 1.4114 to 1.4056 V, and the top level's vout at slow_cold, 1.444 to 1.4505 V. Not traced.
+- The fine path's handover up to 1.4 us later at 1.2 Vpp and up to 1.0 us earlier at 2.0 Vpp, and settling at 1.2 Vpp 0.5 to 1.2 us later, from the wiring on vb and the coarse path's start-up.
+- limstart_settle at slow_cold and 1.2 Vpp, 19.4 to 3.0 mV, and limstart_coarse_overshoot at 1.22 Vpp, 3.1 and 2.9 points higher (tt 33.3%, slow_cold 36.0%).
 - The monitor's rising threshold 9 to 15 mV higher and its hysteresis 13 to 27 mV larger, from the wiring capacitance on det, pgb and pg (doc/notes/pgood-layout.md), and pg during a start-up up to 43 mV (0.1 V allowed) from coupling to vout.
-- The mismatch rows of the limiter and monitor (limiter_knee_*_mc, limiter_floor_margin_mc, pg_rise_mc, pg_hyst_mc) moved sample by sample by up to 114 mV, because the extracted netlist draws its samples on other device instances. Their spreads and limits are in the tables.
-- limloop's phase margin at fast_hot, 90.2 to 91.5 deg.
+- The mismatch rows of the limiter and monitor (limiter_knee_*_mc, limiter_floor_margin_mc, pg_rise_mc, pg_hyst_mc) moved sample by sample by up to 113 mV, because the extracted netlist draws its samples on other device instances. Their spreads and limits are in the tables.
+- limloop's phase margin at fast_hot, 90.2 to 91.4 deg.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, whole circuit, typical | at least 1.2 | 1.4056 | V | tt rload=10000.0 vin_pp=1.2 | 1.4056 | 1.4056 | met |
 | Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, extracted cascade | at least 1.2 | 1.2708 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.2708 | 1.4056 | met |
-| PCE at 1.2 Vpp into 10 kOhm, P_out,DC over P_in,AC over the last 20 cycles | at least 45 | 61.764 | % | fast_hot rload=10000.0 vin_pp=1.2 | 61.764 | 74.763 | met |
-| Vout at 2.0 Vpp into 10 kOhm \|\| 1 nF, limiter active | at most 1.5 | 1.4736 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.4559 | 1.4736 | met |
-| Start-up from 0 V to 1.1 V at 1.2 Vpp into 10 kOhm \|\| 1 nF | at most 20 | 19.672 | us | slow_cold rload=10000.0 vin_pp=1.2 | 8.3186 | 19.672 | met |
+| PCE at 1.2 Vpp into 10 kOhm, P_out,DC over P_in,AC over the last 20 cycles | at least 45 | 61.762 | % | fast_hot rload=10000.0 vin_pp=1.2 | 61.762 | 74.763 | met |
+| Vout at 2.0 Vpp into 10 kOhm \|\| 1 nF, limiter active | at most 1.5 | 1.4736 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.4504 | 1.4736 | met |
+| Start-up from 0 V to 1.1 V at 1.2 Vpp into 10 kOhm \|\| 1 nF | at most 20 | 19.672 | us | slow_cold rload=10000.0 vin_pp=1.2 | 8.3177 | 19.672 | met |
 | Power-good rising threshold | at least 0.9, at most 1.15 | 1.0839 | V | slow_cold | 1.0262 | 1.0839 | met |
 | Power-good rising threshold, mismatch | at least 0.9, at most 1.15 | 1.0643 | V | tt sample 5 | 1.0341 | 1.0643 | met |
-| Power-good hysteresis | at least 50 | 103.26 | mV | fast_hot | 103.26 | 125.74 | met |
+| Power-good hysteresis | at least 50 | 103.25 | mV | fast_hot | 103.25 | 125.74 | met |
 | Power-good hysteresis, mismatch | at least 50 | 109.99 | mV | tt sample 25 | 109.99 | 112.85 | met |
 | Monitor self-bias start-up: PG level over Vout after a 1 ms ramp of the output from 0 V to vdd | at least 0.9 | 1 |  | fast_hot | 1 | 1 | met |
-| Limiter clamp loop phase margin, clamping, with the 1 nF hold capacitor | at least 45 | 59.809 | deg | fast_hot | 59.809 | 121.73 | met |
+| Limiter clamp loop phase margin, clamping, with the 1 nF hold capacitor | at least 45 | 60.649 | deg | fast_hot | 60.649 | 121.96 | met |
 | Limiter and monitor supply current at a 1.2 V output, from a transient | at most 1.5 | 1.2034 | uA | tt | 1.2034 | 1.2034 | met |
-| Model Vout against the transistors at 1.2 Vpp into 10 kOhm | at most 4 | 1.3685 | % | slow_cold | 0.54967 | 1.3685 | met |
+| Model Vout against the transistors at 1.2 Vpp into 10 kOhm | at most 4 | 1.404 | % | slow_cold | 0.5461 | 1.404 | met |
 | Vout at 1.0 Vpp into 10 kOhm, extracted, typical | at least 1.2 | 1.0494 | V | tt rload=10000.0 vin_pp=1.0 | 1.0494 | 1.0494 | missed (stretch) |
 | PCE at 1.2 Vpp into 10 kOhm, extracted, typical | at least 60 | 74.763 | % | tt rload=10000.0 vin_pp=1.2 | 74.763 | 74.763 | met (stretch) |
-| Highest pg while vout is below 0.85 V, real start-up at 1.2 Vpp | at most 0.1 | 0.042999 | V | slow_cold rload=10000.0 vin_pp=1.2 | 0.029226 | 0.042999 | met |
+| Highest pg while vout is below 0.85 V, real start-up at 1.2 Vpp | at most 0.1 | 0.042999 | V | slow_cold rload=10000.0 vin_pp=1.2 | 0.029225 | 0.042999 | met |
 | pg over vout at the end of a start-up at 1.2 Vpp | at least 0.9 | 0.99992 |  | slow_cold rload=10000.0 vin_pp=1.2 | 0.99992 | 0.99999 | met |
-| Limiter current at the 1.2 Vpp operating point | at most 12 | 1.9788 | uA | fast_hot rload=10000.0 vin_pp=1.2 | 0.62286 | 1.9788 | met |
+| Limiter current at the 1.2 Vpp operating point | at most 12 | 1.9788 | uA | fast_hot rload=10000.0 vin_pp=1.2 | 0.62349 | 1.9788 | met |
 | Largest excess of a pMOS terminal over its well, 1.2 Vpp | at most 300 | 277.74 | mV | slow_cold rload=10000.0 vin_pp=1.2 | 178.52 | 277.74 | met |
-| Stage-3 input amplitude over the terminal amplitude, 1.2 Vpp | at least 0.95 | 0.95134 |  | fast_hot rload=10000.0 vin_pp=1.2 | 0.95134 | 0.96904 | met |
-| Peak vout during a 2.0 Vpp start-up | at most 1.55 | 1.5519 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.4775 | 1.5519 | missed |
-| Largest gate-source or gate-drain voltage of any LV device, 2.0 Vpp | at most 1.5 | 1.1582 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.0716 | 1.1582 | met |
-| Largest excess of a pMOS terminal over its well, 2.0 Vpp | at most 300 | 295.57 | mV | slow_cold rload=10000.0 vin_pp=2.0 | 229.28 | 295.57 | met |
-| Limiter output at 12 uA sink current | at least 1.4 | 1.4477 | V | slow_cold | 1.4477 | 1.472 | met |
-| Limiter output at 2 mA sink current | at most 1.48 | 1.4739 | V | fast_hot | 1.4481 | 1.4739 | met |
-| Limiter output at 12 uA sink current, mismatch | at least 1.4 | 1.4358 | V | tt sample 6 | 1.4358 | 1.4959 | met |
-| Limiter output at 2 mA sink current, mismatch | at most 1.5 | 1.4969 | V | tt sample 1 | 1.4368 | 1.4969 | met |
-| Peak vout under a slow current-limited ramp (reference start-up) | at most 1.5 |  | V |  |  |  | not measured |
-| Peak vout from 0 V, source of the rectifier's strength, limiter and monitor | at most 1.55 | 1.522 | V | fast_hot vin_pp=2.0 | 1.2877 | 1.522 | met |
-| Time from 0 V until the fine path holds the shunt gate | at most 35 | 29.516 | us | slow_cold vin_pp=1.2 | 8.776 | 29.516 | met |
-| vout at 40 us less its mean over the last 100 us of 1 ms, magnitude | at most 5 | 26.729 | mV | slow_cold vin_pp=1.22 | 0.024 | 26.729 | missed |
-| Shunt current overshoot on a 10% load step, coarse path with the fine reference held dead | at most 25 | 35.984 | % | slow_cold vin_pp=1.22 | 0 | 35.984 | missed |
-| Settled vref less the vref at which valid rises, mismatch | at least 50 | 80.333 | mV | tt sample 6 | 80.333 | 168.97 | met |
+| Stage-3 input amplitude over the terminal amplitude, 1.2 Vpp | at least 0.95 | 0.95136 |  | fast_hot rload=10000.0 vin_pp=1.2 | 0.95136 | 0.96905 | met |
+| Peak vout during a 2.0 Vpp start-up | at most 1.55 | 1.552 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.458 | 1.552 | missed |
+| Largest gate-source or gate-drain voltage of any LV device, 2.0 Vpp | at most 1.5 | 1.1582 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.0719 | 1.1582 | met |
+| Largest excess of a pMOS terminal over its well, 2.0 Vpp | at most 300 | 295.42 | mV | slow_cold rload=10000.0 vin_pp=2.0 | 229.28 | 295.42 | met |
+| Limiter output at 12 uA sink current | at least 1.4 | 1.4478 | V | slow_cold | 1.4478 | 1.472 | met |
+| Limiter output at 2 mA sink current | at most 1.48 | 1.4739 | V | fast_hot | 1.4482 | 1.4739 | met |
+| Limiter output at 12 uA sink current, mismatch | at least 1.4 | 1.4233 | V | tt sample 6 | 1.4233 | 1.4901 | met |
+| Limiter output at 2 mA sink current, mismatch | at most 1.5 | 1.4912 | V | tt sample 1 | 1.4243 | 1.4912 | met |
+| Peak vout under a slow current-limited ramp (reference start-up) | at most 1.5 | 1.4892 | V | fast_hot t_ramp=0.001 | 1.4481 | 1.4892 | met |
+| Peak vout from 0 V, source of the rectifier's strength, limiter and monitor | at most 1.55 | 1.5221 | V | fast_hot vin_pp=2.0 | 1.2877 | 1.5221 | met |
+| Time from 0 V until the fine path holds the shunt gate | at most 35 | 29.177 | us | slow_cold vin_pp=1.2 | 8.798 | 29.177 | met |
+| vout at 40 us less its mean over the last 100 us of 1 ms, magnitude | at most 5 | 6.283 | mV | tt vin_pp=1.22 | 0.028 | 6.283 | missed |
+| Shunt current overshoot on a 10% load step, coarse path with the fine reference held dead | at most 25 | 36.021 | % | slow_cold vin_pp=1.22 | 0 | 36.021 | missed |
+| Settled vref less the vref at which valid rises, mismatch | at least 50 | 74.951 | mV | tt sample 6 | 74.951 | 170.94 | met |
 | pg over vout after a 5 us ramp of the output from 0 V to vdd | at least 0.9 | 1 |  | fast_hot | 1 | 1 | met |
 | Lowest pg over vout from the rising threshold up to a 1.6 V output | at least 0.9 | 0.99979 |  | slow_cold | 0.99979 | 0.99987 | met |
-| Fine path valid, from the start of a 1.2 Vpp run | at most 35 | 32.939 | us | slow_cold rload=10000.0 vin_pp=1.2 | 14.03 | 32.939 | met |
-| Fine path valid, from the start of a 2.0 Vpp run | at most 35 | 12.331 | us | slow_cold rload=10000.0 vin_pp=2.0 | 8.5361 | 12.331 | met |
-| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 1.2 Vpp run | at most 35 | 43.666 | us | slow_cold rload=10000.0 vin_pp=1.2 | 19.834 | 43.666 | missed |
-| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 2.0 Vpp run | at most 35 | 36.447 | us | slow_cold rload=10000.0 vin_pp=2.0 | 15.582 | 36.447 | missed |
-| Vout of the shipped top level at a fixed coil drive of 1.8 mA into 10 kOhm \|\| 1 nF | at least 1.2 | 1.3798 | V | fast_hot drive_fixed=0.0018 t_run=5e-05 | 1.3798 | 1.46 | met |
-| pg over vout of the shipped top level at a fixed coil drive of 1.8 mA | at least 0.9 | 0.99998 |  | tt drive_fixed=0.0018 t_run=5e-05 | 0.99998 | 1 | met |
+| Fine path valid, from the start of a 1.2 Vpp run | at most 35 | 32.615 | us | slow_cold rload=10000.0 vin_pp=1.2 | 14.03 | 32.615 | met |
+| Fine path valid, from the start of a 2.0 Vpp run | at most 35 | 12.256 | us | slow_cold rload=10000.0 vin_pp=2.0 | 8.5611 | 12.256 | met |
+| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 1.2 Vpp run | at most 35 | 43.665 | us | slow_cold rload=10000.0 vin_pp=1.2 | 19.83 | 43.665 | missed |
+| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 2.0 Vpp run | at most 35 | 20.545 | us | tt rload=10000.0 vin_pp=2.0 | 15.633 | 20.545 | met |
+| Vout of the shipped top level at a fixed coil drive of 1.8 mA into 10 kOhm \|\| 1 nF | at least 1.2 | 1.3798 | V | fast_hot drive_fixed=0.0018 t_run=5e-05 | 1.3798 | 1.4599 | met |
+| pg over vout of the shipped top level at a fixed coil drive of 1.8 mA | at least 0.9 | 0.99998 |  | tt drive_fixed=0.0018 t_run=5e-05 | 0.99998 | 0.99998 | met |
 | Model Vout at 1.2 Vpp into 10 kOhm, from the per-stage characterisation | at least 1.2 | 1.2919 | V | slow_cold | 1.2919 | 1.4174 | met |
-| Model PCE against the transistors' at 1.2 Vpp into 10 kOhm, both at the amplitude the transistor run measured | at most 3 | 1.4689 | points | fast_hot | 0.81595 | 1.4689 | met |
+| Model PCE against the transistors' at 1.2 Vpp into 10 kOhm, both at the amplitude the transistor run measured | at most 3 | 1.4723 | points | fast_hot | 0.80448 | 1.4723 | met |
 
 The cascade alone (casc):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Vout of the extracted cascade alone at 1.2 Vpp into 10 kOhm \|\| 1 nF | at least 1.2 | 1.2748 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.2748 | 1.4109 | met |
+| Vout of the extracted cascade alone at 1.2 Vpp into 10 kOhm \|\| 1 nF | at least 1.2 | 1.2746 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.2746 | 1.4109 | met |
 
 The limiter alone (limdc) and the monitor alone (pgth):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output of the extracted limiter alone at 2 mA sink current | at most 1.5 | 1.4739 | V | fast_hot | 1.4481 | 1.4739 | met |
+| Output of the extracted limiter alone at 2 mA sink current | at most 1.5 | 1.4739 | V | fast_hot | 1.4482 | 1.4739 | met |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -40,3 +40,28 @@ The first CI run with both blocks drawn (commit 366e856) missed the locked start
 conv's start-up at slow_cold ran 8.0 us behind the top bench in both the schematic and the first extracted run. conv itself (`signoff sim`) gave 19.41 us at slow_cold and a 1.558 V peak at fast_hot and 2.0 Vpp with 3 by 3 um, and 19.67 us and 1.552 V with 4 by 4 um, against the 20 us start-up row and the 1.55 V peak row. 4 by 4 um was kept, because the start-up row is the specification's, and the peak row stands in signoff/pending.
 
 The coarse path still lets xmc act before ng is up at a slow start-up. A start-up path that holds xmc off until ng has risen would remove the dip, but it moves the coarse clamp at a 2.0 Vpp start-up, and it was not tried.
+
+## Settling at 2.0 Vpp, slow_cold: the tap's capacitive ratio
+
+settle_2v0 at slow_cold went from 33.7 us (schematic limiter) to 36.4 us (CI run of a84ead4, limit
+35 us). A hand copy of conv's deck at slow_cold and 2.0 Vpp, at the drive conv's search had found
+(4.727 mA), with vref, tap, gate and ng saved, cycle means:
+
+| | schematic limiter | drawn, xctap 26 um | drawn, 29 um | drawn, 30 um |
+|---|---|---|---|---|
+| vout at 24 us | 1.4193 V | 1.4698 V | 1.4437 V | 1.4313 V |
+| vout at 58 us | 1.4466 V | 1.4536 V | 1.4470 V | 1.4405 V |
+| tap / vout at 24 us | 0.8348 | 0.8208 | 0.8346 | 0.8415 |
+| vref at 24 us | 1.1907 V | 1.2055 V | 1.2058 V | 1.2057 V |
+
+- Cause: xctap (26 by 26 um) was sized so that a fast step of vout lands on the tap at 5/6, five times
+  the tap's load to other nets. The drawn tap carries about 64 fF more to nets other than vout (42 fF
+  to gnd, 8 fF to d2, the rest spread), which put the tap 1.5% low after the handover. The loop held the
+  tap at vref, so vout stood about 20 mV high at 24 us and came down only as the slow_cold diodes took
+  the tap to their own ratio. The schematic's slower tail is vref's own approach (1.1907 V at 24 us).
+- Fix: xctap 28.5 by 28.5 um (about 0.33 pF more, five times the added load), between the 29 um run,
+  which came up from 3 mV low, and the interpolation of the three drawn sizes. The core's MIM goes from
+  171838 to 171974 um2 and the block's area does not change. `signoff sim` of conv on the drawn
+  limiter with xctap 28.5 um (commit 7cae9c8 with that one change): settle_2v0 at slow_cold 19.62 us
+  (was 36.4 us), the slow_cold 1.2 Vpp start-up 19.67 us as before, and the fast_hot 2.0 Vpp peak
+  1.55196 V, unchanged (it is set before the handover, by the coarse path).
