@@ -57,7 +57,7 @@ A Python model (model/rectifier.py, numpy and scipy) gives vout, PCE and ripple 
 
 - each of the twelve switches alone, from its own device line in the netlist, with its drive (the differential between the stage inputs) and its drop swept from conduction through reverse leakage, and each nMOS at six source levels for its body effect
 - the coupling capacitors and the rail capacitors of v1 and v2 from their MIM units at the corner, the stage inputs' wiring load and the coil terminals' bottom-plate capacitance from the netlist's capacitors, and the coil tank from benches/tank.inc
-- the limiter's and the monitor's DC currents against vout
+- the limiter's and the monitor's DC currents against vout, from their schematics
 
 The whole cascade is solved over one carrier cycle at once: the common level of the coil terminals (held only by the bottom plates), the four coupled inputs of stages 2 and 3, v1, v2 and vout each keep the charge balance of their capacitors against the switch, load, limiter and monitor currents, phase step by phase step, at zero mean current. The terminal waveform carries the harmonics that the rectifier's own current makes across the coil tank, scaled so that its peak to peak is the input amplitude. PCE is the load's DC power over the real input power; the capacitors' charge returns each cycle and counts nothing. Ripple is vout's peak to peak over the cycle. Nothing is fitted to a conv result. Each equation and its source is listed at the head of model/rectifier.py. Why the earlier model, which held the rails as DC levels, read 2% low is in doc/notes/model-whole-cycle.md, and the failures met while the solver was built are in doc/notes/model-solver.md.
 
@@ -67,7 +67,7 @@ The datasheet is doc/datasheet.md.
 
 ## Results
 
-The tables below are spec/table.md from `signoff run` on each configuration, as run by `.ci/run` in a fresh clone with an empty HOME on commit d51ccba. That run stopped after signoff/hazir.toml with SIGNOFF FAIL: its one failure outside signoff/pending was the pending row of settle_2v0, which the run met (19.62 us at slow_cold against 35 us) and which has since been removed. signoff/limiter.toml and signoff/pgood.toml were then run with `signoff run` in the same clone, and both gave SIGNOFF PASS. The drawn cascade gave SIGNOFF PASS. Every bench simulates the extracted blocks, the model bench's transistor run included. The wall and CPU times of the CI runs are in doc/notes/ci-time.md.
+The tables below are spec/table.md from `signoff run` on each configuration, as run by `.ci/run` in a fresh clone with an empty HOME on commit d51ccba. That run stopped after signoff/hazir.toml with SIGNOFF FAIL: its one failure outside signoff/pending was the pending row of settle_2v0, which the run met (19.62 us at slow_cold against 35 us) and which has since been removed. signoff/limiter.toml and signoff/pgood.toml were then run with `signoff run` in the same clone, and both gave SIGNOFF PASS. The drawn cascade gave SIGNOFF PASS. Every bench simulates the extracted blocks, the model bench's transistor run included. The one exception is the model's own table of the limiter's and the monitor's DC currents against vout (block_currents in model/characterise.py), which is still taken from their schematics. The wall and CPU times of the CI runs are in doc/notes/ci-time.md.
 
 | Corner | vout, 1.2 Vpp | PCE | Start-up to 1.1 V | vout, 2.0 Vpp | Peak, 2.0 Vpp | Handover, 1.2 / 2.0 Vpp | Limiter at 1.2 Vpp |
 |---|---|---|---|---|---|---|---|

@@ -58,3 +58,5 @@ d0538e6, with the 10 ns step, took 144.2 CPU-minutes alone on the machine, withi
 With the limiter and the monitor extracted, the first run (366e856) took 172.4 CPU-minutes up to the end of signoff/hazir.toml, over the budget: every limiter bench ran 12 to 34% longer on the extracted limiter (1072 capacitors, 57 resistor units against 21). limdc now names its stair's 2 us rise as the maximum step instead of 0.5 us; its 33 runs fell from about 1342 s to about 390 s, and all 66 knee figures stayed within 0.12 mV. Dropping the resistor bodies' substrate capacitance left 1520 fF and fewer capacitors in the limiter. The run of a84ead4 took 146.1 CPU-minutes and 1969 s wall up to the end of signoff/hazir.toml, and signoff/limiter.toml and signoff/pgood.toml about 3 CPU-minutes more.
 
 The run of d51ccba (first-order Gear in idle, limdc, limiv and limramp; the model bench's transistor run on the extracted limiter and monitor) stopped after signoff/hazir.toml, so it printed no CPU total; its spec check took 1097 s against 1011 s for the run of 7cae9c8 before those changes. First order costs limdc about 24% more CPU a run (13.0 against 10.4 s); the model bench's transistor run with the extracted blocks took 2 min 37 s at tt alone on the machine, against about 2 min 23 s with the schematics in a loaded CI run (doc/notes/extraction-order.md).
+
+The run of 855b100, whose circuit and benches are those of d51ccba, finished whole alone on the machine: 1903 s wall and 139.6 CPU-minutes (user 138 min 9 s, system 1 min 29 s), within the budget. Its spec/values.csv of hazir is byte-identical to that of the d51ccba run.
