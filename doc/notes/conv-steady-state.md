@@ -42,3 +42,17 @@ Only fast_hot agrees within 5 mV, 1 point of PCE and 2 uA of limiter current.
 - At tt the fine path winds its gate down after the handover at 20.3 us, vout overshoots the 1.464 V knee, and the limiter takes over only near the end of the 50 us run. The settled output is 22.8 mV lower and the limiter takes 8.1 uA, inside the 12 uA row. PCE at tt settles at 70.5%, still above the 45% row and the 60% stretch row.
 - At slow_cold the limiter does not act at 1.2 Vpp, and vout rises with the pump's own time constant of about 10 us. At 50 us it is still 9.1 mV short, so the CI figure is the lower one and vout_min holds with margin either way.
 - conv's settle_1v2 row (every later cycle mean within 5 mV by 35 us) fails at both corners for the same reasons and stays open with them. A replica gate floor that ended the windup is described in doc/notes/limiter-two-paths.md, with the reason it was taken out; the cell of 0350be6 has a gate-floor diode in the sink instead.
+
+## On the drawn core (circuit of d51ccba)
+
+Run in the clone of commit 855b100 (/work/ci-j after its CI run, circuit and benches of d51ccba), with the extracted cascade, limiter and monitor. The drive is each corner's 1.2 Vpp search result of that run.
+
+| Corner | vout, 50 us / 400 us | PCE, 50 us / 400 us | Limiter, 50 us / 400 us |
+|---|---|---|---|
+| tt | 1.40564 / 1.40556 V | 74.763 / 74.756% | 1.090 / 1.106 uA |
+| slow_cold | 1.27080 / **1.27589 V** | 73.27 / 73.86% | 0.623 / 0.626 uA |
+| fast_hot | 1.38529 / 1.38528 V | 61.762 / 61.761% | 1.979 / 1.979 uA |
+
+- tt and fast_hot agree within 0.08 mV, 0.01 points and 0.02 uA.
+- slow_cold misses by 5.09 mV against 5 mV (PCE +0.59 points, inside its tolerance): the same pump tail as before and as settle_1v2 at slow_cold. The 50 us figure is the lower one, so vout_min (1.2708 V against 1.2 V) holds either way. The item stays open in signoff/pending as steady_slow_cold.
+- The 2.0 Vpp runs were not held for 400 us on the drawn core. A 60 us hand run at slow_cold and 2.0 Vpp with xctap at 29 um came within 3 mV of its 58 us value by 24 us (doc/notes/limiter-layout.md); the kept 28.5 um was not run past conv's 50 us.
