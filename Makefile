@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ss_hot ff_cold ss_capwcs ff_capbcs sf_cold sf_hot fs_cold fs_hot
 
-.PHONY: all netlists layout extracted layout-png typical test pytest signoff steady crossings crossings-monitor rules plots sweeps clean
+.PHONY: all netlists layout extracted layout-png typical test pytest signoff steady crossings crossings-monitor rules plots sweeps source-resistance clean
 
 all: netlists extracted
 
@@ -107,6 +107,13 @@ plots: netlists extracted
 	signoff sim -j 1 --out build/plots/limiv doc/plots.toml limiv --corner tt,slow_cold,fast_hot
 	signoff sim -j 1 --out build/plots/pghyst doc/plots.toml pghyst --corner tt
 	python3 doc/plots.py
+
+# RECTIFIER OUTPUT RESISTANCE
+# The extracted cascade's output resistance near the limiter's knee at seven coil drives, which
+# benches/limloop.sp takes as its rectifier source. Outside CI.
+source-resistance: netlists extracted
+	signoff sim -j 2 --out build/source benches/source.toml rectout --corner tt,slow_cold,fast_hot \
+	  --at drive_fixed=0.8e-3,0.95e-3,1.3e-3,1.75e-3,2.6e-3,4e-3,6e-3
 
 # MODEL SWEEPS
 # The model bench at each corner, conv at six points off the CI grid, then the model's grid, the input it holds from and

@@ -1,10 +1,10 @@
-HAZIR limloop: clamp loop phase margin against source resistance
+HAZIR limloop: clamp loop phase margin against source resistance and load
 
 .include cells/hazir_limiter.spice
 
 * LOOP BREAK
 * The limiter senses and sinks at the same pin, so a break at the pin joins two one-ports: the network
-* (source resistance, 1 nF, 10 kOhm) and the limiter's pin admittance, which holds the whole clamp loop.
+* (source resistance, 1 nF, load) and the limiter's pin admittance, which holds the whole clamp loop.
 * A series voltage injection there reads Tv = Z_net Y_lim exactly, and 1 + Tv has the zeros of the
 * clamp loop's 1 + T plus those of the passive network, which are stable. A current injection in a
 * second copy reads Ti, and Tv Ti = 1 shows that no other path crosses the break; Middlebrook's
@@ -12,17 +12,17 @@ HAZIR limloop: clamp loop phase margin against source resistance
 * injections run in two like copies of the circuit in one ac analysis.
 
 * SOURCE AND LOAD
-* vsrc puts ishunt into the shunt at every source resistance, with vknee at the pin and 10 kOhm beside
+* vsrc puts ishunt into the shunt at every source resistance, with vknee at the pin and rload beside
 * it. vknee starts at 1.46 V and is then taken from the operating point five times, because at 500 Ohm
 * a knee 10 mV off moves the shunt current by 20 uA.
-.param rs=1k ishunt=1m vknee=1.46
-.param vdrive={vknee + rs*(ishunt + vknee/10k)}
+.param rs=1k rload=10k ishunt=1m vknee=1.46
+.param vdrive={vknee + rs*(ishunt + vknee/rload)}
 
 * COPY V: VOLTAGE INJECTION
 vsrcv srcv 0 dc {vdrive}
 rsrcv srcv netv {rs}
 choldv netv 0 1n
-rloadv netv 0 10k
+rloadv netv 0 {rload}
 vinj pinv netv dc 0 ac 1
 xlimv pinv 0 hazir_limiter
 
@@ -30,10 +30,14 @@ xlimv pinv 0 hazir_limiter
 vsrci srci 0 dc {vdrive}
 rsrci srci neti {rs}
 choldi neti 0 1n
-rloadi neti 0 10k
+rloadi neti 0 {rload}
 vbreak pini neti dc 0
 iinj 0 pini dc 0 ac 1
 xlimi pini 0 hazir_limiter
+
+* The corner is told by the temperature, which the rectifier's source table needs.
+btemp tcorner 0 v = temper
+rtemp tcorner 0 1meg
 
 * The reference core has a zero-current state, so the operating point is pointed at the clamping one.
 .nodeset v(pinv)=1.45 v(pini)=1.45 v(netv)=1.45 v(neti)=1.45
@@ -57,82 +61,181 @@ xlimi pini 0 hazir_limiter
 + v(xlimi.fdead)=0
 
 .control
-let rlist = vector(4)
-let rlist[0] = 500
-let rlist[1] = 1k
-let rlist[2] = 2k
-let rlist[3] = 5k
-let ilist = vector(4)
-let ilist[0] = 10u
-let ilist[1] = 100u
-let ilist[2] = 1m
-let ilist[3] = 2m
+* CASES
+* Stiff sources first (pm_deg): 0.5 to 5 kOhm into 10 kOhm at four shunt currents. Then the
+* rectifier as the source (pm_rect_deg): its own output resistance near the knee at the current it
+* gives there, into 5, 10 and 50 kOhm, from 5 uA to 1 mA of shunt current.
+compose stiffrs values 500 1k 2k 5k
+compose stiffis values 10u 100u 1m 2m
+compose rectrl values 5k 10k 50k
+compose rectis values 5u 10u 20u 50u 100u 300u 1m
+
+* RECTIFIER OUTPUT RESISTANCE
+* `make source-resistance` on the extracted cascade of 743c11c: vout held 10 mV either side of
+* 1.455 V at a fixed coil drive of 0.8 to 6 mA, mean currents over the last 20 carrier cycles of
+* 30 us (benches/rectout.sp). Each row is the current that the cascade gives at 1.455 V (uA) and
+* its output resistance there (kOhm). Between rows the resistance is interpolated, and beyond the
+* table it is held at the end row.
+compose ttia values 3.33 27.2 84.5 160.2 308.1 555.6 903.5
+compose ttrs values 5.61 5.63 5.82 6.05 6.61 10.80 11.10
+compose scia values 20.3 42.7 97.6 171.0 313.7 553.1 898.0
+compose scrs values 13.38 14.49 16.07 17.39 21.93 25.16 23.62
+compose fhia values 25.9 105.7 261.4 524.5 893.5
+compose fhrs values 2.43 2.49 2.82 3.38 5.42
+
+let ncases = 37
+let casekind = vector(37)
+let casers = vector(37)
+let caserl = vector(37)
+let caseis = vector(37)
+let c = 0
 let n = 0
-let isink = 0
-let validratio = 0
 while n < 4
-  let inow = const.ilist[const.n]
-  alterparam ishunt = $&inow
   let j = 0
   while j < 4
-    let rnow = const.rlist[const.j]
-    alterparam rs = $&rnow
-    alterparam vknee = 1.46
-    reset
-    op
-    repeat 5
-      let vknow = v(pinv)
-      alterparam vknee = $&vknow
-      reset
-      op
-    end
-    let isink = -i(vinj)
-    let validratio = v(xlimv.valid)/v(pinv)
-    echo "limloop: rs $&rnow Ohm, shunt current $&isink A for $&inow A, pin $&v(pinv) V"
-    ac dec 20 1 100meg
-    let tv = -v(netv)/v(pinv)
-    let ti = i(vbreak)/(1 - i(vbreak))
-    let closure = mag(tv*ti - 1)
-    meas ac closure_max max closure
-    let tmag = mag(tv)
-    let tph = cph(tv)*180/pi
-    * A gain that never crosses 1 in the band leaves no crossover to measure, so it is checked first.
-    meas ac tmax max tmag
-    meas ac tmin min tmag
-    let fcfound = 0
-    let pm = 0
-    if tmax > 1
-      if tmin < 1
-        meas ac fc when tmag=1 fall=1
-        meas ac ph_at_fc find tph at=fc
-        let pm = 180 + ph_at_fc
-        let fcfound = fc
-      end
-    end
-    echo "limloop: largest |Tv Ti - 1| $&closure_max"
-    echo "limloop: crossover $&fcfound Hz"
-    * A run that did not land in the clamping state of the fine path, or near its current, is no result.
-    let iratio = isink/inow
-    if validratio < 0.9
-      echo "limloop: valid is low, the fine path does not hold the gate"
-      let iratio = 0
-    end
-    if fcfound <= 0
-      echo "limloop: no crossover"
-      let iratio = 0
-    end
-    if iratio < 0.5
-      echo "pm_deg = failed"
-    else
-      if iratio > 2
-        echo "pm_deg = failed"
-      else
-        echo "pm_deg = $&pm"
-      end
-    end
+    let casekind[const.c] = 0
+    let casers[const.c] = const.stiffrs[const.j]
+    let caserl[const.c] = 10k
+    let caseis[const.c] = const.stiffis[const.n]
+    let c = const.c + 1
     let j = const.j + 1
   end
   let n = const.n + 1
+end
+let n = 0
+while n < 3
+  let j = 0
+  while j < 7
+    let casekind[const.c] = 1
+    let casers[const.c] = 0
+    let caserl[const.c] = const.rectrl[const.n]
+    let caseis[const.c] = const.rectis[const.j]
+    let c = const.c + 1
+    let j = const.j + 1
+  end
+  let n = const.n + 1
+end
+
+let tablen = 0
+let tabia = vector(7)
+let tabrs = vector(7)
+let isink = 0
+let validratio = 0
+let rnow = 0
+let vknow = 0
+let iavail = 0
+let k = 0
+let c = 0
+while c < const.ncases
+  let inow = const.caseis[const.c]
+  let rlnow = const.caserl[const.c]
+  let kind = const.casekind[const.c]
+  alterparam ishunt = $&inow
+  alterparam rload = $&rlnow
+  alterparam vknee = 1.46
+  let rnow = const.casers[const.c]
+  if kind eq 0
+    alterparam rs = $&rnow
+  else
+    alterparam rs = 10k
+  end
+  reset
+  op
+  if kind eq 1
+    * Table of the corner: slow_cold at 0 C, fast_hot at 70 C, tt between
+    let tnow = v(tcorner)
+    let tablen = 7
+    let tabia = const.ttia
+    let tabrs = const.ttrs
+    if tnow < 20
+      let tabia = const.scia
+      let tabrs = const.scrs
+    end
+    if tnow > 50
+      let tablen = 5
+      let tabia = const.fhia
+      let tabrs = const.fhrs
+    end
+  end
+  repeat 5
+    let vknow = v(pinv)
+    alterparam vknee = $&vknow
+    if kind eq 1
+      let iavail = (const.inow + const.vknow/const.rlnow)*1e6
+      let rnow = const.tabrs[0]*1k
+      if iavail > const.tabia[const.tablen - 1]
+        let rnow = const.tabrs[const.tablen - 1]*1k
+      end
+      let k = 0
+      while k < const.tablen - 1
+        if iavail >= const.tabia[const.k]
+          if iavail <= const.tabia[const.k + 1]
+            let rnow = 1k*(const.tabrs[const.k] + (const.tabrs[const.k + 1] - const.tabrs[const.k])*(iavail - const.tabia[const.k])/(const.tabia[const.k + 1] - const.tabia[const.k]))
+          end
+        end
+        let k = const.k + 1
+      end
+      alterparam rs = $&rnow
+    end
+    reset
+    op
+  end
+  let isink = -i(vinj)
+  let validratio = v(xlimv.valid)/v(pinv)
+  echo "limloop: rs $&rnow Ohm, load $&rlnow Ohm, shunt current $&isink A for $&inow A, pin $&v(pinv) V"
+  ac dec 20 1 100meg
+  let tv = -v(netv)/v(pinv)
+  let ti = i(vbreak)/(1 - i(vbreak))
+  let closure = mag(tv*ti - 1)
+  meas ac closure_max max closure
+  let tmag = mag(tv)
+  let tph = cph(tv)*180/pi
+  * A gain that never crosses 1 in the band leaves no crossover to measure, so it is checked first.
+  meas ac tmax max tmag
+  meas ac tmin min tmag
+  let fcfound = 0
+  let pm = 0
+  if tmax > 1
+    if tmin < 1
+      meas ac fc when tmag=1 fall=1
+      meas ac ph_at_fc find tph at=fc
+      let pm = 180 + ph_at_fc
+      let fcfound = fc
+    end
+  end
+  echo "limloop: largest |Tv Ti - 1| $&closure_max"
+  echo "limloop: crossover $&fcfound Hz"
+  * A run that did not land in the clamping state of the fine path, or near its current, is no result.
+  let iratio = isink/inow
+  if validratio < 0.9
+    echo "limloop: valid is low, the fine path does not hold the gate"
+    let iratio = 0
+  end
+  if fcfound <= 0
+    echo "limloop: no crossover"
+    let iratio = 0
+  end
+  let good = 1
+  if iratio < 0.5
+    let good = 0
+  end
+  if iratio > 2
+    let good = 0
+  end
+  if kind eq 0
+    if good eq 1
+      echo "pm_deg = $&pm"
+    else
+      echo "pm_deg = failed"
+    end
+  else
+    if good eq 1
+      echo "pm_rect_deg = $&pm"
+    else
+      echo "pm_rect_deg = failed"
+    end
+  end
+  let c = const.c + 1
 end
 .endc
 
