@@ -139,7 +139,8 @@ xr210 r2n9 r2n10 gnd rhigh w=0.5u l=190u
 xr211 r2n10 e3 gnd rhigh w=0.5u l=190u
 * about 0.25 pF, keeps the gain stage's gate coupling off vref without slowing it past a few us
 xcref vref gnd cap_cmim w=13u l=13u
-* nine units, which trims the knee to about 1.465 V typical
+* twelve units, which trim the knee to about 1.451 V typical, so that the 1 ms ramp of limramp stays
+* under 1.50 V with the gain stage's smaller tail
 xq3a gnd gnd e3 pnpMPA
 xq3b gnd gnd e3 pnpMPA
 xq3c gnd gnd e3 pnpMPA
@@ -149,13 +150,20 @@ xq3f gnd gnd e3 pnpMPA
 xq3g gnd gnd e3 pnpMPA
 xq3h gnd gnd e3 pnpMPA
 xq3i gnd gnd e3 pnpMPA
+xq3j gnd gnd e3 pnpMPA
+xq3k gnd gnd e3 pnpMPA
+xq3l gnd gnd e3 pnpMPA
 
 * GAIN STAGE
 * Symmetric OTA, tap against vref, output on the shunt gate. Its tail runs only while valid is high,
 * so with the reference not valid its output leaves the gate to the coarse path.
 xmg1 g1 tap tg gnd sg13_hv_nmos w=18u l=9u            ; offset reaches vout 1.2 times; sets the tap load
 xmg2 g2 vref tg gnd sg13_hv_nmos w=18u l=9u
-xmt2 tg nb ten gnd sg13_hv_nmos w=4u l=20u            ; one core current
+* The tail is 0.4 of a core current. The stage's gm over the Miller capacitor sets the integrating
+* corner of the fine loop, which must lie near or under the crossover at 5 uA of shunt current, where
+* the rectifier's output resistance at slow_cold and a 50 kOhm load put the hold capacitor's pole near
+* 14 kHz. A lower tail keeps the stage's DC gain, which source resistors would have cut.
+xmt2 tg nb ten gnd sg13_hv_nmos w=1.6u l=20u
 xmt3 ten valid gnd gnd sg13_hv_nmos w=2u l=0.5u
 * 1:1 output mirrors. With 1:4 the stage's integrating zero sat near 500 kHz, above the crossover at
 * 100 uA of shunt current, and limloop gave 11 deg at fast_hot. Square devices leave the pair enough
@@ -168,11 +176,16 @@ xmg7 nm nm gnd gnd sg13_hv_nmos w=4u l=4u
 xmg8 gs nm gnd gnd sg13_hv_nmos w=4u l=4u
 
 * GATE FLOOR
-* The sink reaches the gate through a diode half the shunt's size, so below the knee the gate stays near
-* the VGS at which the shunt carries twice the stage's leftover sink current instead of falling to 0 V.
-* Wound down to 0 V, the gate needed about 20 us to come back on the 1 ms ramp, and vout passed the knee
-* by up to 70 mV. A smaller diode leaves the sink too little headroom at 10 uA of shunt current.
-xgd gate gate gs gnd sg13_hv_nmos w=200u l=0.5u ng=20
+* The sink reaches the gate through a diode a fifth of the shunt's size, so below the knee the gate
+* stays near the VGS at which the shunt carries five times the stage's leftover sink current instead of
+* falling to 0 V. Wound down to 0 V, the gate needed about 20 us to come back on the 1 ms ramp, and vout
+* passed the knee by up to 70 mV. The diode is sized with the tail: a larger one lowers the floor and
+* slows the ramp, a smaller one leaves the sink too little headroom at 5 to 10 uA of shunt current.
+xgd gate gate gs gnd sg13_hv_nmos w=80u l=0.5u ng=8
+* About 0.15 pF, the gate capacitance that the smaller diode gave up. Without it the Miller capacitor put
+* more of a 1.2 Vpp start-up onto the gate before the coarse bias runs, and 1.1 V came about 0.4 us later
+* at slow_cold.
+xcg gate gnd cap_cmim w=10u l=10u
 
 * SHUNT
 * About 1 pF of Miller capacitance: the gate is the dominant pole of both loops. A rise of vout faster

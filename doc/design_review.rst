@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. A second reading of the plan added R1 and R2. The
 review of the first cut added C1 to C6, the review of the revised plan E1
-to E5, the review of the cascade on the kit's MIM limits G1 to G3, and with it the review of the model G4 and G5. Drawing the limiter and monitor added L1 to L4, found in CI runs of the extracted core. Each finding below is kept with the test or run that covers it. Rows in
+to E5, the review of the cascade on the kit's MIM limits G1 to G3, and with it the review of the model G4 and G5. Drawing the limiter and monitor added L1 to L4, found in CI runs of the extracted core. Running the limiter's loop from the rectifier's own output resistance added P1. Each finding below is kept with the test or run that covers it. Rows in
 ``signoff/hazir.toml`` named in the last column are judged by ``signoff run`` in
 every CI run.
 
@@ -322,3 +322,10 @@ every CI run.
      - xctap 28.5 by 28.5 um, five times the added load more
        (doc/notes/limiter-layout.md).
      - conv at slow_cold, 2.0 Vpp (``settle_2v0``)
+   * - P1
+     - Rectifier's 14 kOhm as source, 50 kOhm load, 5 uA: 36.7 deg at
+       slow_cold.
+     - loses margin
+     - Gain-stage tail 0.4 core current, floor diode 80u, 0.15 pF on the
+       gate, twelve VBE units (doc/notes/limiter-loop-rectifier.md).
+     - limloop (``limiter_pm_rectifier``)

@@ -569,7 +569,7 @@ proc floorplan {} {
     # Shunt and large nMOS
     set y [row $y {
         {mos xshunt n vout gate gnd gnd 10 0.5 40}
-        {mos xgd n gate gate gs gnd 10 0.5 20}
+        {mos xgd n gate gate gs gnd 10 0.5 8}
         {mos xcsk1 n gate cn sr gnd 8 2 8}
         {mos xmn1 n pb e1 tc gnd 10 5 4}
         {mos xmn2 n oa sb tc gnd 10 5 4}
@@ -591,7 +591,7 @@ proc floorplan {} {
         {mos xms2 n sk fdead gnd gnd 2 1}
         {mos xms6 n fdead fok gnd gnd 1 1}
         {mos xmnd n nb nb gnd gnd 4 20}
-        {mos xmt2 n tg nb ten gnd 4 20}
+        {mos xmt2 n tg nb ten gnd 1.6 20}
         {mos xmt3 n ten valid gnd gnd 2 0.5}
         {mos xmg1 n g1 tap tg gnd 9 9 2}
         {mos xmg2 n g2 vref tg gnd 9 9 2}
@@ -639,7 +639,7 @@ proc floorplan {} {
         {mos xd6 p gnd gnd d5 gnd 10 0.5 4}
         {mos xdummy2 p vout vout vout vout 10 0.5 4}
         {pnps {{{xq2a e2} {xq2b e2} {xq2c e2}} {{xq2d e2} {xq1 e1} {xq2e e2}} {{xq2f e2} {xq2g e2} {xq2h e2}}}}
-        {pnps {{{xq3a e3} {xq3b e3} {xq3c e3}} {{xq3d e3} {xq3e e3} {xq3f e3}} {{xq3g e3} {xq3h e3} {xq3i e3}}}}
+        {pnps {{{xq3a e3} {xq3b e3} {xq3c e3} {xq3d e3}} {{xq3e e3} {xq3f e3} {xq3g e3} {xq3h e3}} {{xq3i e3} {xq3j e3} {xq3k e3} {xq3l e3}}}}
     }]
 
     # R1 in the middle of the eleven R2 units
@@ -660,7 +660,7 @@ proc floorplan {} {
     set bank [interleave [list [chain xcrb 4 cr gnd] [chain xrg 24 ng gnd] [chain xrf 12 fs fh] \
         [chain xrh 4 fh gnd] [chain xcsr 1 sr ck]]]
     set y [row $y [list {cap xcvb 6 vout vb} {cap xcfh 5 fh gnd} {cap xcng 4 ng gnd} [list res_bank 84 $bank] \
-        {cap xcc 26 vout gate} {cap xcpb 26 vout pb} {cap xctap 28.5 vout tap} {cap xcref 13 vref gnd}]]
+        {cap xcc 26 vout gate} {cap xcg 10 gate gnd} {cap xcpb 26 vout pb} {cap xctap 28.5 vout tap} {cap xcref 13 vref gnd}]]
 }
 
 # A survey run of the floorplan finds the nets that need a trunk and their

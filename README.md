@@ -15,7 +15,7 @@ HAZIR is the 13.56 MHz wireless-power front end of an implanted vascular-graft b
 
 Each stage has two LV nMOS switches to its low side and two LV pMOS switches to its high side, with every gate driven from the opposite input, so each switch sees the whole differential swing as gate drive. Dynamic body selectors tie each pMOS well to the higher of its input and the stage output: two on each well in stages 1 and 2 and six in stage 3, so that the wells stay within 300 mV of their input in the first carrier cycles of a 2.0 Vpp start-up. The input-side selector device takes its gate from the opposite input, because the input swings less than a threshold about the stage centre at 1.2 Vpp. Stages 2 and 3 are coupled through MIM capacitors of about 60 pF whose bottom plates face the coil terminals.
 
-The limiter drives one wide HV nMOS shunt from two paths, with a 1 pF Miller capacitor from vout that makes the shunt gate the dominant pole of both loops. The coarse path needs no settled reference. It has its own small bias with a start-up path, trips at one HV gate-source voltage plus a PTAT drop set by a resistor ratio (about 1.38 V at 1 mA at tt), and holds the gate whenever the fine path is not valid, so the output is clamped from the first microseconds of a start-up and stays clamped if the fine reference is dead. The fine path sets the DC knee (about 1.46 V at tt). A divider of six like diode-connected HV pMOS gives 5/6 of vout, and a current-starved gain stage with 1:1 output mirrors compares that tap with a VBE plus PTAT reference made with the kit's pnpMPA. Its sink reaches the gate through a diode, so below the knee the gate waits one diode drop up instead of at 0 V. The reference approaches its final value from below, so an unsettled reference can only lower the knee, and a floor test on vref hands the gate from the coarse path to the fine one and back (node `valid` of the cell).
+The limiter drives one wide HV nMOS shunt from two paths, with a 1 pF Miller capacitor from vout that makes the shunt gate the dominant pole of both loops. The coarse path needs no settled reference. It has its own small bias with a start-up path, trips at one HV gate-source voltage plus a PTAT drop set by a resistor ratio (about 1.38 V at 1 mA at tt), and holds the gate whenever the fine path is not valid, so the output is clamped from the first microseconds of a start-up and stays clamped if the fine reference is dead. The fine path sets the DC knee (about 1.45 V at tt). A divider of six like diode-connected HV pMOS gives 5/6 of vout, and a current-starved gain stage with 1:1 output mirrors compares that tap with a VBE plus PTAT reference made with the kit's pnpMPA. The stage's tail is 0.4 of the reference's core current, which keeps the loop's integrating corner low enough for a weak rectifier and a light load (doc/notes/limiter-loop-rectifier.md). Its sink reaches the gate through a diode, so below the knee the gate waits one diode drop up instead of at 0 V. The reference approaches its final value from below, so an unsettled reference can only lower the knee, and a floor test on vref hands the gate from the coarse path to the fine one and back (node `valid` of the cell).
 
 The monitor trips at one HV gate-source voltage plus a PTAT drop set by a resistor ratio, with hysteresis from its own output and a start-up path of its own.
 
@@ -45,7 +45,7 @@ The limiter (layout/hazir_limiter.tcl) and the monitor (layout/hazir_pgood.tcl) 
 - the monitor's PTAT pair and its replica in two rows around xmn1, with both centroids in its column, and its 23 resistor units interleaved in one row with a dummy at each end
 - the current mirrors of both blocks side by side in one orientation
 
-Magic writes an rhigh without its EXTBlock and nSD layers, which layout/resistor_layers.py adds to the flattened GDS of the limiter and the monitor. The core's MIM is 171974 um2, the cascade's 34 units (169564 um2) and the limiter's seven capacitors (2410 um2), within the kit's 174800 um2 for a whole chip (MIM.gR). `make layout` prints each block's total and the sum, and fails above that limit. Substrate ties keep every N+ area within 20 um of a tie (LU.b). `make extracted` merges the fingers of each device into one instance, keeps their junctions and every wiring capacitor, sorts the capacitors by their nets so that every extraction gives the same netlist (doc/notes/extraction-order.md), drops each resistor body's capacitance to the substrate, which the kit's model carries, and moves what couples a body to other nets onto the resistor's terminals. The failures met while drawing are in doc/notes/limiter-layout.md and doc/notes/pgood-layout.md.
+Magic writes an rhigh without its EXTBlock and nSD layers, which layout/resistor_layers.py adds to the flattened GDS of the limiter and the monitor. The core's MIM is 172074 um2, the cascade's 34 units (169564 um2) and the limiter's eight capacitors (2510 um2), within the kit's 174800 um2 for a whole chip (MIM.gR). `make layout` prints each block's total and the sum, and fails above that limit. Substrate ties keep every N+ area within 20 um of a tie (LU.b). `make extracted` merges the fingers of each device into one instance, keeps their junctions and every wiring capacitor, sorts the capacitors by their nets so that every extraction gives the same netlist (doc/notes/extraction-order.md), drops each resistor body's capacitance to the substrate, which the kit's model carries, and moves what couples a body to other nets onto the resistor's terminals. The failures met while drawing are in doc/notes/limiter-layout.md and doc/notes/pgood-layout.md.
 
 ![Cascade layout](doc/hazir_cascade_layout.png)
 
@@ -170,6 +170,7 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Magic
 | `make crossings` | runs the whole circuit's benches at the crossings listed in crossings/runs with crossings/hazir.toml, lists every failed case and then exits non-zero (outside CI) |
 | `make crossings-monitor` | runs pgth and pgstart at the eight crossings of crossings/hazir.toml (outside CI) |
 | `make layout-png` | draws doc/hazir_cascade_layout.png, hazir_limiter_layout.png and hazir_pgood_layout.png from the GDS |
+| `make source-resistance` | holds vout of the extracted cascade 10 mV either side of 1.455 V at seven coil drives and prints its output resistance, the table that limloop takes as the rectifier's source (outside CI) |
 | `make sweeps` | runs the model bench at every corner, conv at six points off the CI grid, the model over 0.6 to 2.0 Vpp and 5 to 50 kOhm with the input from which it holds at each corner and load, and writes build/sweeps/sweeps.csv, xtor.csv and sweeps.md (outside CI) |
 | `make plots` | runs the datasheet's transistor curves and draws the doc/*.png curves with doc/plots.py, the sweep curves from `make sweeps` (outside CI) |
 
@@ -185,7 +186,7 @@ CI runs `.ci/run`, which installs what the project uses, calls `make test`, prin
 | pgth | monitor alone, vout ramped 0 to 1.6 to 0 V over 2 ms through 1 kOhm (also the drawn monitor's own row in signoff/pgood.toml) | rise_v, fall_v, hyst_mv, pg_ratio_high |
 | pgstart | monitor alone, vout ramped to vdd in 1 ms and in 5 us, and collapsed from 1.2 V to 0 V in 20 us | pg_ratio, pg_ratio_fast, pg_fall_collapse_v |
 | idle | limiter and monitor at vdd through 1 kOhm, mean current of the last 50 us of 200 us | i_ua |
-| limloop | limiter clamping on its fine path from 0.5 to 5 kOhm with 1 nF and 10 kOhm, loop gain at its vout pin | pm_deg |
+| limloop | limiter clamping on its fine path with 1 nF, fed from 0.5 to 5 kOhm into 10 kOhm and from the extracted cascade's own output resistance near the knee into 5, 10 and 50 kOhm, loop gain at its vout pin | pm_deg, pm_rect_deg |
 | limdc | limiter alone, vout stepped from 1.0 to 2.0 V (also the drawn limiter's own row in signoff/limiter.toml) | v_at_12ua, v_at_2ma, i_1v2_ua |
 | limramp | limiter under a current-limited ramp of 1 ms and 100 ms | vout_max |
 | limstart | limiter and monitor behind a source of the rectifier's strength at 1.2 and 2.0 Vpp, and at 1.22 Vpp with the source that limstart had before the pump was resized, for 1 ms, and a copy held in its coarse phase with a 10% load step (doc/notes/limstart-source.md) | vout_peak, t_valid_us, settle_mv, coarse_overshoot_pct |
