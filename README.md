@@ -67,15 +67,15 @@ The datasheet is doc/datasheet.md.
 
 ## Results
 
-The tables below are spec/table.md from `signoff run` on each configuration, as run by `.ci/run` in a fresh clone with an empty HOME on commit d51ccba. That run stopped after signoff/hazir.toml with SIGNOFF FAIL: its one failure outside signoff/pending was the pending row of settle_2v0, which the run met (19.62 us at slow_cold against 35 us) and which has since been removed. signoff/limiter.toml and signoff/pgood.toml were then run with `signoff run` in the same clone, and both gave SIGNOFF PASS. The drawn cascade gave SIGNOFF PASS. Every bench simulates the extracted blocks, the model bench's transistor run included. The one exception is the model's own table of the limiter's and the monitor's DC currents against vout (block_currents in model/characterise.py), which is still taken from their schematics. The wall and CPU times of the CI runs are in doc/notes/ci-time.md.
+The tables below are spec/table.md from `signoff run` on each configuration, as run by `.ci/run` in a fresh clone with an empty HOME on commit 9775501, which gave SIGNOFF PASS for the drawn cascade, limiter and monitor and SIGNOFF OPEN for signoff/hazir.toml, every miss of it on signoff/pending. Every bench simulates the extracted blocks, the model bench's transistor run included. The one exception is the model's own table of the limiter's and the monitor's DC currents against vout (block_currents in model/characterise.py), which is still taken from their schematics. The wall and CPU times of the CI runs are in doc/notes/ci-time.md.
 
 | Corner | vout, 1.2 Vpp | PCE | Start-up to 1.1 V | vout, 2.0 Vpp | Peak, 2.0 Vpp | Handover, 1.2 / 2.0 Vpp | Limiter at 1.2 Vpp |
 |---|---|---|---|---|---|---|---|
-| tt | 1.4056 V | 74.8% | 11.9 us | 1.4604 V | 1.4877 V | 20.9 / 11.0 us | 1.09 uA |
-| slow_cold | 1.2708 V | 73.3% | 19.7 us | 1.4504 V | 1.4580 V | 32.6 / 12.3 us | 0.62 uA |
-| fast_hot | 1.3853 V | 61.8% | 8.3 us | 1.4736 V | 1.5520 V | 14.0 / 8.6 us | 1.98 uA |
+| tt | 1.4064 V | 74.8% | 11.6 us | 1.4514 V | 1.4692 V | 20.7 / 10.7 us | 0.88 uA |
+| slow_cold | 1.2713 V | 73.4% | 19.1 us | 1.4427 V | 1.4491 V | 32.6 / 12.1 us | 0.55 uA |
+| fast_hot | 1.3857 V | 61.8% | 8.1 us | 1.4634 V | 1.5313 V | 13.8 / 8.4 us | 1.72 uA |
 
-The limiter and the monitor draw 1.20 uA at 1.2 V at tt (idle). The open rows are listed in `signoff/pending` with their reasons: the coarse loop's overshoot on a load step where the coarse shunt carries about 30 uA, settling within 35 us at slow_cold at 1.2 Vpp, settling within 5 mV at 40 us in limstart at the 1.22 Vpp strength (6.28 mV at tt, 5.94 mV at slow_cold), and the 2.0 Vpp start-up peak at fast_hot, which on the drawn limiter trades against the start-up row at slow_cold (doc/notes/limiter-layout.md). The model agrees with the transistors within 0.55, 1.40 and 0.68% in vout and 0.80, 1.13 and 1.47 points in PCE (tt, slow_cold, fast_hot), with the extracted limiter and monitor in its transistor run.
+With the 1 nF hold capacitor, the limiter's clamp loop keeps at least 55.2 deg of phase margin (slow_cold, 5 uA into 50 kOhm) when the extracted cascade's own output resistance near the knee is its source, into 5, 10 and 50 kOhm from 5 uA to 1 mA of shunt current, and at least 79.8 deg from 0.5 to 5 kOhm into 10 kOhm from 10 uA to 2 mA. The source table is that of `make source-resistance`: 13.4 to 25.2 kOhm at slow_cold, 5.6 to 11.1 kOhm at tt and 2.4 to 5.4 kOhm at fast_hot. The limiter and the monitor draw 1.07 uA at 1.2 V at tt (idle). The open rows are listed in `signoff/pending` with their reasons: the coarse loop's overshoot on a load step where the coarse shunt carries about 30 uA, settling within 35 us at slow_cold at 1.2 Vpp, and settling within 5 mV at 40 us in limstart at the 1.22 Vpp strength (33.9 mV at tt, 34.2 mV at slow_cold), where the gain stage lifts the shunt gate from its floor after the handover on 0.4 of a core current (doc/notes/limiter-loop-rectifier.md). The model agrees with the transistors within 0.54, 1.39 and 0.67% in vout and 0.75, 1.11 and 1.45 points in PCE (tt, slow_cold, fast_hot), with the extracted limiter and monitor in its transistor run.
 
 ### Against the schematic limiter and monitor
 
@@ -93,49 +93,50 @@ Drawing the limiter and the monitor moved these figures by more than 5 mV or 1 p
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, whole circuit, typical | at least 1.2 | 1.4056 | V | tt rload=10000.0 vin_pp=1.2 | 1.4056 | 1.4056 | met |
-| Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, extracted cascade | at least 1.2 | 1.2708 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.2708 | 1.4056 | met |
-| PCE at 1.2 Vpp into 10 kOhm, P_out,DC over P_in,AC over the last 20 cycles | at least 45 | 61.762 | % | fast_hot rload=10000.0 vin_pp=1.2 | 61.762 | 74.763 | met |
-| Vout at 2.0 Vpp into 10 kOhm \|\| 1 nF, limiter active | at most 1.5 | 1.4736 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.4504 | 1.4736 | met |
-| Start-up from 0 V to 1.1 V at 1.2 Vpp into 10 kOhm \|\| 1 nF | at most 20 | 19.672 | us | slow_cold rload=10000.0 vin_pp=1.2 | 8.3177 | 19.672 | met |
+| Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, whole circuit, typical | at least 1.2 | 1.4064 | V | tt rload=10000.0 vin_pp=1.2 | 1.4064 | 1.4064 | met |
+| Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, extracted cascade | at least 1.2 | 1.2713 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.2713 | 1.4064 | met |
+| PCE at 1.2 Vpp into 10 kOhm, P_out,DC over P_in,AC over the last 20 cycles | at least 45 | 61.842 | % | fast_hot rload=10000.0 vin_pp=1.2 | 61.842 | 74.847 | met |
+| Vout at 2.0 Vpp into 10 kOhm \|\| 1 nF, limiter active | at most 1.5 | 1.4634 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.4427 | 1.4634 | met |
+| Start-up from 0 V to 1.1 V at 1.2 Vpp into 10 kOhm \|\| 1 nF | at most 20 | 19.12 | us | slow_cold rload=10000.0 vin_pp=1.2 | 8.1294 | 19.12 | met |
 | Power-good rising threshold | at least 0.9, at most 1.15 | 1.0839 | V | slow_cold | 1.0262 | 1.0839 | met |
 | Power-good rising threshold, mismatch | at least 0.9, at most 1.15 | 1.0643 | V | tt sample 5 | 1.0341 | 1.0643 | met |
 | Power-good hysteresis | at least 50 | 103.25 | mV | fast_hot | 103.25 | 125.74 | met |
 | Power-good hysteresis, mismatch | at least 50 | 109.99 | mV | tt sample 25 | 109.99 | 112.85 | met |
 | Monitor self-bias start-up: PG level over Vout after a 1 ms ramp of the output from 0 V to vdd | at least 0.9 | 1 |  | fast_hot | 1 | 1 | met |
-| Limiter clamp loop phase margin, clamping, with the 1 nF hold capacitor | at least 45 | 60.649 | deg | fast_hot | 60.649 | 121.96 | met |
-| Limiter and monitor supply current at a 1.2 V output, from a transient | at most 1.5 | 1.2034 | uA | tt | 1.2034 | 1.2034 | met |
-| Model Vout against the transistors at 1.2 Vpp into 10 kOhm | at most 4 | 1.404 | % | slow_cold | 0.5461 | 1.404 | met |
-| Vout at 1.0 Vpp into 10 kOhm, extracted, typical | at least 1.2 | 1.0494 | V | tt rload=10000.0 vin_pp=1.0 | 1.0494 | 1.0494 | missed (stretch) |
-| PCE at 1.2 Vpp into 10 kOhm, extracted, typical | at least 60 | 74.763 | % | tt rload=10000.0 vin_pp=1.2 | 74.763 | 74.763 | met (stretch) |
-| Highest pg while vout is below 0.85 V, real start-up at 1.2 Vpp | at most 0.1 | 0.042999 | V | slow_cold rload=10000.0 vin_pp=1.2 | 0.029225 | 0.042999 | met |
-| pg over vout at the end of a start-up at 1.2 Vpp | at least 0.9 | 0.99992 |  | slow_cold rload=10000.0 vin_pp=1.2 | 0.99992 | 0.99999 | met |
-| Limiter current at the 1.2 Vpp operating point | at most 12 | 1.9788 | uA | fast_hot rload=10000.0 vin_pp=1.2 | 0.62349 | 1.9788 | met |
-| Largest excess of a pMOS terminal over its well, 1.2 Vpp | at most 300 | 277.74 | mV | slow_cold rload=10000.0 vin_pp=1.2 | 178.52 | 277.74 | met |
-| Stage-3 input amplitude over the terminal amplitude, 1.2 Vpp | at least 0.95 | 0.95136 |  | fast_hot rload=10000.0 vin_pp=1.2 | 0.95136 | 0.96905 | met |
-| Peak vout during a 2.0 Vpp start-up | at most 1.55 | 1.552 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.458 | 1.552 | missed |
-| Largest gate-source or gate-drain voltage of any LV device, 2.0 Vpp | at most 1.5 | 1.1582 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.0719 | 1.1582 | met |
-| Largest excess of a pMOS terminal over its well, 2.0 Vpp | at most 300 | 295.42 | mV | slow_cold rload=10000.0 vin_pp=2.0 | 229.28 | 295.42 | met |
-| Limiter output at 12 uA sink current | at least 1.4 | 1.4478 | V | slow_cold | 1.4478 | 1.472 | met |
-| Limiter output at 2 mA sink current | at most 1.48 | 1.4739 | V | fast_hot | 1.4482 | 1.4739 | met |
-| Limiter output at 12 uA sink current, mismatch | at least 1.4 | 1.4233 | V | tt sample 6 | 1.4233 | 1.4901 | met |
-| Limiter output at 2 mA sink current, mismatch | at most 1.5 | 1.4912 | V | tt sample 1 | 1.4243 | 1.4912 | met |
-| Peak vout under a slow current-limited ramp (reference start-up) | at most 1.5 | 1.4892 | V | fast_hot t_ramp=0.001 | 1.4481 | 1.4892 | met |
-| Peak vout from 0 V, source of the rectifier's strength, limiter and monitor | at most 1.55 | 1.5221 | V | fast_hot vin_pp=2.0 | 1.2877 | 1.5221 | met |
-| Time from 0 V until the fine path holds the shunt gate | at most 35 | 29.177 | us | slow_cold vin_pp=1.2 | 8.798 | 29.177 | met |
-| vout at 40 us less its mean over the last 100 us of 1 ms, magnitude | at most 5 | 6.283 | mV | tt vin_pp=1.22 | 0.028 | 6.283 | missed |
-| Shunt current overshoot on a 10% load step, coarse path with the fine reference held dead | at most 25 | 36.021 | % | slow_cold vin_pp=1.22 | 0 | 36.021 | missed |
-| Settled vref less the vref at which valid rises, mismatch | at least 50 | 74.951 | mV | tt sample 6 | 74.951 | 170.94 | met |
+| Limiter clamp loop phase margin, clamping, with the 1 nF hold capacitor | at least 45 | 79.811 | deg | fast_hot | 79.811 | 129.96 | met |
+| Limiter and monitor supply current at a 1.2 V output, from a transient | at most 1.5 | 1.0687 | uA | tt | 1.0687 | 1.0687 | met |
+| Model Vout against the transistors at 1.2 Vpp into 10 kOhm | at most 4 | 1.3919 | % | slow_cold | 0.53678 | 1.3919 | met |
+| Vout at 1.0 Vpp into 10 kOhm, extracted, typical | at least 1.2 | 1.0502 | V | tt rload=10000.0 vin_pp=1.0 | 1.0502 | 1.0502 | missed (stretch) |
+| PCE at 1.2 Vpp into 10 kOhm, extracted, typical | at least 60 | 74.847 | % | tt rload=10000.0 vin_pp=1.2 | 74.847 | 74.847 | met (stretch) |
+| Highest pg while vout is below 0.85 V, real start-up at 1.2 Vpp | at most 0.1 | 0.043 | V | slow_cold rload=10000.0 vin_pp=1.2 | 0.029226 | 0.043 | met |
+| pg over vout at the end of a start-up at 1.2 Vpp | at least 0.9 | 0.99993 |  | slow_cold rload=10000.0 vin_pp=1.2 | 0.99993 | 0.99999 | met |
+| Limiter current at the 1.2 Vpp operating point | at most 12 | 1.7151 | uA | fast_hot rload=10000.0 vin_pp=1.2 | 0.54631 | 1.7151 | met |
+| Largest excess of a pMOS terminal over its well, 1.2 Vpp | at most 300 | 277.73 | mV | slow_cold rload=10000.0 vin_pp=1.2 | 178.51 | 277.73 | met |
+| Stage-3 input amplitude over the terminal amplitude, 1.2 Vpp | at least 0.95 | 0.95133 |  | fast_hot rload=10000.0 vin_pp=1.2 | 0.95133 | 0.96905 | met |
+| Peak vout during a 2.0 Vpp start-up | at most 1.55 | 1.5313 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.4491 | 1.5313 | met |
+| Largest gate-source or gate-drain voltage of any LV device, 2.0 Vpp | at most 1.5 | 1.159 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.073 | 1.159 | met |
+| Largest excess of a pMOS terminal over its well, 2.0 Vpp | at most 300 | 295.59 | mV | slow_cold rload=10000.0 vin_pp=2.0 | 228.82 | 295.59 | met |
+| Limiter output at 12 uA sink current | at least 1.4 | 1.4409 | V | slow_cold | 1.4409 | 1.4626 | met |
+| Limiter output at 2 mA sink current | at most 1.48 | 1.4636 | V | fast_hot | 1.4401 | 1.4636 | met |
+| Limiter output at 12 uA sink current, mismatch | at least 1.4 | 1.4198 | V | tt sample 17 | 1.4198 | 1.4742 | met |
+| Limiter output at 2 mA sink current, mismatch | at most 1.5 | 1.4744 | V | tt sample 24 | 1.4194 | 1.4744 | met |
+| Peak vout under a slow current-limited ramp (reference start-up) | at most 1.5 | 1.4975 | V | slow_cold t_ramp=0.001 | 1.4405 | 1.4975 | met |
+| Limiter clamp loop phase margin with the rectifier's own output resistance as its source, 5 to 50 kOhm, 5 uA to 1 mA | at least 45 | 55.191 | deg | slow_cold | 55.191 | 125.1 | met |
+| Peak vout from 0 V, source of the rectifier's strength, limiter and monitor | at most 1.55 | 1.504 | V | fast_hot vin_pp=2.0 | 1.2884 | 1.504 | met |
+| Time from 0 V until the fine path holds the shunt gate | at most 35 | 29.279 | us | slow_cold vin_pp=1.2 | 8.6431 | 29.279 | met |
+| vout at 40 us less its mean over the last 100 us of 1 ms, magnitude | at most 5 | 34.206 | mV | slow_cold vin_pp=1.22 | 0.104 | 34.206 | missed |
+| Shunt current overshoot on a 10% load step, coarse path with the fine reference held dead | at most 25 | 34.655 | % | slow_cold vin_pp=1.22 | 0 | 34.655 | missed |
+| Settled vref less the vref at which valid rises, mismatch | at least 50 | 75.808 | mV | tt sample 15 | 75.808 | 146.74 | met |
 | pg over vout after a 5 us ramp of the output from 0 V to vdd | at least 0.9 | 1 |  | fast_hot | 1 | 1 | met |
 | Lowest pg over vout from the rising threshold up to a 1.6 V output | at least 0.9 | 0.99979 |  | slow_cold | 0.99979 | 0.99987 | met |
-| Fine path valid, from the start of a 1.2 Vpp run | at most 35 | 32.615 | us | slow_cold rload=10000.0 vin_pp=1.2 | 14.03 | 32.615 | met |
-| Fine path valid, from the start of a 2.0 Vpp run | at most 35 | 12.256 | us | slow_cold rload=10000.0 vin_pp=2.0 | 8.5611 | 12.256 | met |
-| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 1.2 Vpp run | at most 35 | 43.665 | us | slow_cold rload=10000.0 vin_pp=1.2 | 19.83 | 43.665 | missed |
-| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 2.0 Vpp run | at most 35 | 20.545 | us | tt rload=10000.0 vin_pp=2.0 | 15.633 | 20.545 | met |
-| Vout of the shipped top level at a fixed coil drive of 1.8 mA into 10 kOhm \|\| 1 nF | at least 1.2 | 1.3798 | V | fast_hot drive_fixed=0.0018 t_run=5e-05 | 1.3798 | 1.4599 | met |
-| pg over vout of the shipped top level at a fixed coil drive of 1.8 mA | at least 0.9 | 0.99998 |  | tt drive_fixed=0.0018 t_run=5e-05 | 0.99998 | 0.99998 | met |
-| Model Vout at 1.2 Vpp into 10 kOhm, from the per-stage characterisation | at least 1.2 | 1.2919 | V | slow_cold | 1.2919 | 1.4174 | met |
-| Model PCE against the transistors' at 1.2 Vpp into 10 kOhm, both at the amplitude the transistor run measured | at most 3 | 1.4723 | points | fast_hot | 0.80448 | 1.4723 | met |
+| Fine path valid, from the start of a 1.2 Vpp run | at most 35 | 32.649 | us | slow_cold rload=10000.0 vin_pp=1.2 | 13.847 | 32.649 | met |
+| Fine path valid, from the start of a 2.0 Vpp run | at most 35 | 12.141 | us | slow_cold rload=10000.0 vin_pp=2.0 | 8.3811 | 12.141 | met |
+| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 1.2 Vpp run | at most 35 | 43.452 | us | slow_cold rload=10000.0 vin_pp=1.2 | 19.772 | 43.452 | missed |
+| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 2.0 Vpp run | at most 35 | 28.13 | us | slow_cold rload=10000.0 vin_pp=2.0 | 18.101 | 28.13 | met |
+| Vout of the shipped top level at a fixed coil drive of 1.8 mA into 10 kOhm \|\| 1 nF | at least 1.2 | 1.3804 | V | fast_hot drive_fixed=0.0018 t_run=5e-05 | 1.3804 | 1.4514 | met |
+| pg over vout of the shipped top level at a fixed coil drive of 1.8 mA | at least 0.9 | 0.99998 |  | tt drive_fixed=0.0018 t_run=5e-05 | 0.99998 | 0.99999 | met |
+| Model Vout at 1.2 Vpp into 10 kOhm, from the per-stage characterisation | at least 1.2 | 1.2922 | V | slow_cold | 1.2922 | 1.4175 | met |
+| Model PCE against the transistors' at 1.2 Vpp into 10 kOhm, both at the amplitude the transistor run measured | at most 3 | 1.4509 | points | fast_hot | 0.7527 | 1.4509 | met |
 
 The cascade alone (casc):
 
@@ -147,13 +148,13 @@ The limiter alone (limdc) and the monitor alone (pgth):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output of the extracted limiter alone at 2 mA sink current | at most 1.5 | 1.4739 | V | fast_hot | 1.4482 | 1.4739 | met |
+| Output of the extracted limiter alone at 2 mA sink current | at most 1.5 | 1.4636 | V | fast_hot | 1.4401 | 1.4636 | met |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Rising threshold of the extracted monitor alone | at least 0.9, at most 1.15 | 1.0839 | V | slow_cold | 1.0262 | 1.0839 | met |
 
-Every drawn block passes DRC, MIM.gR included, and LVS. The cascade covers 196747 um2, the limiter 51264 um2 and the monitor 15656 um2 (CELL.area_um2), and `make rules` found LU.b within 5.44 um at worst and no wide-metal spacing violation on any of them.
+Every drawn block passes DRC, MIM.gR included, and LVS. The cascade covers 196747 um2, the limiter 53052 um2 and the monitor 15656 um2 (CELL.area_um2), and `make rules` found LU.b within 5.44 um at worst and no wide-metal spacing violation on any of them.
 
 ## Running it
 

@@ -60,3 +60,9 @@ With the limiter and the monitor extracted, the first run (366e856) took 172.4 C
 The run of d51ccba (first-order Gear in idle, limdc, limiv and limramp; the model bench's transistor run on the extracted limiter and monitor) stopped after signoff/hazir.toml, so it printed no CPU total; its spec check took 1097 s against 1011 s for the run of 7cae9c8 before those changes. First order costs limdc about 24% more CPU a run (13.0 against 10.4 s); the model bench's transistor run with the extracted blocks took 2 min 37 s at tt alone on the machine, against about 2 min 23 s with the schematics in a loaded CI run (doc/notes/extraction-order.md).
 
 The run of 855b100, whose circuit and benches are those of d51ccba, finished whole alone on the machine: 1903 s wall and 139.6 CPU-minutes (user 138 min 9 s, system 1 min 29 s), within the budget. Its spec/values.csv of hazir is byte-identical to that of the d51ccba run.
+
+## The limiter's loop from the rectifier
+
+The CI run of 9775501 (limloop with the rectifier as its source, the gain stage on 0.4 of a core current) took 2542 s wall and 200.0 CPU-minutes (user 198 min 34 s, system 1 min 28 s) in a fresh clone alone on the machine, over the budget of about 150. Its spec step of signoff/hazir.toml took 1386 s, against 1097 s in the run of d51ccba.
+
+limloop's 21 new cases a corner add about 5 CPU-minutes (2 min 13 s at slow_cold against 37 s for the 16 stiff cases alone). The circuit change does not slow the other benches. The tree of 743c11c and that of 9775501 were run side by side under the same load after the CI run: conv at 2.0 Vpp at slow_cold and fast_hot 28.99 and 28.76 CPU-minutes (three search runs each in both), limstart at slow_cold and 1.22 Vpp 4 min 18 s and 4 min 21 s, and limdc, limfloor and limramp with their samples 19.41 and 19.58 CPU-minutes. The rest of the difference against the 139.6 CPU-minutes of 855b100 was not traced, and the whole CI of 743c11c was not run again on this machine; the item stands in signoff/pending as ci_time.

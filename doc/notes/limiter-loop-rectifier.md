@@ -48,7 +48,7 @@ Each was a copy of the cell of e0301b9 on the schematic limiter, with `signoff s
 
 ## Fix
 
-The gain stage's tail is 0.4 of a core current (xmt2 1.6u/20u), the floor diode xgd is 80u/0.5u, a fifth of the shunt, the gate carries xcg, and the reference has twelve VBE units. `signoff run` of signoff/hazir.toml on the drawn and extracted cell, before the commit:
+The gain stage's tail is 0.4 of a core current (xmt2 1.6u/20u), the floor diode xgd is 80u/0.5u, a fifth of the shunt, the gate carries xcg, and the reference has twelve VBE units. `signoff run` of signoff/hazir.toml on the drawn and extracted cell, in the CI run of 9775501 (the same spec/values.csv as a `signoff run` of its tree before the commit):
 
 | Row | Before (CI run of d51ccba) | After | Limit |
 |---|---|---|---|
