@@ -112,7 +112,7 @@ plots: netlists extracted
 # The extracted cascade's output resistance near the limiter's knee at seven coil drives, which
 # benches/limloop.sp takes as its rectifier source. Outside CI.
 source-resistance: netlists extracted
-	signoff sim -j 2 --out build/source benches/source.toml rectout --corner tt,slow_cold,fast_hot \
+	signoff sim -j 2 --out build/source doc/plots.toml rectout --corner tt,slow_cold,fast_hot \
 	  --at drive_fixed=0.8e-3,0.95e-3,1.3e-3,1.75e-3,2.6e-3,4e-3,6e-3
 
 # MODEL SWEEPS

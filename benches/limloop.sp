@@ -71,7 +71,7 @@ compose rectrl values 5k 10k 50k
 compose rectis values 5u 10u 20u 50u 100u 300u 1m
 
 * RECTIFIER OUTPUT RESISTANCE
-* `make source-resistance` on the extracted cascade of 743c11c: vout held 10 mV either side of
+* `make source-resistance` on the extracted cascade, drawn as in 743c11c: vout held 10 mV either side of
 * 1.455 V at a fixed coil drive of 0.8 to 6 mA, mean currents over the last 20 carrier cycles of
 * 30 us (benches/rectout.sp). Each row is the current that the cascade gives at 1.455 V (uA) and
 * its output resistance there (kOhm). Between rows the resistance is interpolated, and beyond the

@@ -4,7 +4,7 @@ HAZIR is the wireless-power front end of an implanted blood-flow monitor in a va
 
 The rectifier, `hazir_cascade`, is a cascade of three gate cross-coupled CMOS stages. Each stage has two LV nMOS switches to its low side and two LV pMOS switches to its high side, and every gate is driven from the opposite coil terminal, so each switch sees the whole differential swing as gate drive whatever the stage's DC level. Dynamic body selectors tie each pMOS well to the higher of its input and the stage output, two on each well in stages 1 and 2 and six in stage 3. The input-side selector device takes its gate from the opposite input, because at 1.2 Vpp the input swings less than a threshold about the stage centre. Stages 2 and 3 are coupled through MIM capacitors of about 60 pF whose bottom plates face the coil terminals, where the tank absorbs their parasitic capacitance.
 
-The shunt limiter, `hazir_limiter`, keeps vout below 1.5 V when the coil comes close. It drives one wide HV nMOS shunt from two paths, with a 1 pF Miller capacitor from vout that makes the shunt gate the dominant pole of both loops. With the 1 nF hold capacitor, the clamp loop keeps at least 55.2 deg of phase margin when the extracted cascade's own output resistance near the knee is its source (13.4 to 25.2 kOhm at slow_cold, 5.6 to 11.1 kOhm at tt and 2.4 to 5.4 kOhm at fast_hot) and the load is 5, 10 or 50 kOhm, from 5 uA to 1 mA of shunt current. From stiff sources of 0.5 to 5 kOhm into 10 kOhm, at 10 uA to 2 mA, it keeps at least 79.8 deg (limloop).
+The shunt limiter, `hazir_limiter`, keeps vout below 1.5 V when the coil comes close. It drives one wide HV nMOS shunt from two paths, with a 1 pF Miller capacitor from vout that makes the shunt gate the dominant pole of both loops. With the 1 nF hold capacitor, the clamp loop keeps at least 55.2 deg of phase margin when the extracted cascade's own output resistance near the knee is its source (13.4 to 25.2 kOhm at slow_cold, 5.6 to 11.1 kOhm at tt and 2.4 to 5.4 kOhm at fast_hot) and the load is 5, 10 or 50 kOhm, from 5 uA to 1 mA of shunt current. From stiff sources of 0.5 to 5 kOhm into 10 kOhm, at 10 uA to 2 mA, it keeps at least 79.8 deg (limloop in the CI run of 9775501).
 
 - The coarse path needs no settled reference. It trips at one HV gate-source voltage plus a PTAT drop set by a resistor ratio, has its own small bias with a start-up path, and holds the gate whenever the fine path is not valid. The output is therefore clamped from the first microseconds of a start-up, and stays clamped if the fine reference is dead.
 - The fine path sets the DC knee. A divider of six like diode-connected HV pMOS gives 5/6 of vout, and a current-starved gain stage compares that tap with a VBE plus PTAT reference built on the kit's pnpMPA.
