@@ -65,3 +65,7 @@ The gain stage's tail is 0.4 of a core current (xmt2 1.6u/20u), the floor diode 
 The 1 ms ramp is now closest at slow_cold, where the gate must climb from its floor near 0.45 V to about 0.7 V on the smaller tail, and vout passes the knee by 57 mV for a few microseconds (a hand run of the extracted cell: error zero at 530 us, peak at 554 us). The 2.0 Vpp peak at fast_hot comes under its row, from the lower knee and the added gate capacitance, and its pending row is gone.
 
 What the slower gain stage costs is the recovery of the gate after the handover, when the coarse path has left vout under the fine knee and the gate at its floor. limstart's vout at 40 us at the 1.22 Vpp strength stands about 34 mV from its final value at tt and slow_cold, on the open row limstart_settle. A hand run of that case at tt (first 150 us, the extracted cell without xcg) shows vout 35 mV over the knee after the handover and the gate climbing from 0.28 to 0.50 V over 20 us on about 40 nA, and vout within 1 mV of its final value from about 52 us.
+
+## Settling of the CI figures
+
+The gate's slower climb moves the clamp's settling, so conv was held at the drive of the CI run of 9775501 for 200 us (`signoff sim` with `drive_fixed` and `t_run=200e-6` on commit 2349089) and read as conv reads its 50 us run. At 2.0 Vpp vout came out 0.16 mV (tt), 2.80 mV (slow_cold) and 0.11 mV (fast_hot) lower than the CI figures, and the limiter current within 0.3 uA. At 1.2 Vpp at fast_hot, where the limiter takes the most current at that amplitude, vout was 0.18 mV lower, PCE 0.02 points lower and the limiter current 0.06 uA higher. 1.2 Vpp at tt and slow_cold was not run again; there the limiter carries under 1 uA, and `make steady` (steady_slow_cold) covers the pump's own tail.
