@@ -68,4 +68,4 @@ What the slower gain stage costs is the recovery of the gate after the handover,
 
 ## Settling of the CI figures
 
-The gate's slower climb moves the clamp's settling, so conv was held at the drive of the CI run of 9775501 for 200 us (`signoff sim` with `drive_fixed` and `t_run=200e-6` on commit 2349089) and read as conv reads its 50 us run. At 2.0 Vpp vout came out 0.16 mV (tt), 2.80 mV (slow_cold) and 0.11 mV (fast_hot) lower than the CI figures, and the limiter current within 0.3 uA. At 1.2 Vpp at fast_hot, where the limiter takes the most current at that amplitude, vout was 0.18 mV lower, PCE 0.02 points lower and the limiter current 0.06 uA higher. 1.2 Vpp at tt and slow_cold was not run again; there the limiter carries under 1 uA, and `make steady` (steady_slow_cold) covers the pump's own tail.
+The gate's slower climb moves the clamp's settling, so conv was held at the drive of the CI run of 9775501 for 200 us (`signoff sim` with `drive_fixed` and `t_run=200e-6` on the tree of fbac765, whose circuit is that of 9775501) and read as conv reads its 50 us run. At 2.0 Vpp vout came out 0.16 mV (tt), 2.80 mV (slow_cold) and 0.11 mV (fast_hot) lower than the CI figures, and the limiter current within 0.3 uA. At 1.2 Vpp at fast_hot, where the limiter takes the most current at that amplitude, vout was 0.18 mV lower, PCE 0.02 points lower and the limiter current 0.06 uA higher. 1.2 Vpp at tt and slow_cold was not run again; there the limiter carries under 1 uA, and `make steady` (steady_slow_cold) covers the pump's own tail.
