@@ -26,11 +26,13 @@ xrr1 nrr rr1 gnd rhigh w=0.5u l=84u                     ; replica of Rb
 xrr2 rr1 rr2 gnd rhigh w=0.5u l=84u
 xrr3 rr2 gnd gnd rhigh w=0.5u l=84u
 xmen ntop vp vout vout sg13_hv_pmos w=50u l=5u ng=5     ; enable, five times Mp1, a few mV when on
-xrh1 ntop rh1 gnd rhigh w=0.5u l=84u                    ; Rs, three units shorted while pg is high
-xrh2 rh1 rh2 gnd rhigh w=0.5u l=84u
-xrh3 rh2 nh gnd rhigh w=0.5u l=84u
+xrh1 ntop rh1 gnd rhigh w=0.5u l=84u                    ; Rs, five units shorted while pg is high:
+xrh2 rh1 rh2 gnd rhigh w=0.5u l=84u                     ; 5/3 of the PTAT drop on Rb, 96 mV of
+xrh3 rh2 rh3 gnd rhigh w=0.5u l=84u                     ; hysteresis at tt and 84 mV at slow_cold,
+xrh4 rh3 rh4 gnd rhigh w=0.5u l=84u                     ; where three units left 49.8 mV
+xrh5 rh4 nh gnd rhigh w=0.5u l=84u
 xmh nh pgb ntop vout sg13_hv_pmos w=2u l=1u             ; hysteresis switch
-xra1 nh ra1 gnd rhigh w=0.5u l=84u                      ; Rs, fourteen fixed units
+xra1 nh ra1 gnd rhigh w=0.5u l=84u                      ; Rs, twelve fixed units
 xra2 ra1 ra2 gnd rhigh w=0.5u l=84u
 xra3 ra2 ra3 gnd rhigh w=0.5u l=84u
 xra4 ra3 ra4 gnd rhigh w=0.5u l=84u
@@ -41,9 +43,7 @@ xra8 ra7 ra8 gnd rhigh w=0.5u l=84u
 xra9 ra8 ra9 gnd rhigh w=0.5u l=84u
 xra10 ra9 ra10 gnd rhigh w=0.5u l=84u
 xra11 ra10 ra11 gnd rhigh w=0.5u l=84u
-xra12 ra11 ra12 gnd rhigh w=0.5u l=84u
-xra13 ra12 ra13 gnd rhigh w=0.5u l=84u
-xra14 ra13 nsp gnd rhigh w=0.5u l=84u
+xra12 ra11 nsp gnd rhigh w=0.5u l=84u
 xmdet det gnd nsp nsp sg13_hv_pmos w=10u l=10u          ; the one VGS of the threshold, own well
 
 * DEAD-CORE HOLD

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. A second reading of the plan added R1 and R2. The
 review of the first cut added C1 to C6, the review of the revised plan E1
-to E5, the review of the cascade on the kit's MIM limits G1 to G3, and with it the review of the model G4 and G5. Drawing the limiter and monitor added L1 to L4, found in CI runs of the extracted core. Running the limiter's loop from the rectifier's own output resistance added P1. Each finding below is kept with the test or run that covers it. Rows in
+to E5, the review of the cascade on the kit's MIM limits G1 to G3, and with it the review of the model G4 and G5. Drawing the limiter and monitor added L1 to L4, found in CI runs of the extracted core. Running the limiter's loop from the rectifier's own output resistance added P1, and reading the monitor's thresholds on a static ramp P2. Each finding below is kept with the test or run that covers it. Rows in
 ``signoff/hazir.toml`` named in the last column are judged by ``signoff run`` in
 every CI run.
 
@@ -329,3 +329,10 @@ every CI run.
      - Gain-stage tail 0.4 core current, floor diode 80u, 0.15 pF on the
        gate, twelve VBE units (doc/notes/limiter-loop-rectifier.md).
      - limloop (``limiter_pm_rectifier``)
+   * - P2
+     - Static hysteresis 49.8 mV at slow_cold; the 2 ms triangle added the
+       detector's delay.
+     - blocks the specification
+     - Static thresholds in pgth; five of 17 Rs units switched, 84 mV at
+       slow_cold (doc/notes/pgood-static-hysteresis.md).
+     - pgth (``pg_hyst``, ``pg_hyst_mc``)

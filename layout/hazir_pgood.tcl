@@ -175,7 +175,7 @@ foreach {row devices} $rows {
 }
 
 # RESISTOR ARRAY
-# Rb (xrb1..3), its replica (xrr1..3) and Rs (xrh1..3, xra1..14) in one row
+# Rb (xrb1..3), its replica (xrr1..3) and Rs (xrh1..5, xra1..12) in one row
 # of 84 um units, Rb and the replica both centred on column 12, a dummy at
 # each end. Rs runs left to right through the columns that are left.
 # Each unit is generated alone with its own ring, the rings overlapping. At
@@ -185,8 +185,8 @@ foreach {row devices} $rows {
 set rb_columns {5 13 18}
 set rr_columns {6 11 19}
 set rs_columns {1 2 3 4 7 8 9 10 12 14 15 16 17 20 21 22 23}
-set rs_nets {ntop rh1 rh2 nh}
-for {set k 1} {$k <= 13} {incr k} {
+set rs_nets {ntop rh1 rh2 rh3 rh4 nh}
+for {set k 1} {$k <= 11} {incr k} {
     lappend rs_nets ra$k
 }
 lappend rs_nets nsp

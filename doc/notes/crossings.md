@@ -41,15 +41,17 @@ The first crossings run (commit 1b2b423) missed the start-up row at ss_capwcs (2
 
 ## Monitor
 
-Every monitor row was met at all eight crossings (pgth and pgstart).
+`make crossings-monitor` on the monitor with five switched Rs units and the static pgth (doc/notes/pgood-static-hysteresis.md). Every monitor row was met at all eight crossings (pgth and pgstart). "none": pg did not cross half of vout before vout was gone.
 
 | Crossing | Rising threshold | Hysteresis | Lowest pg over vout to 1.6 V | pg while vout below 0.85 V | Fall on a 20 us collapse |
 |---|---|---|---|---|---|
-| ss_hot | 1.0723 V | 99.4 mV | 0.99983 | 0.0081 V | 0.776 V |
-| ff_cold | 0.9957 V | 83.3 mV | 0.99987 | 0.0079 V | 0.749 V |
-| ss_capwcs | 1.0692 V | 99.1 mV | 0.99981 | 0.0101 V | 0.717 V |
-| ff_capbcs | 1.0174 V | 89.9 mV | 0.99988 | 0.0063 V | 0.795 V |
-| sf_cold | 1.0044 V | 90.6 mV | 0.99983 | 0.0090 V | 0.707 V |
-| sf_hot | 1.0165 V | 93.8 mV | 0.99985 | 0.0070 V | 0.756 V |
-| fs_cold | 1.0540 V | 91.4 mV | 0.99984 | 0.0090 V | 0.758 V |
-| fs_hot | 1.0642 V | 94.8 mV | 0.99986 | 0.0071 V | 0.804 V |
+| ss_hot | 1.0486 V | 105.66 mV | 0.99994 | 0.0377 V | 0.569 V |
+| ff_cold | 0.9761 V | 85.87 mV | 0.99999 | 0.0373 V | 0.610 V |
+| ss_capwcs | 1.0405 V | 84.00 mV | 0.99999 | 0.0456 V | none |
+| ff_capbcs | 1.0009 V | 110.58 mV | 0.99999 | 0.0289 V | 0.692 V |
+| sf_cold | 0.9799 V | 84.85 mV | 0.99999 | 0.0416 V | none |
+| sf_hot | 0.9968 V | 108.89 mV | 0.99998 | 0.0328 V | 0.626 V |
+| fs_cold | 1.0302 V | 84.56 mV | 0.99999 | 0.0411 V | none |
+| fs_hot | 1.0440 V | 106.76 mV | 0.99995 | 0.0329 V | 0.673 V |
+
+The table that this one replaces (note of 9bc7d7e), on the schematic monitor with three switched units and pgth's 2 ms triangle, gave 83.3 to 99.4 mV of hysteresis there, the detector's delay included.

@@ -39,3 +39,30 @@ Steps of milliseconds on the slow parts, followed by the microsecond flip of the
 | backward Euler, print step 1 us, vout driven by the source itself | none, and none in 30 samples of another seed |
 
 The bench keeps the last: signoff's tolerances, backward Euler, a first step from a 1 us print step, and vout on the source. The 1 kOhm that fed vout on the triangle has no part in a static threshold, since the thresholds are read on vout itself.
+
+## Cause
+
+The hysteresis is the PTAT drop on the Rs units that xmh shorts while pg is high: I·Rs,switched = (units/3)·n·VT·ln 8, since the core sets I·Rb = n·VT·ln 8 on three units of Rb. Three units gave 56.9 mV at 37 C, and the drop falls with absolute temperature, to 49.8 mV at 0 C with slow devices, with nothing left for mismatch (the mismatch run at tt kept 55.3 mV or more; twenty samples at slow_cold in hand runs went down to 47.1 mV).
+
+## The mend
+
+Rs keeps its 17 units, so the rising threshold, one VSG of Mdet plus the drop on all 17, is unchanged. xmh now shorts five of them instead of three (xrh1 to xrh5, twelve fixed units xra1 to xra12), which makes the hysteresis 5/3 of the old one, near the 100 mV that the plan asked for. The layout moves the nh tap of the resistor row by two columns (layout/hazir_pgood.tcl, rs_nets); the area stays 15656 um2, and `signoff run signoff/pgood.toml` passes DRC, LVS and extraction.
+
+`signoff sim signoff/hazir.toml pgth` on the extracted monitor of this change, 30 mismatch samples at tt:
+
+| | tt | slow_cold | fast_hot | samples at tt |
+|---|---|---|---|---|
+| rising threshold (V) | 1.0128 | 1.0405 | 1.0009 | 1.0012 to 1.0318 |
+| falling threshold (V) | 0.9166 | 0.9565 | 0.8904 | 0.9074 to 0.9304 |
+| hysteresis (mV) | 96.16 | 84.00 | 110.58 | 93.65 to 101.41 |
+
+Another seed (`--seed 2`) gave 93.13 to 101.42 mV in its 30 samples, and 30 samples at slow_cold (`--corner slow_cold --samples 30`), outside the binding run, 81.45 to 89.11 mV. The schematic monitor gives 96.13, 84.01 and 110.58 mV. A ramp ten times slower moves the hysteresis by at most 0.01 mV (0.009, 0.004 and 0.010 mV at tt, slow_cold and fast_hot).
+
+`make crossings-monitor` (static thresholds): rising threshold 0.9761 V (ff_cold) to 1.0486 V (ss_hot), hysteresis 84.6 mV (fs_cold) to 110.6 mV (ff_capbcs); every monitor row met at the eight crossings (doc/notes/crossings.md).
+
+## What else moved
+
+- The falling threshold is lower by the added 2/3: 0.917 V at tt against 0.956 V, 0.890 V at fast_hot. No row bounds it.
+- pgstart's pg_fall_collapse_v, which no row holds (vout collapsed from 1.2 V to 0 V in 20 us): 0.583 V at tt and 0.692 V at fast_hot, against 0.627 and 0.725 V in the CI run of 9775501. At slow_cold pg did not cross half of vout before vout was gone, before this change as after it. At the crossings it found no crossing at ss_capwcs, sf_cold and fs_cold.
+- idle 1.0687 uA at tt, as before: the Rs path carries the core current whichever units are shorted.
+- conv at tt and 1.2 Vpp (`make typical`): vout 1.4064 V, PCE 74.846%, pg 0.036 V at most while vout is under 0.85 V, pg over vout 0.99999 at the end, as before.
