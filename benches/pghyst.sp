@@ -1,4 +1,4 @@
-HAZIR pghyst: power-good output on pgth's triangle of vout, for the datasheet curve
+HAZIR pghyst: power-good output on a 2 ms triangle of vout through 1 kOhm, for the datasheet curve
 
 .include cells/hazir_pgood.spice
 

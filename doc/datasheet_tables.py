@@ -49,8 +49,8 @@ SUMMARY = [
     ("hazir", "handover_2v0", "Fine path valid", "2.0 Vpp, 10 kOhm"),
     ("hazir", "limiter_knee_low", "Limiter knee", "12 uA sink"),
     ("hazir", "limiter_knee_high", "Limiter knee", "2 mA sink"),
-    ("hazir", "pg_rise", "Power-good rising threshold", "2 ms triangle of vout"),
-    ("hazir", "pg_hyst", "Power-good hysteresis", "2 ms triangle of vout"),
+    ("hazir", "pg_rise", "Power-good rising threshold", "static, vout ramped at 1 mV/s"),
+    ("hazir", "pg_hyst", "Power-good hysteresis", "static, vout ramped at 1 mV/s"),
 ]
 
 

@@ -184,7 +184,7 @@ CI runs `.ci/run`, which installs what the project uses, calls `make test`, prin
 | conv | drives the coil tank (benches/tank.inc), searches the drive in at most six runs, bracketing once two runs straddle the target, until the terminal amplitude is within 0.25% of vin_pp (benches/drive_search.inc), and measures the last run from 0 V with `model/conv_post.py` | vin_pp_meas, vout, pce_pct, t_start_us, ripple_mv, vout_peak, vout_drift_mv, pg_low_max_v, pg_ratio, i_lim_ua, well_fwd_mv, stage3_amp_ratio, lv_gate_max_v, t_valid_us, t_settle_us |
 | top | the shipped top level `hazir` in the same tank at a fixed coil drive, measured by `model/top_post.py` | the supply figures of conv |
 | casc | the drawn cascade alone in conv's tank with 10 kOhm and 1 nF, the same drive search (signoff/cascade.toml) | vout and the cascade's conv figures |
-| pgth | monitor alone, vout ramped 0 to 1.6 to 0 V over 2 ms through 1 kOhm (also the drawn monitor's own row in signoff/pgood.toml) | rise_v, fall_v, hyst_mv, pg_ratio_high |
+| pgth | monitor alone: a 2 ms triangle of vout (0 to 1.6 V and back) bounds the thresholds, then a second run ramps vout at 1 mV/s across each of them for the static thresholds (also the drawn monitor's own row in signoff/pgood.toml) | rise_v, fall_v, hyst_mv, pg_ratio_high |
 | pgstart | monitor alone, vout ramped to vdd in 1 ms and in 5 us, and collapsed from 1.2 V to 0 V in 20 us | pg_ratio, pg_ratio_fast, pg_fall_collapse_v |
 | idle | limiter and monitor at vdd through 1 kOhm, mean current of the last 50 us of 200 us | i_ua |
 | limloop | limiter clamping on its fine path with 1 nF, fed from 0.5 to 5 kOhm into 10 kOhm and from the extracted cascade's own output resistance near the knee into 5, 10 and 50 kOhm, loop gain at its vout pin | pm_deg, pm_rect_deg |

@@ -185,7 +185,7 @@ Limiter current against vout at the three corners, from benches/limiv.sp. It is 
 
 ### Power-good monitor
 
-pg against vout on pgth's triangle (0 to 1.6 V and back in 2 ms through 1 kOhm, 50 fF on pg) at tt, from benches/pghyst.sp. The rising and falling branches show the hysteresis.
+pg against vout on a triangle of vout (0 to 1.6 V and back in 2 ms through 1 kOhm, 50 fF on pg) at tt, from benches/pghyst.sp. The rising and falling branches show the hysteresis.
 
 ![Power-good hysteresis](pg_hysteresis.png)
 
