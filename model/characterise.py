@@ -144,16 +144,25 @@ def coil_tank(path=TANK):
 # LIMITER AND MONITOR
 
 def block_currents(folder, header):
+    """The DC current of the limiter and of the monitor against vout, each block in a deck of its own.
+
+    Each deck solves only its own block: with both in one matrix, the limiter's sweep at
+    slow_cold stopped on 'timestep too small' at 0.608 V while the unpowered monitor
+    shared the matrix (doc/notes/pgood-static-hysteresis.md).
+    """
     work = folder / "blocks"
     work.mkdir(exist_ok=True)
     write_spiceinit(work)
     start, stop, step = OUTPUT
-    run_deck(work, "blocks", "\n".join([
-        "limiter and monitor currents", f".include {header}",
-        f".include {ROOT / 'cells' / 'hazir_limiter.spice'}", f".include {ROOT / 'cells' / 'hazir_pgood.spice'}",
-        "vlim vlim 0 0", "xlim vlim 0 hazir_limiter", "vpg vpg 0 0", "xpg vpg pg 0 hazir_pgood", "cpg pg 0 50f",
+    run_deck(work, "limiter", "\n".join([
+        "limiter current", f".include {header}", f".include {ROOT / 'cells' / 'hazir_limiter.spice'}",
+        "vlim vlim 0 0", "xlim vlim 0 hazir_limiter",
         ".control", f"dc vlim {start} {stop} {step}", "let ilim = -i(vlim)", "wrdata lim.txt ilim",
-        f"dc vpg {start} {stop} {step}", "let ipg = -i(vpg)", "wrdata pg.txt ipg",
+        ".endc", ".end", ""]))
+    run_deck(work, "monitor", "\n".join([
+        "monitor current", f".include {header}", f".include {ROOT / 'cells' / 'hazir_pgood.spice'}",
+        "vpg vpg 0 0", "xpg vpg pg 0 hazir_pgood", "cpg pg 0 50f",
+        ".control", f"dc vpg {start} {stop} {step}", "let ipg = -i(vpg)", "wrdata pg.txt ipg",
         ".endc", ".end", ""]))
     level = grid(*OUTPUT)
     limiter = read_columns(work / "lim.txt", 1)[:, 0]

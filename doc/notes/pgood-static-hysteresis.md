@@ -66,3 +66,9 @@ Another seed (`--seed 2`) gave 93.13 to 101.42 mV in its 30 samples, and 30 samp
 - pgstart's pg_fall_collapse_v, which no row holds (vout collapsed from 1.2 V to 0 V in 20 us): 0.583 V at tt and 0.692 V at fast_hot, against 0.627 and 0.725 V in the CI run of 9775501. At slow_cold pg did not cross half of vout before vout was gone, before this change as after it. At the crossings it found no crossing at ss_capwcs, sf_cold and fs_cold.
 - idle 1.0687 uA at tt, as before: the Rs path carries the core current whichever units are shorted.
 - conv at tt and 1.2 Vpp (`make typical`): vout 1.4064 V, PCE 74.846%, pg 0.036 V at most while vout is under 0.85 V, pg over vout 0.99999 at the end, as before.
+
+## The model's block table at slow_cold
+
+The first CI run of this change (a fresh clone of c2525bf) stopped the model and modelonly benches at slow_cold: the deck of model/characterise.py that swept the limiter's and the monitor's DC currents held both blocks in one circuit, and its limiter sweep ended on 'timestep too small' at 0.608 V (trouble at xlim.xq3a), with the monitor unpowered at 0 V beside it. With the monitor of 9775501 the same deck had run. Run by hand on the same header, the limiter alone swept from 0 to 2 V without an error (14 s) and the monitor alone too (1 s), where the shared deck failed after 60 s. Without the model's figures, the fault stage2_pmos_gate had nothing to be caught by, so faults failed too.
+
+The fix sweeps each block in a deck of its own (limiter.sp and monitor.sp in the blocks folder). The two blocks share no node, so each table is that block's current alone, as before.
