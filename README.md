@@ -17,7 +17,7 @@ Each stage has two LV nMOS switches to its low side and two LV pMOS switches to 
 
 The limiter drives one wide HV nMOS shunt from two paths, with a 1 pF Miller capacitor from vout that makes the shunt gate the dominant pole of both loops. The coarse path needs no settled reference. It has its own small bias with a start-up path, trips at one HV gate-source voltage plus a PTAT drop set by a resistor ratio (about 1.38 V at 1 mA at tt), and holds the gate whenever the fine path is not valid, so the output is clamped from the first microseconds of a start-up and stays clamped if the fine reference is dead. The fine path sets the DC knee (about 1.45 V at tt). A divider of six like diode-connected HV pMOS gives 5/6 of vout, and a current-starved gain stage with 1:1 output mirrors compares that tap with a VBE plus PTAT reference made with the kit's pnpMPA. The stage's tail is 0.4 of the reference's core current, which keeps the loop's integrating corner low enough for a weak rectifier and a light load (doc/notes/limiter-loop-rectifier.md). Its sink reaches the gate through a diode, so below the knee the gate waits one diode drop up instead of at 0 V. The reference approaches its final value from below, so an unsettled reference can only lower the knee, and a floor test on vref hands the gate from the coarse path to the fine one and back (node `valid` of the cell).
 
-The monitor trips at one HV gate-source voltage plus a PTAT drop set by a resistor ratio, with hysteresis from its own output and a start-up path of its own.
+The monitor trips at one HV gate-source voltage plus a PTAT drop set by a resistor ratio, with hysteresis from its own output and a start-up path of its own. Read with vout ramped at 1 mV/s (pgth, CI run of f789b8e), it rises at 1.001 to 1.041 V and falls 84.0 to 110.6 mV lower over tt, slow_cold and fast_hot, and at least 93.7 mV lower in the 30 mismatch samples at tt.
 
 ## Blocks
 
@@ -67,7 +67,7 @@ The datasheet is doc/datasheet.md.
 
 ## Results
 
-The tables below are spec/table.md from `signoff run` on each configuration, as run by `.ci/run` in a fresh clone with an empty HOME on commit 9775501, which gave SIGNOFF PASS for the drawn cascade, limiter and monitor and SIGNOFF OPEN for signoff/hazir.toml, every miss of it on signoff/pending. Every bench simulates the extracted blocks, the model bench's transistor run included. The one exception is the model's own table of the limiter's and the monitor's DC currents against vout (block_currents in model/characterise.py), which is still taken from their schematics. The wall and CPU times of the CI runs are in doc/notes/ci-time.md.
+The tables below are spec/table.md from `signoff run` on each configuration, as run by `.ci/run` in a fresh clone with an empty HOME on commit f789b8e, which gave SIGNOFF PASS for the drawn cascade, limiter and monitor and SIGNOFF OPEN for signoff/hazir.toml, every miss of it on signoff/pending. Every bench simulates the extracted blocks, the model bench's transistor run included. The one exception is the model's own table of the limiter's and the monitor's DC currents against vout (block_currents in model/characterise.py), which is still taken from their schematics. The wall and CPU times of the CI runs are in doc/notes/ci-time.md.
 
 | Corner | vout, 1.2 Vpp | PCE | Start-up to 1.1 V | vout, 2.0 Vpp | Peak, 2.0 Vpp | Handover, 1.2 / 2.0 Vpp | Limiter at 1.2 Vpp |
 |---|---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ Drawing the limiter and the monitor moved these figures by more than 5 mV or 1 p
 - vout at 1.2 Vpp at tt, 1.4114 to 1.4056 V, and the top level's vout at slow_cold, 1.444 to 1.4505 V. Not traced.
 - The fine path's handover up to 1.4 us later at 1.2 Vpp and up to 1.0 us earlier at 2.0 Vpp, and settling at 1.2 Vpp 0.5 to 1.2 us later, from the wiring on vb and the coarse path's start-up.
 - limstart_settle at slow_cold and 1.2 Vpp, 19.4 to 3.0 mV, and limstart_coarse_overshoot at 1.22 Vpp, 3.1 and 2.9 points higher (tt 33.3%, slow_cold 36.0%).
-- The monitor's rising threshold 9 to 15 mV higher and its hysteresis 13 to 27 mV larger, from the wiring capacitance on det, pgb and pg (doc/notes/pgood-layout.md), and pg during a start-up up to 43 mV (0.1 V allowed) from coupling to vout.
+- The monitor's rising threshold 9 to 15 mV higher and its hysteresis 13 to 27 mV larger on the 2 ms triangle that pgth read then, from the wiring capacitance on det, pgb and pg (doc/notes/pgood-layout.md); on the static ramp that pgth reads now, the hysteresis of the schematic and of the extracted monitor differ by at most 0.03 mV (doc/notes/pgood-static-hysteresis.md). pg during a start-up up to 43 mV (0.1 V allowed) from coupling to vout.
 - The mismatch rows of the limiter and monitor (limiter_knee_*_mc, limiter_floor_margin_mc, pg_rise_mc, pg_hyst_mc) moved sample by sample by up to 113 mV, because the extracted netlist draws its samples on other device instances. Their spreads and limits are in the tables.
 - limloop's phase margin at fast_hot, 90.2 to 91.4 deg.
 
@@ -95,27 +95,27 @@ Drawing the limiter and the monitor moved these figures by more than 5 mV or 1 p
 |---|---|---|---|---|---|---|---|
 | Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, whole circuit, typical | at least 1.2 | 1.4064 | V | tt rload=10000.0 vin_pp=1.2 | 1.4064 | 1.4064 | met |
 | Vout at 1.2 Vpp into 10 kOhm \|\| 1 nF, extracted cascade | at least 1.2 | 1.2713 | V | slow_cold rload=10000.0 vin_pp=1.2 | 1.2713 | 1.4064 | met |
-| PCE at 1.2 Vpp into 10 kOhm, P_out,DC over P_in,AC over the last 20 cycles | at least 45 | 61.842 | % | fast_hot rload=10000.0 vin_pp=1.2 | 61.842 | 74.847 | met |
+| PCE at 1.2 Vpp into 10 kOhm, P_out,DC over P_in,AC over the last 20 cycles | at least 45 | 61.843 | % | fast_hot rload=10000.0 vin_pp=1.2 | 61.843 | 74.846 | met |
 | Vout at 2.0 Vpp into 10 kOhm \|\| 1 nF, limiter active | at most 1.5 | 1.4634 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.4427 | 1.4634 | met |
-| Start-up from 0 V to 1.1 V at 1.2 Vpp into 10 kOhm \|\| 1 nF | at most 20 | 19.12 | us | slow_cold rload=10000.0 vin_pp=1.2 | 8.1294 | 19.12 | met |
-| Power-good rising threshold | at least 0.9, at most 1.15 | 1.0839 | V | slow_cold | 1.0262 | 1.0839 | met |
-| Power-good rising threshold, mismatch | at least 0.9, at most 1.15 | 1.0643 | V | tt sample 5 | 1.0341 | 1.0643 | met |
-| Power-good hysteresis | at least 50 | 103.25 | mV | fast_hot | 103.25 | 125.74 | met |
-| Power-good hysteresis, mismatch | at least 50 | 109.99 | mV | tt sample 25 | 109.99 | 112.85 | met |
+| Start-up from 0 V to 1.1 V at 1.2 Vpp into 10 kOhm \|\| 1 nF | at most 20 | 19.12 | us | slow_cold rload=10000.0 vin_pp=1.2 | 8.1293 | 19.12 | met |
+| Power-good rising threshold | at least 0.9, at most 1.15 | 1.0009 | V | fast_hot | 1.0009 | 1.0405 | met |
+| Power-good rising threshold, mismatch | at least 0.9, at most 1.15 | 1.0012 | V | tt sample 4 | 1.0012 | 1.0318 | met |
+| Power-good hysteresis | at least 50 | 84 | mV | slow_cold | 84 | 110.58 | met |
+| Power-good hysteresis, mismatch | at least 50 | 93.652 | mV | tt sample 25 | 93.652 | 101.41 | met |
 | Monitor self-bias start-up: PG level over Vout after a 1 ms ramp of the output from 0 V to vdd | at least 0.9 | 1 |  | fast_hot | 1 | 1 | met |
 | Limiter clamp loop phase margin, clamping, with the 1 nF hold capacitor | at least 45 | 79.811 | deg | fast_hot | 79.811 | 129.96 | met |
 | Limiter and monitor supply current at a 1.2 V output, from a transient | at most 1.5 | 1.0687 | uA | tt | 1.0687 | 1.0687 | met |
-| Model Vout against the transistors at 1.2 Vpp into 10 kOhm | at most 4 | 1.3919 | % | slow_cold | 0.53678 | 1.3919 | met |
+| Model Vout against the transistors at 1.2 Vpp into 10 kOhm | at most 4 | 1.3914 | % | slow_cold | 0.53679 | 1.3914 | met |
 | Vout at 1.0 Vpp into 10 kOhm, extracted, typical | at least 1.2 | 1.0502 | V | tt rload=10000.0 vin_pp=1.0 | 1.0502 | 1.0502 | missed (stretch) |
-| PCE at 1.2 Vpp into 10 kOhm, extracted, typical | at least 60 | 74.847 | % | tt rload=10000.0 vin_pp=1.2 | 74.847 | 74.847 | met (stretch) |
-| Highest pg while vout is below 0.85 V, real start-up at 1.2 Vpp | at most 0.1 | 0.043 | V | slow_cold rload=10000.0 vin_pp=1.2 | 0.029226 | 0.043 | met |
+| PCE at 1.2 Vpp into 10 kOhm, extracted, typical | at least 60 | 74.846 | % | tt rload=10000.0 vin_pp=1.2 | 74.846 | 74.846 | met (stretch) |
+| Highest pg while vout is below 0.85 V, real start-up at 1.2 Vpp | at most 0.1 | 0.04297 | V | slow_cold rload=10000.0 vin_pp=1.2 | 0.029178 | 0.04297 | met |
 | pg over vout at the end of a start-up at 1.2 Vpp | at least 0.9 | 0.99993 |  | slow_cold rload=10000.0 vin_pp=1.2 | 0.99993 | 0.99999 | met |
 | Limiter current at the 1.2 Vpp operating point | at most 12 | 1.7151 | uA | fast_hot rload=10000.0 vin_pp=1.2 | 0.54631 | 1.7151 | met |
 | Largest excess of a pMOS terminal over its well, 1.2 Vpp | at most 300 | 277.73 | mV | slow_cold rload=10000.0 vin_pp=1.2 | 178.51 | 277.73 | met |
-| Stage-3 input amplitude over the terminal amplitude, 1.2 Vpp | at least 0.95 | 0.95133 |  | fast_hot rload=10000.0 vin_pp=1.2 | 0.95133 | 0.96905 | met |
+| Stage-3 input amplitude over the terminal amplitude, 1.2 Vpp | at least 0.95 | 0.95129 |  | fast_hot rload=10000.0 vin_pp=1.2 | 0.95129 | 0.96905 | met |
 | Peak vout during a 2.0 Vpp start-up | at most 1.55 | 1.5313 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.4491 | 1.5313 | met |
-| Largest gate-source or gate-drain voltage of any LV device, 2.0 Vpp | at most 1.5 | 1.159 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.073 | 1.159 | met |
-| Largest excess of a pMOS terminal over its well, 2.0 Vpp | at most 300 | 295.59 | mV | slow_cold rload=10000.0 vin_pp=2.0 | 228.82 | 295.59 | met |
+| Largest gate-source or gate-drain voltage of any LV device, 2.0 Vpp | at most 1.5 | 1.1589 | V | fast_hot rload=10000.0 vin_pp=2.0 | 1.073 | 1.1589 | met |
+| Largest excess of a pMOS terminal over its well, 2.0 Vpp | at most 300 | 295.59 | mV | slow_cold rload=10000.0 vin_pp=2.0 | 228.84 | 295.59 | met |
 | Limiter output at 12 uA sink current | at least 1.4 | 1.4409 | V | slow_cold | 1.4409 | 1.4626 | met |
 | Limiter output at 2 mA sink current | at most 1.48 | 1.4636 | V | fast_hot | 1.4401 | 1.4636 | met |
 | Limiter output at 12 uA sink current, mismatch | at least 1.4 | 1.4198 | V | tt sample 17 | 1.4198 | 1.4742 | met |
@@ -124,19 +124,19 @@ Drawing the limiter and the monitor moved these figures by more than 5 mV or 1 p
 | Limiter clamp loop phase margin with the rectifier's own output resistance as its source, 5 to 50 kOhm, 5 uA to 1 mA | at least 45 | 55.191 | deg | slow_cold | 55.191 | 125.1 | met |
 | Peak vout from 0 V, source of the rectifier's strength, limiter and monitor | at most 1.55 | 1.504 | V | fast_hot vin_pp=2.0 | 1.2884 | 1.504 | met |
 | Time from 0 V until the fine path holds the shunt gate | at most 35 | 29.279 | us | slow_cold vin_pp=1.2 | 8.6431 | 29.279 | met |
-| vout at 40 us less its mean over the last 100 us of 1 ms, magnitude | at most 5 | 34.206 | mV | slow_cold vin_pp=1.22 | 0.104 | 34.206 | missed |
+| vout at 40 us less its mean over the last 100 us of 1 ms, magnitude | at most 5 | 34.208 | mV | slow_cold vin_pp=1.22 | 0.076 | 34.208 | missed |
 | Shunt current overshoot on a 10% load step, coarse path with the fine reference held dead | at most 25 | 34.655 | % | slow_cold vin_pp=1.22 | 0 | 34.655 | missed |
 | Settled vref less the vref at which valid rises, mismatch | at least 50 | 75.808 | mV | tt sample 15 | 75.808 | 146.74 | met |
 | pg over vout after a 5 us ramp of the output from 0 V to vdd | at least 0.9 | 1 |  | fast_hot | 1 | 1 | met |
-| Lowest pg over vout from the rising threshold up to a 1.6 V output | at least 0.9 | 0.99979 |  | slow_cold | 0.99979 | 0.99987 | met |
-| Fine path valid, from the start of a 1.2 Vpp run | at most 35 | 32.649 | us | slow_cold rload=10000.0 vin_pp=1.2 | 13.847 | 32.649 | met |
-| Fine path valid, from the start of a 2.0 Vpp run | at most 35 | 12.141 | us | slow_cold rload=10000.0 vin_pp=2.0 | 8.3811 | 12.141 | met |
-| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 1.2 Vpp run | at most 35 | 43.452 | us | slow_cold rload=10000.0 vin_pp=1.2 | 19.772 | 43.452 | missed |
-| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 2.0 Vpp run | at most 35 | 28.13 | us | slow_cold rload=10000.0 vin_pp=2.0 | 18.101 | 28.13 | met |
+| Lowest pg over vout from the rising threshold up to a 1.6 V output | at least 0.9 | 0.99999 |  | slow_cold | 0.99999 | 0.99999 | met |
+| Fine path valid, from the start of a 1.2 Vpp run | at most 35 | 32.65 | us | slow_cold rload=10000.0 vin_pp=1.2 | 13.847 | 32.65 | met |
+| Fine path valid, from the start of a 2.0 Vpp run | at most 35 | 12.141 | us | slow_cold rload=10000.0 vin_pp=2.0 | 8.3813 | 12.141 | met |
+| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 1.2 Vpp run | at most 35 | 43.453 | us | slow_cold rload=10000.0 vin_pp=1.2 | 19.772 | 43.453 | missed |
+| Every later cycle mean of vout within 5 mV of the measured vout, from the start of a 2.0 Vpp run | at most 35 | 28.128 | us | slow_cold rload=10000.0 vin_pp=2.0 | 18.101 | 28.128 | met |
 | Vout of the shipped top level at a fixed coil drive of 1.8 mA into 10 kOhm \|\| 1 nF | at least 1.2 | 1.3804 | V | fast_hot drive_fixed=0.0018 t_run=5e-05 | 1.3804 | 1.4514 | met |
 | pg over vout of the shipped top level at a fixed coil drive of 1.8 mA | at least 0.9 | 0.99998 |  | tt drive_fixed=0.0018 t_run=5e-05 | 0.99998 | 0.99999 | met |
 | Model Vout at 1.2 Vpp into 10 kOhm, from the per-stage characterisation | at least 1.2 | 1.2922 | V | slow_cold | 1.2922 | 1.4175 | met |
-| Model PCE against the transistors' at 1.2 Vpp into 10 kOhm, both at the amplitude the transistor run measured | at most 3 | 1.4509 | points | fast_hot | 0.7527 | 1.4509 | met |
+| Model PCE against the transistors' at 1.2 Vpp into 10 kOhm, both at the amplitude the transistor run measured | at most 3 | 1.4524 | points | fast_hot | 0.75274 | 1.4524 | met |
 
 The cascade alone (casc):
 
@@ -152,7 +152,7 @@ The limiter alone (limdc) and the monitor alone (pgth):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Rising threshold of the extracted monitor alone | at least 0.9, at most 1.15 | 1.0839 | V | slow_cold | 1.0262 | 1.0839 | met |
+| Rising threshold of the extracted monitor alone | at least 0.9, at most 1.15 | 1.0009 | V | fast_hot | 1.0009 | 1.0405 | met |
 
 Every drawn block passes DRC, MIM.gR included, and LVS. The cascade covers 196747 um2, the limiter 53052 um2 and the monitor 15656 um2 (CELL.area_um2), and `make rules` found LU.b within 5.44 um at worst and no wide-metal spacing violation on any of them.
 

@@ -66,3 +66,7 @@ The run of 855b100, whose circuit and benches are those of d51ccba, finished who
 The CI run of 9775501 (limloop with the rectifier as its source, the gain stage on 0.4 of a core current) took 2542 s wall and 200.0 CPU-minutes (user 198 min 34 s, system 1 min 28 s) in a fresh clone alone on the machine, over the budget of about 150. Its spec step of signoff/hazir.toml took 1386 s, against 1097 s in the run of d51ccba.
 
 limloop's 21 new cases a corner add about 5 CPU-minutes (2 min 13 s at slow_cold against 37 s for the 16 stiff cases alone). The circuit change does not slow the other benches. The tree of 743c11c and that of 9775501 were run side by side under the same load after the CI run: conv at 2.0 Vpp at slow_cold and fast_hot 28.99 and 28.76 CPU-minutes (three search runs each in both), limstart at slow_cold and 1.22 Vpp 4 min 18 s and 4 min 21 s, and limdc, limfloor and limramp with their samples 19.41 and 19.58 CPU-minutes. The rest of the difference against the 139.6 CPU-minutes of 855b100 was not traced, and the whole CI of 743c11c was not run again on this machine; the item stands in signoff/pending as ci_time.
+
+## The static power-good thresholds
+
+The first CI run of the static pgth (c2525bf) stopped after signoff/hazir.toml on the model's block table (doc/notes/pgood-static-hysteresis.md): 178.1 CPU-minutes (user 175 min 56 s, system 2 min 8 s) and 2335 s wall, without the model's slow_cold runs. The run of f789b8e, which sweeps the limiter's and the monitor's currents in decks of their own, finished whole in a fresh clone alone on the machine: 2281 s wall and 172.1 CPU-minutes (user 170 min 4 s, system 2 min 0 s), still over the budget. pgth's second run adds about 3.5 CPU-seconds to each of its 36 runs in signoff/hazir.toml and signoff/pgood.toml, about 2 CPU-minutes. By hand at slow_cold the split decks took 14 s and 1 s, where the shared deck ran 60 s before it failed; at tt and fast_hot the two were not timed. The whole run took 28 CPU-minutes less than that of 9775501; why was not traced.

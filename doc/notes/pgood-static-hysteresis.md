@@ -56,7 +56,7 @@ Rs keeps its 17 units, so the rising threshold, one VSG of Mdet plus the drop on
 | falling threshold (V) | 0.9166 | 0.9565 | 0.8904 | 0.9074 to 0.9304 |
 | hysteresis (mV) | 96.16 | 84.00 | 110.58 | 93.65 to 101.41 |
 
-Another seed (`--seed 2`) gave 93.13 to 101.42 mV in its 30 samples, and 30 samples at slow_cold (`--corner slow_cold --samples 30`), outside the binding run, 81.45 to 89.11 mV. The schematic monitor gives 96.13, 84.01 and 110.58 mV. A ramp ten times slower moves the hysteresis by at most 0.01 mV (0.009, 0.004 and 0.010 mV at tt, slow_cold and fast_hot).
+Another seed (`--seed 2`) gave 93.13 to 101.42 mV in its 30 samples, and 30 samples at slow_cold (`--corner slow_cold --samples 30`), outside the binding run, 81.45 to 89.11 mV. The schematic monitor gives 96.159, 83.999 and 110.58 mV (`signoff sim signoff/pgood.toml pgth --schematic --corner C`). A ramp ten times slower moves the hysteresis by at most 0.01 mV (0.009, 0.004 and 0.010 mV at tt, slow_cold and fast_hot).
 
 `make crossings-monitor` (static thresholds): rising threshold 0.9761 V (ff_cold) to 1.0486 V (ss_hot), hysteresis 84.6 mV (fs_cold) to 110.6 mV (ff_capbcs); every monitor row met at the eight crossings (doc/notes/crossings.md).
 
@@ -71,4 +71,4 @@ Another seed (`--seed 2`) gave 93.13 to 101.42 mV in its 30 samples, and 30 samp
 
 The first CI run of this change (a fresh clone of c2525bf) stopped the model and modelonly benches at slow_cold: the deck of model/characterise.py that swept the limiter's and the monitor's DC currents held both blocks in one circuit, and its limiter sweep ended on 'timestep too small' at 0.608 V (trouble at xlim.xq3a), with the monitor unpowered at 0 V beside it. With the monitor of 9775501 the same deck had run. Run by hand on the same header, the limiter alone swept from 0 to 2 V without an error (14 s) and the monitor alone too (1 s), where the shared deck failed after 60 s. Without the model's figures, the fault stage2_pmos_gate had nothing to be caught by, so faults failed too.
 
-The fix sweeps each block in a deck of its own (limiter.sp and monitor.sp in the blocks folder). The two blocks share no node, so each table is that block's current alone, as before.
+The fix sweeps each block in a deck of its own (limiter.sp and monitor.sp in the blocks folder). The two blocks share no node, so each table is that block's current alone, as before. Over the three corners the CI run of f789b8e gives the model's vout within 0.537 to 1.391% of the transistors' (0.537 to 1.392% in the CI run of 9775501) and model_vout 1.2922 to 1.4175 V, as in the run of 9775501.
