@@ -13,8 +13,8 @@ pgth: power-good static thresholds, on a ramp of vout slow enough to be static
 * detector's delay drops out of both thresholds. A static threshold outside its slow window is not
 * crossed there, and its figure then fails.
 .param slope=1m
-* Longest step: dvmax of vout on the slow parts. With steps of 0.2 mV the thresholds moved by about
-* 0.15 mV between runs that differ only in slope.
+* Longest step: dvmax of vout on the slow parts. With steps of 0.2 mV the hysteresis moved by up to
+* 0.25 mV between runs that differ only in slope.
 .param dvmax=20u
 .param span=0.1 tfast=10m ttop=10m
 .csparam slope={slope}
@@ -33,7 +33,7 @@ bratio ratio 0 v=v(pg)/max(v(vout), 0.1)
 
 .control
 save v(vout) v(pg) v(half) v(ratio)
-* Steps of milliseconds on the slow parts, then the microsecond flip of the detector, stopped up to 4
+* Steps of milliseconds on the slow parts, then the microsecond flip of the detector, stopped up to 5
 * of 33 runs on 'timestep too small' (doc/notes/pgood-static-hysteresis.md). Backward Euler, with vout
 * driven by the source itself, carries the flips through.
 option maxord=1
@@ -84,8 +84,8 @@ if $second = 1
 
 * LEVEL ABOVE THE RISING THRESHOLD
 * pg swings to vout within about 3 us of the crossing. The window opens 1 ms after it, since $& gives
-* t_open to six digits (0.1 ms at 100 s), when vout has moved by about 1 uV, and closes at the top of the
-* ramp, 1.6 V.
+* t_open to six digits (0.1 ms from 10 to 100 s, where the rising crossing lies at 1 mV/s), when vout
+* has moved by about 1 uV, and closes at the top of the ramp, 1.6 V.
   if t_rise > 0
     let t_open = t_rise + 1m
     meas tran pg_ratio_high min v(ratio) from=$&t_open to=$t3

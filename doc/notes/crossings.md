@@ -41,7 +41,7 @@ The first crossings run (commit 1b2b423) missed the start-up row at ss_capwcs (2
 
 ## Monitor
 
-`make crossings-monitor` on the monitor with five switched Rs units and the static pgth (doc/notes/pgood-static-hysteresis.md). Every monitor row was met at all eight crossings (pgth and pgstart). "none": pg did not cross half of vout before vout was gone.
+`make crossings-monitor` on the extracted monitor with five switched Rs units and the static pgth (doc/notes/pgood-static-hysteresis.md). Every monitor row was met at all eight crossings (pgth and pgstart). "none": pg did not cross half of vout before vout was gone.
 
 | Crossing | Rising threshold | Hysteresis | Lowest pg over vout to 1.6 V | pg while vout below 0.85 V | Fall on a 20 us collapse |
 |---|---|---|---|---|---|
@@ -54,4 +54,4 @@ The first crossings run (commit 1b2b423) missed the start-up row at ss_capwcs (2
 | fs_cold | 1.0302 V | 84.56 mV | 0.99999 | 0.0411 V | none |
 | fs_hot | 1.0440 V | 106.76 mV | 0.99995 | 0.0329 V | 0.673 V |
 
-The table that this one replaces (note of 9bc7d7e), on the schematic monitor with three switched units and pgth's 2 ms triangle, gave 83.3 to 99.4 mV of hysteresis there, the detector's delay included.
+The table that this one replaces (note of 9bc7d7e), on the schematic monitor with three switched units and pgth's 2 ms triangle, gave 83.3 to 99.4 mV of hysteresis there, the detector's delay included. The columns of pg while vout is below 0.85 V and of the fall on a collapse moved with the extraction, not with the switched units: on this cell `signoff sim signoff/hazir.toml pgstart --corner slow_cold` gives 0.0456 V and no crossing on the extracted monitor, and 0.0101 V and 0.690 V with `--schematic`.

@@ -20,7 +20,7 @@ Extracted monitor of 9775501 alone, signoff/pgood.toml, `signoff sim signoff/pgo
 
 A ramp ten times slower moves the hysteresis by at most 0.015 mV and the rising threshold by at most 0.006 mV. One run takes about 6.5 s of CPU, where the triangle alone took about 3 s.
 
-pg_level_high is read from 1 ms after the rising crossing (about 1 uV of vout later, since ngspice hands the time to alter and meas in six digits) to the top at 1.6 V.
+pg_level_high is read from 1 ms after the rising crossing, about 1 uV of vout later, to the top at 1.6 V. The gap is 1 ms because ngspice hands the time to alter and meas in six digits, 0.1 ms where the crossing lies (71 to 84 s at the three corners).
 
 On the monitor of 9775501 the bench gives, on signoff/hazir.toml (`signoff sim signoff/hazir.toml pgth`, 30 mismatch samples at tt): rising threshold 1.0128, 1.0405 and 1.0010 V at tt, slow_cold and fast_hot, 1.0012 to 1.0318 V in the samples; hysteresis 56.87, 49.83 and 65.87 mV, 55.29 to 59.60 mV in the samples. pg_hyst misses at slow_cold.
 
