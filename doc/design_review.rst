@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. A second reading of the plan added R1 and R2. The
 review of the first cut added C1 to C6, the review of the revised plan E1
-to E5, the review of the cascade on the kit's MIM limits G1 to G3, and with it the review of the model G4 and G5. Drawing the limiter and monitor added L1 to L4, found in CI runs of the extracted core. Running the limiter's loop from the rectifier's own output resistance added P1, and reading the monitor's thresholds on a static ramp P2. Each finding below is kept with the test or run that covers it. Rows in
+to E5, the review of the cascade on the kit's MIM limits G1 to G3, and with it the review of the model G4 and G5. Drawing the limiter and monitor added L1 to L4, found in CI runs of the extracted core. Running the limiter's loop from the rectifier's own output resistance added P1, reading the monitor's thresholds on a static ramp P2, and reading the documents against the runs P3. Each finding below is kept with the test or run that covers it. Rows in
 ``signoff/hazir.toml`` named in the last column are judged by ``signoff run`` in
 every CI run.
 
@@ -336,3 +336,10 @@ every CI run.
      - Static thresholds in pgth; five of 17 Rs units switched, 84 mV at
        slow_cold (doc/notes/pgood-static-hysteresis.md).
      - pgth (``pg_hyst``, ``pg_hyst_mc``)
+   * - P3
+     - Documents had the limiter hold start-ups below 1.5 V and pg at gnd
+       whenever power failed.
+     - misleads the regulator
+     - Settled output named, and the start-up peaks, pg's delay and
+       undriven pg after a fast collapse stated.
+     - conv (``vout_peak_clamped``), limstart, pgstart

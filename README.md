@@ -1,6 +1,6 @@
 # HAZIR
 
-HAZIR is the 13.56 MHz wireless-power front end of an implanted vascular-graft blood-flow monitor, designed in IHP SG13G2. The receive coil's parallel tank drives a three-stage gate cross-coupled CMOS rectifier, which charges a 1 nF hold capacitor and the LDO that follows it (10 kOhm). A shunt limiter holds the output below 1.5 V when the coil comes close, and a power-good monitor tells the LDO when the output can be used. Nothing is trimmed.
+HAZIR is the 13.56 MHz wireless-power front end of an implanted vascular-graft blood-flow monitor, designed in IHP SG13G2. The receive coil's parallel tank drives a three-stage gate cross-coupled CMOS rectifier, which charges a 1 nF hold capacitor and the LDO that follows it (10 kOhm). A shunt limiter holds the settled output below 1.5 V when the coil comes close, though a start-up can take vout above 1.5 V briefly (the peak rows under Results), and a power-good monitor tells the LDO when the output can be used. Nothing is trimmed.
 
 ```
    coil tank          rfp +---------------------------+------||------+------------||------+
@@ -15,9 +15,9 @@ HAZIR is the 13.56 MHz wireless-power front end of an implanted vascular-graft b
 
 Each stage has two LV nMOS switches to its low side and two LV pMOS switches to its high side, with every gate driven from the opposite input, so each switch sees the whole differential swing as gate drive. Dynamic body selectors tie each pMOS well to the higher of its input and the stage output: two on each well in stages 1 and 2 and six in stage 3, so that the wells stay within 300 mV of their input in the first carrier cycles of a 2.0 Vpp start-up. The input-side selector device takes its gate from the opposite input, because the input swings less than a threshold about the stage centre at 1.2 Vpp. Stages 2 and 3 are coupled through MIM capacitors of about 60 pF whose bottom plates face the coil terminals.
 
-The limiter drives one wide HV nMOS shunt from two paths, with a 1 pF Miller capacitor from vout that makes the shunt gate the dominant pole of both loops. The coarse path needs no settled reference. It has its own small bias with a start-up path, trips at one HV gate-source voltage plus a PTAT drop set by a resistor ratio (about 1.38 V at 1 mA at tt), and holds the gate whenever the fine path is not valid, so the output is clamped from the first microseconds of a start-up and stays clamped if the fine reference is dead. The fine path sets the DC knee (about 1.45 V at tt). A divider of six like diode-connected HV pMOS gives 5/6 of vout, and a current-starved gain stage with 1:1 output mirrors compares that tap with a VBE plus PTAT reference made with the kit's pnpMPA. The stage's tail is 0.4 of the reference's core current, which keeps the loop's integrating corner low enough for a weak rectifier and a light load (doc/notes/limiter-loop-rectifier.md). Its sink reaches the gate through a diode, so below the knee the gate waits one diode drop up instead of at 0 V. The reference approaches its final value from below, so an unsettled reference can only lower the knee, and a floor test on vref hands the gate from the coarse path to the fine one and back (node `valid` of the cell).
+The limiter drives one wide HV nMOS shunt from two paths, with a 1 pF Miller capacitor from vout that makes the shunt gate the dominant pole of both loops. The coarse path needs no settled reference. It has its own small bias with a start-up path, trips at one HV gate-source voltage plus a PTAT drop set by a resistor ratio (about 1.38 V at 1 mA at tt), and holds the gate whenever the fine path is not valid, so the coarse path acts from the first microseconds of a start-up and the output stays clamped if the fine reference is dead. The fine path sets the DC knee (about 1.45 V at tt). A divider of six like diode-connected HV pMOS gives 5/6 of vout, and a current-starved gain stage with 1:1 output mirrors compares that tap with a VBE plus PTAT reference made with the kit's pnpMPA. The stage's tail is 0.4 of the reference's core current, which keeps the loop's integrating corner low enough for a weak rectifier and a light load (doc/notes/limiter-loop-rectifier.md). Its sink reaches the gate through a diode, so below the knee the gate waits one diode drop up instead of at 0 V. The reference approaches its final value from below, so an unsettled reference can only lower the knee, and a floor test on vref hands the gate from the coarse path to the fine one and back (node `valid` of the cell).
 
-The monitor trips at one HV gate-source voltage plus a PTAT drop set by a resistor ratio, with hysteresis from its own output and a start-up path of its own. Read with vout ramped at 1 mV/s (pgth, CI run of f789b8e), it rises at 1.001 to 1.041 V and falls 84.0 to 110.6 mV lower over tt, slow_cold and fast_hot, and at least 93.7 mV lower in the 30 mismatch samples at tt.
+The monitor trips at one HV gate-source voltage plus a PTAT drop set by a resistor ratio, with hysteresis from its own output and a start-up path of its own. Read with vout ramped at 1 mV/s (pgth, CI run of f789b8e), it rises at 1.001 to 1.041 V and falls 84.0 to 110.6 mV lower over tt, slow_cold and fast_hot, and at least 93.7 mV lower in the 30 mismatch samples at tt. pg falls some microseconds after vout passes the falling threshold, and after a faster collapse of vout it is left undriven until vout returns (doc/datasheet.md).
 
 ## Blocks
 
@@ -74,6 +74,8 @@ The tables below are spec/table.md from `signoff run` on each configuration, as 
 | tt | 1.4064 V | 74.8% | 11.6 us | 1.4514 V | 1.4692 V | 20.7 / 10.7 us | 0.88 uA |
 | slow_cold | 1.2713 V | 73.4% | 19.1 us | 1.4427 V | 1.4491 V | 32.6 / 12.1 us | 0.55 uA |
 | fast_hot | 1.3857 V | 61.8% | 8.1 us | 1.4634 V | 1.5313 V | 13.8 / 8.4 us | 1.72 uA |
+
+vout at 2.0 Vpp is the settled output, which the limiter holds below 1.5 V. The peak is the highest vout of the start-up from 0 V, which the specification bounds at 1.55 V, and at fast_hot it passes 1.5 V. A start-up that only just drives vout over the knee peaks higher than the one at 2.0 Vpp at tt and slow_cold (limstart, doc/datasheet.md).
 
 With the 1 nF hold capacitor, the limiter's clamp loop keeps at least 55.2 deg of phase margin (slow_cold, 5 uA into 50 kOhm) when the extracted cascade's own output resistance near the knee is its source, into 5, 10 and 50 kOhm from 5 uA to 1 mA of shunt current, and at least 79.8 deg from 0.5 to 5 kOhm into 10 kOhm from 10 uA to 2 mA. The source table is that of `make source-resistance`: 13.4 to 25.2 kOhm at slow_cold, 5.6 to 11.1 kOhm at tt and 2.4 to 5.4 kOhm at fast_hot. The limiter and the monitor draw 1.07 uA at 1.2 V at tt (idle). The open rows are listed in `signoff/pending` with their reasons: the coarse loop's overshoot on a load step where the coarse shunt carries about 30 uA, settling within 35 us at slow_cold at 1.2 Vpp, and settling within 5 mV at 40 us in limstart at the 1.22 Vpp strength (33.9 mV at tt, 34.2 mV at slow_cold), where the gain stage lifts the shunt gate from its floor after the handover on 0.4 of a core current (doc/notes/limiter-loop-rectifier.md). The model agrees with the transistors within 0.54, 1.39 and 0.67% in vout and 0.75, 1.11 and 1.45 points in PCE (tt, slow_cold, fast_hot), with the extracted limiter and monitor in its transistor run.
 

@@ -4,13 +4,13 @@ HAZIR is the wireless-power front end of an implanted blood-flow monitor in a va
 
 The rectifier, `hazir_cascade`, is a cascade of three gate cross-coupled CMOS stages. Each stage has two LV nMOS switches to its low side and two LV pMOS switches to its high side, and every gate is driven from the opposite coil terminal, so each switch sees the whole differential swing as gate drive whatever the stage's DC level. Dynamic body selectors tie each pMOS well to the higher of its input and the stage output, two on each well in stages 1 and 2 and six in stage 3. The input-side selector device takes its gate from the opposite input, because at 1.2 Vpp the input swings less than a threshold about the stage centre. Stages 2 and 3 are coupled through MIM capacitors of about 60 pF whose bottom plates face the coil terminals, where the tank absorbs their parasitic capacitance.
 
-The shunt limiter, `hazir_limiter`, keeps vout below 1.5 V when the coil comes close. It drives one wide HV nMOS shunt from two paths, with a 1 pF Miller capacitor from vout that makes the shunt gate the dominant pole of both loops. With the 1 nF hold capacitor, the clamp loop keeps at least 55.2 deg of phase margin when the extracted cascade's own output resistance near the knee is its source (13.4 to 25.2 kOhm at slow_cold, 5.6 to 11.1 kOhm at tt and 2.4 to 5.4 kOhm at fast_hot) and the load is 5, 10 or 50 kOhm, from 5 uA to 1 mA of shunt current. From stiff sources of 0.5 to 5 kOhm into 10 kOhm, at 10 uA to 2 mA, it keeps at least 79.8 deg (limloop in the CI run of 9775501).
+The shunt limiter, `hazir_limiter`, keeps vout below 1.5 V once settled when the coil comes close. A start-up can take vout above 1.5 V briefly (Peak vout at start-up, under Electrical characteristics). It drives one wide HV nMOS shunt from two paths, with a 1 pF Miller capacitor from vout that makes the shunt gate the dominant pole of both loops. With the 1 nF hold capacitor, the clamp loop keeps at least 55.2 deg of phase margin when the extracted cascade's own output resistance near the knee is its source (13.4 to 25.2 kOhm at slow_cold, 5.6 to 11.1 kOhm at tt and 2.4 to 5.4 kOhm at fast_hot) and the load is 5, 10 or 50 kOhm, from 5 uA to 1 mA of shunt current. From stiff sources of 0.5 to 5 kOhm into 10 kOhm, at 10 uA to 2 mA, it keeps at least 79.8 deg (limloop in the CI run of 9775501).
 
-- The coarse path needs no settled reference. It trips at one HV gate-source voltage plus a PTAT drop set by a resistor ratio, has its own small bias with a start-up path, and holds the gate whenever the fine path is not valid. The output is therefore clamped from the first microseconds of a start-up, and stays clamped if the fine reference is dead.
+- The coarse path needs no settled reference. It trips at one HV gate-source voltage plus a PTAT drop set by a resistor ratio, has its own small bias with a start-up path, and holds the gate whenever the fine path is not valid. The coarse path therefore acts from the first microseconds of a start-up, and the output stays clamped if the fine reference is dead.
 - The fine path sets the DC knee. A divider of six like diode-connected HV pMOS gives 5/6 of vout, and a current-starved gain stage compares that tap with a VBE plus PTAT reference built on the kit's pnpMPA.
 - The reference approaches its final value from below, so an unsettled reference can only lower the knee. A floor test on vref hands the gate from the coarse path to the fine one and back (node `valid` of the cell).
 
-The power-good monitor, `hazir_pgood`, tells the regulator when vout can be used. It trips at one HV gate-source voltage plus a resistor-ratio PTAT drop from its self-biased core, takes its hysteresis from its own output and has a start-up path of its own. pg is driven to vout when power is good and to gnd otherwise. The limiter and the monitor sit across the output, so both use HV devices.
+The power-good monitor, `hazir_pgood`, tells the regulator when vout can be used. It trips at one HV gate-source voltage plus a resistor-ratio PTAT drop from its self-biased core, takes its hysteresis from its own output and has a start-up path of its own. pg is driven to vout when power is good. It is pulled to gnd only the detector's delay after vout falls past the falling threshold. With vout brought from 1.2 V to 0 V in 20 us, pg crosses half of vout at 0.583 V at tt and 0.692 V at fast_hot, 5.6 and 3.3 us after vout passed the static falling threshold (0.917 and 0.890 V), and at slow_cold not before vout is gone (pgstart, CI run of f789b8e). After a collapse faster than the detector (that one at slow_cold, or the one that the 10 kOhm load can make of the 1 nF hold capacitor once the coil is taken away), the monitor loses its supply before it acts and pg is undriven, holding its charge, until vout returns. The monitor then pulls pg low before vout reaches the rising threshold, so pg rises again only above it. The limiter and the monitor sit across the output, so both use HV devices.
 
 ## Ports
 
@@ -21,7 +21,7 @@ The top level is `hazir` (cells/hazir.spice), with the xschem symbol cells/hazir
 | rfp | input | coil terminal |
 | rfn | input | coil terminal |
 | vout | output | rectified supply, to the hold capacitor and the regulator |
-| pg | output | power good, at vout when asserted and at gnd otherwise |
+| pg | output | power good, at vout when asserted and pulled to gnd the detector's delay after vout falls past the falling threshold. After a faster collapse it is undriven until vout returns, and it is pulled low before it rises again. |
 | gnd | ground | ground and substrate |
 
 The blocks are placed in `hazir` as below.
@@ -66,6 +66,8 @@ The figures below are those of the sign-off run. Each row names the netlist that
 - model: the Python rectifier model.
 
 PCE is P_out,DC = mean(vout) mean(i_load) over P_in = mean(v(rfp) i(rfp) + v(rfn) i(rfn)), both over the last 20 carrier cycles, with currents into the rectifier. The mismatch rows are 30 samples at tt with fixed seeds. A stretch row is printed and gates nothing, and the reasons for the misses are in signoff/pending.
+
+Vout, clamped is the settled output at 2.0 Vpp, which the limiter holds below 1.5 V. Peak vout at start-up is the highest vout of the start-up from 0 V at 2.0 Vpp, which the specification bounds at 1.55 V, and at fast_hot it passes 1.5 V. It is not the highest start-up peak. In limstart, the source of the 1.22 Vpp strength only just drives vout over the knee (1.4506 V settled at tt, with 11.3 uA in the limiter), and it peaks at 1.4889 V at tt and 1.4626 V at slow_cold, against 1.4551 and 1.4470 V from the 2.0 Vpp source (CI run of f789b8e).
 
 <!-- BEGIN GENERATED TABLES -->
 
@@ -185,7 +187,7 @@ Limiter current against vout at the three corners, from benches/limiv.sp. It is 
 
 ### Power-good monitor
 
-pg against vout on a triangle of vout (0 to 1.6 V and back in 2 ms through 1 kOhm, 50 fF on pg) at tt, from benches/pghyst.sp. The rising and falling branches show the hysteresis.
+pg against vout on a triangle of vout (0 to 1.6 V and back in 2 ms through 1 kOhm, 50 fF on pg) at tt, from benches/pghyst.sp. The distance between the rising and falling branches is the hysteresis plus the detector's delay on each edge, so it is wider than the static hysteresis in the table above. The curve is of the monitor of d51ccba, which shorted three of its 17 Rs units for the hysteresis where the monitor now shorts five.
 
 ![Power-good hysteresis](pg_hysteresis.png)
 
