@@ -75,13 +75,13 @@ The tables below are spec/table.md from `signoff run` on each configuration, as 
 | slow_cold | 1.2713 V | 73.4% | 19.1 us | 1.4427 V | 1.4491 V | 32.6 / 12.1 us | 0.55 uA |
 | fast_hot | 1.3857 V | 61.8% | 8.1 us | 1.4634 V | 1.5313 V | 13.8 / 8.4 us | 1.72 uA |
 
-vout at 2.0 Vpp is the settled output, which the limiter holds below 1.5 V. The peak is the highest vout of the start-up from 0 V, which the specification bounds at 1.55 V, and at fast_hot it passes 1.5 V. A start-up that only just drives vout over the knee peaks higher than the one at 2.0 Vpp at tt and slow_cold (limstart, doc/datasheet.md).
+vout at 2.0 Vpp is the settled output, and the peak is the highest vout of the start-up from 0 V, which the specification bounds at 1.55 V. A start-up that only just drives vout over the knee peaks higher than the one at 2.0 Vpp at tt and slow_cold (limstart, doc/datasheet.md).
 
 With the 1 nF hold capacitor, the limiter's clamp loop keeps at least 55.2 deg of phase margin (slow_cold, 5 uA into 50 kOhm) when the extracted cascade's own output resistance near the knee is its source, into 5, 10 and 50 kOhm from 5 uA to 1 mA of shunt current, and at least 79.8 deg from 0.5 to 5 kOhm into 10 kOhm from 10 uA to 2 mA. The source table is that of `make source-resistance`: 13.4 to 25.2 kOhm at slow_cold, 5.6 to 11.1 kOhm at tt and 2.4 to 5.4 kOhm at fast_hot. The limiter and the monitor draw 1.07 uA at 1.2 V at tt (idle). The open rows are listed in `signoff/pending` with their reasons: the coarse loop's overshoot on a load step where the coarse shunt carries about 30 uA, settling within 35 us at slow_cold at 1.2 Vpp, and settling within 5 mV at 40 us in limstart at the 1.22 Vpp strength (33.9 mV at tt, 34.2 mV at slow_cold), where the gain stage lifts the shunt gate from its floor after the handover on 0.4 of a core current (doc/notes/limiter-loop-rectifier.md). The model agrees with the transistors within 0.54, 1.39 and 0.67% in vout and 0.75, 1.11 and 1.45 points in PCE (tt, slow_cold, fast_hot), with the extracted limiter and monitor in its transistor run.
 
 ### Against the schematic limiter and monitor
 
-Drawing the limiter and the monitor moved these figures by more than 5 mV or 1 point against the CI run of d0538e6 (schematic limiter and monitor, same cascade):
+The tables above are from a later run. Between the CI run of d0538e6 (schematic limiter and monitor, same cascade) and that of d51ccba (drawn limiter and monitor), drawing the two blocks moved these figures by more than 5 mV or 1 point:
 
 - Start-up to 1.1 V, 0.4 to 1.4 us later (slow_cold 18.27 to 19.67 us). At slow_cold the coarse path's xmc pulls the shunt gate up near 1.0 V before ng has its drop, and the drawn Rg takes longer to charge ng (doc/notes/limiter-layout.md).
 - Peak vout at a 2.0 Vpp start-up, 7 to 52 mV higher (fast_hot 1.4997 to 1.552 V), and limstart's peaks up to 43 mV higher, from the same node ng: drawn as 24 units Rg lost the lumped end capacitance that the model of one long resistor puts on ng, and xcng gives back only part of it, because more costs start-up time.
@@ -89,7 +89,7 @@ Drawing the limiter and the monitor moved these figures by more than 5 mV or 1 p
 - vout at 1.2 Vpp at tt, 1.4114 to 1.4056 V, and the top level's vout at slow_cold, 1.444 to 1.4505 V. Not traced.
 - The fine path's handover up to 1.4 us later at 1.2 Vpp and up to 1.0 us earlier at 2.0 Vpp, and settling at 1.2 Vpp 0.5 to 1.2 us later, from the wiring on vb and the coarse path's start-up.
 - limstart_settle at slow_cold and 1.2 Vpp, 19.4 to 3.0 mV, and limstart_coarse_overshoot at 1.22 Vpp, 3.1 and 2.9 points higher (tt 33.3%, slow_cold 36.0%).
-- The monitor's rising threshold 9 to 15 mV higher and its hysteresis 13 to 27 mV larger on the 2 ms triangle that pgth read then, from the wiring capacitance on det, pgb and pg (doc/notes/pgood-layout.md); on the static ramp that pgth reads now, the hysteresis of the schematic and of the extracted monitor differ by at most 0.03 mV (doc/notes/pgood-static-hysteresis.md). pg during a start-up up to 43 mV (0.1 V allowed) from coupling to vout.
+- The monitor's rising threshold 9 to 15 mV higher and its hysteresis 13 to 27 mV larger on the 2 ms triangle that pgth read then, from the wiring capacitance on det, pgb and pg (doc/notes/pgood-layout.md); on the static ramp that pgth reads now, the hysteresis of the schematic and of the extracted monitor differ by less than 0.01 mV (doc/notes/pgood-static-hysteresis.md). pg during a start-up up to 43 mV (0.1 V allowed) from coupling to vout.
 - The mismatch rows of the limiter and monitor (limiter_knee_*_mc, limiter_floor_margin_mc, pg_rise_mc, pg_hyst_mc) moved sample by sample by up to 113 mV, because the extracted netlist draws its samples on other device instances. Their spreads and limits are in the tables.
 - limloop's phase margin at fast_hot, 90.2 to 91.4 deg.
 

@@ -67,7 +67,7 @@ The figures below are those of the sign-off run. Each row names the netlist that
 
 PCE is P_out,DC = mean(vout) mean(i_load) over P_in = mean(v(rfp) i(rfp) + v(rfn) i(rfn)), both over the last 20 carrier cycles, with currents into the rectifier. The mismatch rows are 30 samples at tt with fixed seeds. A stretch row is printed and gates nothing, and the reasons for the misses are in signoff/pending.
 
-Vout, clamped is the settled output at 2.0 Vpp, which the limiter holds below 1.5 V. Peak vout at start-up is the highest vout of the start-up from 0 V at 2.0 Vpp, which the specification bounds at 1.55 V, and at fast_hot it passes 1.5 V. It is not the highest start-up peak. In limstart, the source of the 1.22 Vpp strength only just drives vout over the knee (1.4506 V settled at tt, with 11.3 uA in the limiter), and it peaks at 1.4889 V at tt and 1.4626 V at slow_cold, against 1.4551 and 1.4470 V from the 2.0 Vpp source (CI run of f789b8e).
+Vout, clamped is the settled output at 2.0 Vpp. Peak vout at start-up is the highest vout of the start-up from 0 V at 2.0 Vpp, which the specification bounds at 1.55 V. It is not the highest start-up peak. In limstart, the source of the 1.22 Vpp strength only just drives vout over the knee (1.4506 V settled at tt, with 11.3 uA in the limiter), and it peaks at 1.4889 V at tt and 1.4626 V at slow_cold, against 1.4551 and 1.4470 V from the 2.0 Vpp source (CI run of f789b8e).
 
 <!-- BEGIN GENERATED TABLES -->
 

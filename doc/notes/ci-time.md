@@ -70,3 +70,5 @@ limloop's 21 new cases a corner add about 5 CPU-minutes (2 min 13 s at slow_cold
 ## The static power-good thresholds
 
 The first CI run of the static pgth (c2525bf) stopped after signoff/hazir.toml on the model's block table (doc/notes/pgood-static-hysteresis.md): 178.1 CPU-minutes (user 175 min 56 s, system 2 min 8 s) and 2335 s wall, without the model's slow_cold runs. The run of f789b8e, which sweeps the limiter's and the monitor's currents in decks of their own, finished whole in a fresh clone alone on the machine: 2281 s wall and 172.1 CPU-minutes (user 170 min 4 s, system 2 min 0 s), still over the budget. pgth's second run adds about 3.5 CPU-seconds to each of its 36 runs in signoff/hazir.toml and signoff/pgood.toml, about 2 CPU-minutes. By hand at slow_cold the split decks took 14 s and 1 s, where the shared deck ran 60 s before it failed; at tt and fast_hot the two were not timed. The whole run took 28 CPU-minutes less than that of 9775501; why was not traced.
+
+The same circuit and benches ran three more times in fresh clones, with byte-identical values.csv in every configuration: a8d6376 in 2310 s wall and 183.1 CPU-minutes, c9080bb in 2132 s and 168.5, and 1b87ca7 in 1824 s and 131.0. Over these four runs the same work varies by 52 CPU-minutes, so one run under 150 does not show that the budget holds.
